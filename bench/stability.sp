@@ -1,0 +1,90 @@
+* narvik LNA stability, differential and common-mode Rollett K from 0.1 to 20 GHz
+* ============================================================================
+* stability.sp    LNA two-port stability, differential and common mode
+* ============================================================================
+
+.include ../ip/lna.sp
+.include ../ip/bias.sp
+
+* supply and bias
+VDD     VDD     0       {vdd}
+IBENCH  VDD     IBIAS   100u
+
+XBIAS   IBIAS   VBN     VCAS    VBP     VBS     VDD     0       bias
+XLNA    INP     INN     OUTP    OUTN    VBN     VCAS    VBP     VDD     0   lna
+
+* buffer sink reference load
+XSINK   SINK    VBS     0       0       sg13_lv_nmos  w=5u  l=0.5u  ng=1
+VSINK   VDD     SINK    0
+
+* port 1, two 50 ohm sources
+V1P     S1P     0       dc 0    ac 1 0
+V1N     S1N     0       dc 0    ac 1 180
+R1P     S1P     INP     50
+R1N     S1N     INN     50
+
+* port 2, two 50 ohm sources
+V2P     S2P     0       dc 0    ac 0 0
+V2N     S2N     0       dc 0    ac 0 180
+R2P     S2P     OUTP    50
+R2N     S2N     OUTN    50
+
+.control
+set noaskquit
+
+* differential, port 1 driven
+ac dec 40 0.1e9 20e9
+let s11 = (v(inp) - v(inn)) - 1
+let s21 = v(outp) - v(outn)
+
+* differential, port 2 driven
+alter @v1p[acmag] = 0
+alter @v1n[acmag] = 0
+alter @v2p[acmag] = 1
+alter @v2n[acmag] = 1
+ac dec 40 0.1e9 20e9
+let s22 = (v(outp) - v(outn)) - 1
+let s12 = v(inp) - v(inn)
+
+* common mode, port 2 driven
+alter @v2n[acphase] = 0
+ac dec 40 0.1e9 20e9
+let s22 = (v(outp) + v(outn)) - 1
+let s12 = v(inp) + v(inn)
+
+* common mode, port 1 driven
+alter @v2p[acmag] = 0
+alter @v2n[acmag] = 0
+alter @v1p[acmag] = 1
+alter @v1n[acmag] = 1
+alter @v1n[acphase] = 0
+ac dec 40 0.1e9 20e9
+let s11 = (v(inp) + v(inn)) - 1
+let s21 = v(outp) + v(outn)
+
+* Rollett K and delta
+let delta_dm = abs(ac1.s11 * ac2.s22 - ac2.s12 * ac1.s21)
+let k_dm = (1 - abs(ac1.s11)^2 - abs(ac2.s22)^2 + delta_dm^2) / (2 * abs(ac2.s12 * ac1.s21))
+let delta_cm = abs(ac4.s11 * ac3.s22 - ac3.s12 * ac4.s21)
+let k_cm = (1 - abs(ac4.s11)^2 - abs(ac3.s22)^2 + delta_cm^2) / (2 * abs(ac3.s12 * ac4.s21))
+let freq = real(ac1.frequency)
+
+* one line a point
+let points = length(freq)
+let index = 0
+while index < points
+  let value_freq  = freq[index]
+  let value_kdm   = k_dm[index]
+  let value_ddm   = delta_dm[index]
+  let value_kcm   = k_cm[index]
+  let value_dcm   = delta_cm[index]
+  echo "stab_freq_i$&index = $&value_freq"
+  echo "k_dm_i$&index = $&value_kdm"
+  echo "delta_dm_i$&index = $&value_ddm"
+  echo "k_cm_i$&index = $&value_kcm"
+  echo "delta_cm_i$&index = $&value_dcm"
+  let index = index + 1
+end
+.endc
+
+.end

@@ -1,0 +1,130 @@
+* ============================================================================
+* lattice_core.sp    Lattice switches, MIMs, gate resistors and drivers
+* ============================================================================
+
+* STATE low puts the series arms on and the cross arms off (low-pass).
+* STATE high swaps them (high-pass). The four arms and the two gate paths are
+* exact copies, so the two states differ by 180 degrees only while they stay
+* equal. Every switch has its drain on the port node and its source on the
+* coil island, because the drain of an even finger count has the smaller
+* junction and the port nodes carry the tighter capacitance budget.
+
+.subckt lattice_core AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS
+
+* ----------------------------------------------------------------------------
+* Gate drivers
+* ----------------------------------------------------------------------------
+
+* state inversion ahead of the series driver
+XPMOS_STATE  STATE_BAR  STATE  VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XNMOS_STATE  STATE_BAR  STATE  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+
+* complementary drivers
+XDRIVE_SERIES  STATE_BAR  GATE_SERIES  VDD  VSS  driver
+XDRIVE_CROSS   STATE      GATE_CROSS   VDD  VSS  driver
+
+* driver wire loads
+XWIRE_GSER  GATE_SERIES  VSS  cparasitic  c=10f
+XWIRE_GCRS  GATE_CROSS   VSS  cparasitic  c=10f
+XWIRE_SBAR  STATE_BAR    VSS  cparasitic  c=2f
+
+* ----------------------------------------------------------------------------
+* Gate resistors, 4.2 kOhm typical, 3.8 kOhm at bcs
+* ----------------------------------------------------------------------------
+
+* Each on gate must float above 2 GHz (0.24 pF is 330 ohm there), and the gate
+* time constant must stay near 1 ns for settling.
+XGATE_S1A  GATE_SERIES  GS1A  VSS  rppd  w=0.5u  l=8u  b=0
+XGATE_S1B  GATE_SERIES  GS1B  VSS  rppd  w=0.5u  l=8u  b=0
+XGATE_S2A  GATE_SERIES  GS2A  VSS  rppd  w=0.5u  l=8u  b=0
+XGATE_S2B  GATE_SERIES  GS2B  VSS  rppd  w=0.5u  l=8u  b=0
+XGATE_X1A  GATE_CROSS   GX1A  VSS  rppd  w=0.5u  l=8u  b=0
+XGATE_X1B  GATE_CROSS   GX1B  VSS  rppd  w=0.5u  l=8u  b=0
+XGATE_X2A  GATE_CROSS   GX2A  VSS  rppd  w=0.5u  l=8u  b=0
+XGATE_X2B  GATE_CROSS   GX2B  VSS  rppd  w=0.5u  l=8u  b=0
+
+* ----------------------------------------------------------------------------
+* Switches, 150 um in 40 fingers
+* ----------------------------------------------------------------------------
+
+* Ron is 4.3 ohm at tt and 5.9 ohm at slow_hot. Off, each switch gives about
+* 27 fF across and 40 fF of drain junction to VSS.
+
+* series arm 1, AP to BP
+XSWITCH_S1A  AP  GS1A  S1A  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+XSWITCH_S1B  BP  GS1B  S1B  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+
+* series arm 2, AN to BN
+XSWITCH_S2A  AN  GS2A  S2A  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+XSWITCH_S2B  BN  GS2B  S2B  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+
+* cross arm 1, AP to BN
+XSWITCH_X1A  AP  GX1A  X1A  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+XSWITCH_X1B  BN  GX1B  X1B  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+
+* cross arm 2, AN to BP
+XSWITCH_X2A  AN  GX2A  X2A  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+XSWITCH_X2B  BP  GX2B  X2B  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+
+* ----------------------------------------------------------------------------
+* Switch MIMs, 50 fF each
+* ----------------------------------------------------------------------------
+
+* Cmim plus Coff is about 77 fF, and two in series give the 38 fF arm
+* capacitor. The bottom plate faces the island, which keeps it off the port.
+XMIM_S1A  AP  S1A  cap_cmim  w=5.75u  l=5.75u
+XMIM_S1B  BP  S1B  cap_cmim  w=5.75u  l=5.75u
+XMIM_S2A  AN  S2A  cap_cmim  w=5.75u  l=5.75u
+XMIM_S2B  BN  S2B  cap_cmim  w=5.75u  l=5.75u
+XMIM_X1A  AP  X1A  cap_cmim  w=5.75u  l=5.75u
+XMIM_X1B  BN  X1B  cap_cmim  w=5.75u  l=5.75u
+XMIM_X2A  AN  X2A  cap_cmim  w=5.75u  l=5.75u
+XMIM_X2B  BP  X2B  cap_cmim  w=5.75u  l=5.75u
+
+* bottom plates
+XPLATE_S1A  S1A  VSS  cparasitic  c=5f
+XPLATE_S1B  S1B  VSS  cparasitic  c=5f
+XPLATE_S2A  S2A  VSS  cparasitic  c=5f
+XPLATE_S2B  S2B  VSS  cparasitic  c=5f
+XPLATE_X1A  X1A  VSS  cparasitic  c=5f
+XPLATE_X1B  X1B  VSS  cparasitic  c=5f
+XPLATE_X2A  X2A  VSS  cparasitic  c=5f
+XPLATE_X2B  X2B  VSS  cparasitic  c=5f
+
+* ----------------------------------------------------------------------------
+* Island discharge, 20 kOhm typical
+* ----------------------------------------------------------------------------
+
+* An off arm's island is left negative by the falling gate's overlap charge
+* and has no other DC path. Each island rppd clears it within a few ns, while
+* costing under 0.05 dB of loss in the off arm.
+XBLEED_S1A  S1A  VSS  VSS  rppd  w=0.5u  l=40u  b=0
+XBLEED_S1B  S1B  VSS  VSS  rppd  w=0.5u  l=40u  b=0
+XBLEED_S2A  S2A  VSS  VSS  rppd  w=0.5u  l=40u  b=0
+XBLEED_S2B  S2B  VSS  VSS  rppd  w=0.5u  l=40u  b=0
+XBLEED_X1A  X1A  VSS  VSS  rppd  w=0.5u  l=40u  b=0
+XBLEED_X1B  X1B  VSS  VSS  rppd  w=0.5u  l=40u  b=0
+XBLEED_X2A  X2A  VSS  VSS  rppd  w=0.5u  l=40u  b=0
+XBLEED_X2B  X2B  VSS  VSS  rppd  w=0.5u  l=40u  b=0
+
+* ----------------------------------------------------------------------------
+* RF wire loads
+* ----------------------------------------------------------------------------
+
+* ports
+XWIRE_AP  AP  VSS  cparasitic  c=5f
+XWIRE_AN  AN  VSS  cparasitic  c=5f
+XWIRE_BP  BP  VSS  cparasitic  c=5f
+XWIRE_BN  BN  VSS  cparasitic  c=5f
+
+* islands to the coils
+XWIRE_S1A  S1A  VSS  cparasitic  c=5f
+XWIRE_S1B  S1B  VSS  cparasitic  c=5f
+XWIRE_S2A  S2A  VSS  cparasitic  c=5f
+XWIRE_S2B  S2B  VSS  cparasitic  c=5f
+XWIRE_X1A  X1A  VSS  cparasitic  c=5f
+XWIRE_X1B  X1B  VSS  cparasitic  c=5f
+XWIRE_X2A  X2A  VSS  cparasitic  c=5f
+XWIRE_X2B  X2B  VSS  cparasitic  c=5f
+
+.ends lattice_core

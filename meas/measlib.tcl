@@ -1,0 +1,95 @@
+# ============================================================================
+# measlib.tcl    Reads ngspice measure lines and prints figures
+# ============================================================================
+
+namespace eval measlib {
+    namespace export read_log require emit wrap_difference worst_absolute
+}
+
+# Number form of a measure line
+set measlib::number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+# Read every "name = value" line of a log
+# Every line in which ngspice reports a failed measure stops the read, because
+# ngspice keeps a failed measure's old value and a stale figure would pass on.
+proc measlib::read_log {path} {
+    if {![file readable $path]} {
+        error "measlib: no log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {meas(ure)?\y.*\yfailed|error.*measure|measure.*error} $line]} {
+            error "measlib: failed measure in $path: [string trim $line]"
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)} $line -> name value]} {
+            continue
+        }
+        dict lappend values [string tolower $name] $value
+    }
+    return $values
+}
+
+# Take each expected name exactly once
+proc measlib::require {values names} {
+    set result [dict create]
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $values $key]} {
+            error "measlib: missing measure $name"
+        }
+        set found [dict get $values $key]
+        if {[llength $found] != 1} {
+            error "measlib: measure $name printed [llength $found] times"
+        }
+        set value [lindex $found 0]
+        if {![regexp "^${measlib::number}\$" $value] || [string is double -strict $value] == 0} {
+            error "measlib: unparsed value '$value' for measure $name"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    return $result
+}
+
+# Print one figure
+proc measlib::emit {name value} {
+    puts [format "%s = %.9g" $name $value]
+}
+
+# Phase difference less 180, in degrees
+# The raw difference is first wrapped to 0 to 360, so a state order that is
+# swapped gives the opposite sign and never a multiple of 360.
+proc measlib::wrap_difference {phase_one phase_zero} {
+    set difference [expr {fmod($phase_one - $phase_zero, 360.0)}]
+    if {$difference < 0} {
+        set difference [expr {$difference + 360.0}]
+    }
+    return [expr {$difference - 180.0}]
+}
+
+# Largest magnitude of a list
+proc measlib::worst_absolute {values} {
+    if {[llength $values] == 0} {
+        error "measlib: no values to take the worst of"
+    }
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
+# Main script's log path
+# A post script reads the run log in SIGNOFF_DIR, or the path it is given.
+proc measlib::log_path {arguments} {
+    if {[llength $arguments] >= 1} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) run.log]
+    }
+    error "measlib: no log given and SIGNOFF_DIR is not set"
+}

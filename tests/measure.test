@@ -1,0 +1,274 @@
+# ============================================================================
+# measure.test    Known answers for the measurement scripts
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+source [file join $root meas sparam.tcl]
+source [file join $root meas noise.tcl]
+source [file join $root meas switch.tcl]
+source [file join $root meas stability.tcl]
+
+# Log text helpers
+proc case_text {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+proc values_of_text {text} {
+    set path [file join [temporaryDirectory] case_[pid].log]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set values [measlib::read_log $path]
+    file delete $path
+    return $values
+}
+proc case_values {name} {
+    return [values_of_text [case_text $name]]
+}
+proc figure {figures name} {
+    return [dict get $figures $name]
+}
+
+# ----------------------------------------------------------------------------
+# S-parameter figures
+# ----------------------------------------------------------------------------
+
+test sparam-ideal-1 {ideal lattice differs by exactly 180 degrees} -body {
+    set figures [sparam::figures [case_values ideal_lattice.log]]
+    list [expr {[figure $figures phase_err_deg] < 1e-6}] \
+         [expr {abs([figure $figures gain_diff_db]) < 1e-9}] \
+         [expr {abs([figure $figures s21_min_db]) < 1e-9}] \
+         [expr {[figure $figures phase_err_wide_deg] < 1e-6}]
+} -result {1 1 1 1}
+
+test sparam-ideal-2 {ideal lattice reads its known phase at 5 GHz} -body {
+    set measures [measlib::require [case_values ideal_lattice.log] {s21_deg_s0_f5000 s21_deg_s1_f5000}]
+    list [format %.6f [dict get $measures s21_deg_s0_f5000]] [format %.6f [dict get $measures s21_deg_s1_f5000]]
+} -result {-90.000000 90.000000}
+
+test sparam-ideal-3 {known error of three degrees at 5 GHz} -body {
+    set values [case_values three_degrees.log]
+    list [format %.6f [sparam::phase_error_at $values 5000]] \
+         [format %.6f [figure [sparam::figures $values] phase_err_deg]]
+} -result {3.000000 3.000000}
+
+test sparam-order-1 {swapped state order flips the sign} -body {
+    set text [case_text three_degrees.log]
+    set swapped [string map {_s0_ _s1_ _s1_ _s0_} $text]
+    list [format %.6f [sparam::phase_error_at [values_of_text $text] 5000]] \
+         [format %.6f [sparam::phase_error_at [values_of_text $swapped] 5000]]
+} -result {3.000000 -3.000000}
+
+test sparam-scale-1 {hand-computed mismatched lattice at 2 GHz} -body {
+    # Za = j64, Zb = -j400 and 60 ohm terminations give |S21| = 27840 / 35483.4.
+    set measures [measlib::require [case_values mismatched_lattice.log] {s21_db_s0_f2000}]
+    expr {abs([dict get $measures s21_db_s0_f2000] - (-2.1071)) < 1e-3}
+} -result 1
+
+test sparam-scale-2 {S-parameters doubled are caught} -body {
+    sparam::figures [case_values doubled_lattice.log]
+} -returnCodes error -match glob -result {*above 0 dB*}
+
+test sparam-scale-3 {doubled transmission misses the known answer} -body {
+    set measures [measlib::require [case_values doubled_lattice.log] {s21_db_s0_f2000}]
+    expr {abs([dict get $measures s21_db_s0_f2000] - (-2.1071)) < 1e-3}
+} -result 0
+
+test sparam-worst-1 {unequal errors give one worst value in both orders} -body {
+    set first  [sparam::figures [case_values unequal_errors.log]]
+    set second [sparam::figures [case_values unequal_errors_reversed.log]]
+    list [format %.6f [figure $first phase_err_deg]]  [format %.6f [figure $second phase_err_deg]] \
+         [format %.6f [figure $first gain_diff_db]]   [format %.6f [figure $second gain_diff_db]] \
+         [format %.6f [figure $first s21_min_db]]     [format %.6f [figure $second s21_min_db]]
+} -result {4.000000 4.000000 0.700000 0.700000 -0.700000 -0.700000}
+
+test sparam-truncated-1 {truncated output fails} -body {
+    set text [case_text ideal_lattice.log]
+    sparam::figures [values_of_text [string range $text 0 [expr {[string length $text] / 2}]]]
+} -returnCodes error -match regexp -result {missing measure|unparsed value}
+
+test sparam-twice-1 {a measure printed twice fails} -body {
+    set text [case_text ideal_lattice.log]
+    append text "s21_deg_s1_f5000    = 9.000000000e+01\n"
+    sparam::figures [values_of_text $text]
+} -returnCodes error -match glob -result {*printed 2 times*}
+
+test sparam-radians-1 {a phase in radians is caught} -body {
+    set text [string map {"phase_unit_deg      = 9.000000000e+01" "phase_unit_deg      = 1.570796327e+00"} \
+        [case_text ideal_lattice.log]]
+    sparam::figures [values_of_text $text]
+} -returnCodes error -match glob -result {*not in degrees*}
+
+test sparam-failed-1 {a failed measure fails the read} -body {
+    set text [case_text ideal_lattice.log]
+    append text " meas ac s21_db_s0_f1000 find s21_db at=1.000000e+09 failed!\n"
+    values_of_text $text
+} -returnCodes error -match glob -result {*failed measure*}
+
+test sparam-garbled-1 {a garbled value fails} -body {
+    set text [string map {"s21_db_s0_f3000     = 0.000000000e+00" "s21_db_s0_f3000     = nan"} \
+        [case_text ideal_lattice.log]]
+    sparam::figures [values_of_text $text]
+} -returnCodes error -match glob -result {*unparsed value*}
+
+test measlib-wrap-1 {wrap across the phase cut, both orders} -body {
+    list [format %.3f [measlib::wrap_difference -1.5 179.0]] [format %.3f [measlib::wrap_difference 179.0 -1.5]]
+} -result {-0.500 0.500}
+
+test measlib-missing-1 {a missing log fails} -body {
+    measlib::read_log [file join $cases no_such.log]
+} -returnCodes error -match glob -result {*no log*}
+
+# ----------------------------------------------------------------------------
+# Noise figure
+# ----------------------------------------------------------------------------
+
+# Added input noise of a matched pad of loss L at temperature T is 4 k T (L - 1) 100 ohm.
+proc pad_values {loss kelvin} {
+    set density [expr {4.0 * 1.380649e-23 * $kelvin * ($loss - 1.0) * 100.0}]
+    return [values_of_text [format "inoise_v2_s0 = %.9e\ninoise_v2_s1 = %.9e\n" $density $density]]
+}
+
+test noise-pad-1 {pad of loss 2 reads F = 2 at 290 K} -body {
+    set figure [figure [noise::figures [pad_values 2.0 290.0]] nf_db]
+    expr {abs(pow(10.0, $figure / 10.0) - 2.0) < 1e-6}
+} -result 1
+
+test noise-pad-2 {pad of loss 4 reads 1 + 3 x 358 / 290 at 85 C} -body {
+    set figure [figure [noise::figures [pad_values 4.0 358.0]] nf_db]
+    expr {abs(pow(10.0, $figure / 10.0) - (1.0 + 3.0 * 358.0 / 290.0)) < 1e-6}
+} -result 1
+
+test noise-worst-1 {worse state in both orders} -body {
+    set low  [expr {4.0 * 1.380649e-23 * 290.0 * 100.0}]
+    set high [expr {3.0 * $low}]
+    set first  [noise::figures [values_of_text "inoise_v2_s0 = $low\ninoise_v2_s1 = $high\n"]]
+    set second [noise::figures [values_of_text "inoise_v2_s0 = $high\ninoise_v2_s1 = $low\n"]]
+    list [format %.6f [figure $first nf_db]] [format %.6f [figure $second nf_db]]
+} -result {6.020600 6.020600}
+
+test noise-missing-1 {one state missing fails} -body {
+    noise::figures [values_of_text "inoise_v2_s0 = 1e-18\n"]
+} -returnCodes error -match glob -result {*missing measure inoise_v2_s1*}
+
+# The pad deck runs in ngspice, so the bench's own way of taking the noise is
+# held to the same known answer. A missing ngspice fails these cases.
+proc pad_run {celsius} {
+    set folder [file join [temporaryDirectory] pad_[pid]_$celsius]
+    file mkdir $folder
+    set channel [open [file join $::cases pad_noise.sp] r]
+    set deck [read $channel]
+    close $channel
+    set deck [string map [list "\n.control" "\n.temp $celsius\n.control"] $deck]
+    set channel [open [file join $folder pad.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    set log [file join $folder pad.log]
+    exec ngspice -b [file join $folder pad.sp] > $log 2>@1
+    set figures [noise::figures [measlib::read_log $log]]
+    file delete -force $folder
+    return [expr {pow(10.0, [dict get $figures nf_db] / 10.0)}]
+}
+
+test noise-pad-ngspice-1 {ngspice pad of loss 2 reads F = 2 at 290 K} -body {
+    expr {abs([pad_run 16.85] - 2.0) < 1e-4}
+} -result 1
+
+test noise-pad-ngspice-2 {ngspice pad of loss 2 reads 1 + 358 / 290 at 85 C} -body {
+    expr {abs([pad_run 85] - (1.0 + 358.15 / 290.0)) < 1e-4}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Switch transient
+# ----------------------------------------------------------------------------
+
+# Window phases: state 0 at 30 degrees, state 1 at 210, and one late window
+# 1.5 degrees off after the rising edge.
+proc switch_text {rise fall {late 1.5}} {
+    set text [format "state_rise_s = %s\nstate_fall_s = %s\nsupply_power_w = 0.0343\n" $rise $fall]
+    for {set window 0} {$window < 77} {incr window} {
+        set start [expr {1.0 + 0.5 * $window}]
+        set phase 30.0
+        if {$start >= 10.0 && $start < 25.0} {
+            set phase 210.0
+        }
+        if {$start == 15.0} {
+            set phase [expr {$phase + $late}]
+        }
+        set radians [expr {$phase * acos(-1.0) / 180.0}]
+        append text [format "tone_i_w%d = %.9e\ntone_q_w%d = %.9e\n" \
+            $window [expr {cos($radians)}] $window [expr {-sin($radians)}]]
+    }
+    return $text
+}
+
+test switch-known-1 {known flip, settling and power} -body {
+    set figures [switch::figures [values_of_text [switch_text 10e-9 25e-9]]]
+    list [format %.6f [figure $figures flip_deg]] [format %.6f [figure $figures settle_err_deg]] \
+         [format %.3f [figure $figures power_mw]]
+} -result {180.000000 1.500000 34.300}
+
+test switch-sign-1 {late window on either side gives one settling error} -body {
+    set first  [switch::figures [values_of_text [switch_text 10e-9 25e-9 1.5]]]
+    set second [switch::figures [values_of_text [switch_text 10e-9 25e-9 -1.5]]]
+    list [format %.6f [figure $first settle_err_deg]] [format %.6f [figure $second settle_err_deg]]
+} -result {1.500000 1.500000}
+
+test switch-edges-1 {swapped edges fail} -body {
+    switch::figures [values_of_text [switch_text 25e-9 10e-9]]
+} -returnCodes error -match glob -result {*do not fit*}
+
+test switch-truncated-1 {truncated transient fails} -body {
+    set text [switch_text 10e-9 25e-9]
+    switch::figures [values_of_text [string range $text 0 [expr {[string length $text] / 3}]]]
+} -returnCodes error -match regexp -result {missing measure|unparsed value}
+
+test switch-power-1 {power of the wrong sign fails} -body {
+    set text [string map {"supply_power_w = 0.0343" "supply_power_w = -0.0343"} [switch_text 10e-9 25e-9]]
+    switch::figures [values_of_text $text]
+} -returnCodes error -match glob -result {*not drawn*}
+
+# ----------------------------------------------------------------------------
+# Stability
+# ----------------------------------------------------------------------------
+
+# Forty-seven points from 0.1 to 20 GHz with dips at two points.
+proc stability_text {dips {count 47} {skip -1}} {
+    set text ""
+    for {set point 0} {$point < $count} {incr point} {
+        if {$point == $skip} {
+            continue
+        }
+        set frequency [expr {0.1e9 * pow(200.0, double($point) / ($count - 1))}]
+        set factor 3.0
+        set delta 0.2
+        if {[dict exists $dips $point]} {
+            lassign [dict get $dips $point] factor delta
+        }
+        append text [format "stab_freq_i%d = %.9e\nk_dm_i%d = %.9e\ndelta_dm_i%d = %.9e\nk_cm_i%d = %.9e\ndelta_cm_i%d = %.9e\n" \
+            $point $frequency $point $factor $point $delta $point 5.0 $point 0.1]
+    }
+    return $text
+}
+
+test stability-worst-1 {unequal dips give one worst value in both orders} -body {
+    set first  [stability::figures [values_of_text [stability_text {3 {1.2 0.6} 40 {1.5 0.9}}]]]
+    set second [stability::figures [values_of_text [stability_text {3 {1.5 0.9} 40 {1.2 0.6}}]]]
+    list [figure $first k_min] [figure $second k_min] [figure $first delta_max] [figure $second delta_max]
+} -result {1.2 1.2 0.9 0.9}
+
+test stability-gap-1 {a missing sweep point fails} -body {
+    stability::figures [values_of_text [stability_text {} 47 20]]
+} -returnCodes error -match glob -result {*beyond a gap*}
+
+test stability-span-1 {a short sweep fails} -body {
+    stability::figures [values_of_text [stability_text {} 30]]
+} -returnCodes error -match glob -result {*fewer than*}
+
+cleanupTests
