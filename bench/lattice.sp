@@ -42,21 +42,22 @@ RLOAD_N  BN  0  80
 set units=degrees
 
 * EMF_diff is 2, so Sdd21 = Vout_diff and Sdd11 = Vin_diff - 1.
-let state = 0
-while state < 2
-  if state = 1
+* The state is a shell variable, because a vector made before the first
+* analysis is not seen from the analysis plots.
+foreach state 0 1
+  if $state = 1
     alterparam state_sel = 1
     reset
   end
   ac lin 91 1e9 10e9
 
-  let s21        = v(bp) - v(bn)
-  let s11        = v(ap) - v(an) - 1
+  let s21         = v(bp) - v(bn)
+  let s11         = v(ap) - v(an) - 1
   let s21_db_all  = db(s21)
   let s21_deg_all = ph(s21)
   let s11_db_all  = db(s11)
 
-  if state = 0
+  if $state = 0
     let phase_unit_deg = ph(j(1))
     print phase_unit_deg
   end
@@ -65,13 +66,11 @@ while state < 2
   while k < 91
     let fmhz = 1000 + 100 * k
     let fhz  = fmhz * 1e6
-    meas ac s21_db_s{$&state}_f$&fmhz  find s21_db_all  at=$&fhz
-    meas ac s21_deg_s{$&state}_f$&fmhz find s21_deg_all at=$&fhz
-    meas ac s11_db_s{$&state}_f$&fmhz  find s11_db_all  at=$&fhz
+    meas ac s21_db_s{$state}_f$&fmhz  find s21_db_all  at=$&fhz
+    meas ac s21_deg_s{$state}_f$&fmhz find s21_deg_all at=$&fhz
+    meas ac s11_db_s{$state}_f$&fmhz  find s11_db_all  at=$&fhz
     let k = k + 1
   end
-
-  let state = state + 1
 end
 .endc
 

@@ -9,10 +9,10 @@
 * drawn core
 XCORE  AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS  lattice_core
 
-* arm coils, equal by construction
-XCOIL_S1  S1A  S1B  coil  l=2n
-XCOIL_S2  S2A  S2B  coil  l=2n
-XCOIL_X1  X1A  X1B  coil  l=2n
-XCOIL_X2  X2A  X2B  coil  l=2n
+* arm coils, 1.8 nH, equal by construction
+XCOIL_S1  S1A  S1B  coil  l=1.8n
+XCOIL_S2  S2A  S2B  coil  l=1.8n
+XCOIL_X1  X1A  X1B  coil  l=1.8n
+XCOIL_X2  X2A  X2B  coil  l=1.8n
 
 .ends lattice

@@ -29,67 +29,72 @@ XWIRE_GCRS  GATE_CROSS   VSS  cparasitic  c=10f
 XWIRE_SBAR  STATE_BAR    VSS  cparasitic  c=2f
 
 * ----------------------------------------------------------------------------
-* Gate resistors, 4.2 kOhm typical, 3.8 kOhm at bcs
+* Gate resistors, 6.2 kOhm typical, 5.6 kOhm at bcs
 * ----------------------------------------------------------------------------
 
-* Each on gate must float above 2 GHz (0.24 pF is 330 ohm there), and the gate
-* time constant must stay near 1 ns for settling.
-XGATE_S1A  GATE_SERIES  GS1A  VSS  rppd  w=0.5u  l=8u  b=0
-XGATE_S1B  GATE_SERIES  GS1B  VSS  rppd  w=0.5u  l=8u  b=0
-XGATE_S2A  GATE_SERIES  GS2A  VSS  rppd  w=0.5u  l=8u  b=0
-XGATE_S2B  GATE_SERIES  GS2B  VSS  rppd  w=0.5u  l=8u  b=0
-XGATE_X1A  GATE_CROSS   GX1A  VSS  rppd  w=0.5u  l=8u  b=0
-XGATE_X1B  GATE_CROSS   GX1B  VSS  rppd  w=0.5u  l=8u  b=0
-XGATE_X2A  GATE_CROSS   GX2A  VSS  rppd  w=0.5u  l=8u  b=0
-XGATE_X2B  GATE_CROSS   GX2B  VSS  rppd  w=0.5u  l=8u  b=0
+* Each on gate must float above 2 GHz (0.21 pF is 380 ohm there). Its loss
+* through the gate falls as Rg rises, while settling takes about 1.5 Rg Cg,
+* which is 2.2 ns at wcs.
+XGATE_S1A  GATE_SERIES  GS1A  VSS  rppd  w=0.5u  l=12u  b=0
+XGATE_S1B  GATE_SERIES  GS1B  VSS  rppd  w=0.5u  l=12u  b=0
+XGATE_S2A  GATE_SERIES  GS2A  VSS  rppd  w=0.5u  l=12u  b=0
+XGATE_S2B  GATE_SERIES  GS2B  VSS  rppd  w=0.5u  l=12u  b=0
+XGATE_X1A  GATE_CROSS   GX1A  VSS  rppd  w=0.5u  l=12u  b=0
+XGATE_X1B  GATE_CROSS   GX1B  VSS  rppd  w=0.5u  l=12u  b=0
+XGATE_X2A  GATE_CROSS   GX2A  VSS  rppd  w=0.5u  l=12u  b=0
+XGATE_X2B  GATE_CROSS   GX2B  VSS  rppd  w=0.5u  l=12u  b=0
 
 * ----------------------------------------------------------------------------
-* Switches, 150 um in 40 fingers
+* Switches, 130 um in 34 fingers
 * ----------------------------------------------------------------------------
 
-* Ron is 4.3 ohm at tt and 5.9 ohm at slow_hot. Off, each switch gives about
-* 27 fF across and 40 fF of drain junction to VSS.
+* Ron is 4.9 ohm at tt and 6.8 ohm at slow_hot. Off, each switch gives about
+* 23 fF across and 34 fF of drain junction to VSS. A wider switch buys little
+* Ron, since the coil's 4.7 ohm and the gate loss dominate, and its junctions
+* cost input match.
 
 * series arm 1, AP to BP
-XSWITCH_S1A  AP  GS1A  S1A  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
-XSWITCH_S1B  BP  GS1B  S1B  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+XSWITCH_S1A  AP  GS1A  S1A  VSS  sg13_lv_nmos  w=130u  l=0.13u  ng=34
+XSWITCH_S1B  BP  GS1B  S1B  VSS  sg13_lv_nmos  w=130u  l=0.13u  ng=34
 
 * series arm 2, AN to BN
-XSWITCH_S2A  AN  GS2A  S2A  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
-XSWITCH_S2B  BN  GS2B  S2B  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+XSWITCH_S2A  AN  GS2A  S2A  VSS  sg13_lv_nmos  w=130u  l=0.13u  ng=34
+XSWITCH_S2B  BN  GS2B  S2B  VSS  sg13_lv_nmos  w=130u  l=0.13u  ng=34
 
 * cross arm 1, AP to BN
-XSWITCH_X1A  AP  GX1A  X1A  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
-XSWITCH_X1B  BN  GX1B  X1B  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+XSWITCH_X1A  AP  GX1A  X1A  VSS  sg13_lv_nmos  w=130u  l=0.13u  ng=34
+XSWITCH_X1B  BN  GX1B  X1B  VSS  sg13_lv_nmos  w=130u  l=0.13u  ng=34
 
 * cross arm 2, AN to BP
-XSWITCH_X2A  AN  GX2A  X2A  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
-XSWITCH_X2B  BP  GX2B  X2B  VSS  sg13_lv_nmos  w=150u  l=0.13u  ng=40
+XSWITCH_X2A  AN  GX2A  X2A  VSS  sg13_lv_nmos  w=130u  l=0.13u  ng=34
+XSWITCH_X2B  BP  GX2B  X2B  VSS  sg13_lv_nmos  w=130u  l=0.13u  ng=34
 
 * ----------------------------------------------------------------------------
-* Switch MIMs, 50 fF each
+* Switch MIMs, 20 fF each
 * ----------------------------------------------------------------------------
 
-* Cmim plus Coff is about 77 fF, and two in series give the 38 fF arm
-* capacitor. The bottom plate faces the island, which keeps it off the port.
-XMIM_S1A  AP  S1A  cap_cmim  w=5.75u  l=5.75u
-XMIM_S1B  BP  S1B  cap_cmim  w=5.75u  l=5.75u
-XMIM_S2A  AN  S2A  cap_cmim  w=5.75u  l=5.75u
-XMIM_S2B  BN  S2B  cap_cmim  w=5.75u  l=5.75u
-XMIM_X1A  AP  X1A  cap_cmim  w=5.75u  l=5.75u
-XMIM_X1B  BN  X1B  cap_cmim  w=5.75u  l=5.75u
-XMIM_X2A  AN  X2A  cap_cmim  w=5.75u  l=5.75u
-XMIM_X2B  BP  X2B  cap_cmim  w=5.75u  l=5.75u
+* Cmim plus Coff is about 43 fF, and two in series give a 21 fF arm
+* capacitor. The island's own 54 fF to VSS and the port capacitance make up
+* the rest of the cross capacitance. The bottom plate faces the island, which
+* keeps it off the port.
+XMIM_S1A  AP  S1A  cap_cmim  w=3.6u  l=3.6u
+XMIM_S1B  BP  S1B  cap_cmim  w=3.6u  l=3.6u
+XMIM_S2A  AN  S2A  cap_cmim  w=3.6u  l=3.6u
+XMIM_S2B  BN  S2B  cap_cmim  w=3.6u  l=3.6u
+XMIM_X1A  AP  X1A  cap_cmim  w=3.6u  l=3.6u
+XMIM_X1B  BN  X1B  cap_cmim  w=3.6u  l=3.6u
+XMIM_X2A  AN  X2A  cap_cmim  w=3.6u  l=3.6u
+XMIM_X2B  BP  X2B  cap_cmim  w=3.6u  l=3.6u
 
 * bottom plates
-XPLATE_S1A  S1A  VSS  cparasitic  c=5f
-XPLATE_S1B  S1B  VSS  cparasitic  c=5f
-XPLATE_S2A  S2A  VSS  cparasitic  c=5f
-XPLATE_S2B  S2B  VSS  cparasitic  c=5f
-XPLATE_X1A  X1A  VSS  cparasitic  c=5f
-XPLATE_X1B  X1B  VSS  cparasitic  c=5f
-XPLATE_X2A  X2A  VSS  cparasitic  c=5f
-XPLATE_X2B  X2B  VSS  cparasitic  c=5f
+XPLATE_S1A  S1A  VSS  cparasitic  c=2f
+XPLATE_S1B  S1B  VSS  cparasitic  c=2f
+XPLATE_S2A  S2A  VSS  cparasitic  c=2f
+XPLATE_S2B  S2B  VSS  cparasitic  c=2f
+XPLATE_X1A  X1A  VSS  cparasitic  c=2f
+XPLATE_X1B  X1B  VSS  cparasitic  c=2f
+XPLATE_X2A  X2A  VSS  cparasitic  c=2f
+XPLATE_X2B  X2B  VSS  cparasitic  c=2f
 
 * ----------------------------------------------------------------------------
 * Island discharge, 20 kOhm typical

@@ -2,64 +2,29 @@
 # make_cases.tcl    Writes the measure-log cases of the tcltest suite
 # ============================================================================
 
-# Every .log file in this folder except the ngspice decks is written by this
-# script, from closed forms, and is committed with it. Run it from any folder.
+# Every .log file in this folder is written by this script from the ideal
+# lattice of meas/lattice_equations.tcl, and is committed with it.
 
 source [file join [file dirname [info script]] .. .. meas sparam.tcl]
+source [file join [file dirname [info script]] .. .. meas lattice_equations.tcl]
 
 set folder [file dirname [info script]]
 set pi     [expr {acos(-1.0)}]
 
-# Complex helpers on {re im}
-proc complex_divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] \
-                 [expr {($ai * $br - $ar * $bi) / $denominator}]]
-}
-proc complex_multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-proc complex_add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-proc complex_subtract {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-proc decibels {a} {
-    set magnitude [expr {hypot([lindex $a 0], [lindex $a 1])}]
-    if {$magnitude < 1e-10} {
-        return -200.0
-    }
-    return [expr {20.0 * log10($magnitude)}]
-}
-proc degrees {a} {
-    return [expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / acos(-1.0)}]
+# Lattice between equal terminations
+# The ideal lattice of the equation script, with the termination as its r0.
+proc lattice_case {inductance capacitance termination mhz state} {
+    set elements [lattice::elements [list kind ideal r0 $termination l $inductance c $capacitance]]
+    set result [lattice::sparameters $elements $state [expr {$mhz * 1e6}]]
+    return [list [dict get $result s21] [dict get $result s11]]
 }
 
-# Lattice between equal terminations
-# S11 = (Za Zb - R^2) / ((Za + R)(Zb + R)) and S21 = R (Zb - Za) / ((Za + R)(Zb + R)),
-# with Za the series arm and Zb the cross arm; state 1 swaps the arms.
-proc lattice_case {inductance capacitance termination mhz state} {
-    set omega [expr {2.0 * acos(-1.0) * $mhz * 1e6}]
-    set inductive  [list 0.0 [expr {$omega * $inductance}]]
-    set capacitive [list 0.0 [expr {-1.0 / ($omega * $capacitance)}]]
-    if {$state == 0} {
-        set series $inductive
-        set cross  $capacitive
-    } else {
-        set series $capacitive
-        set cross  $inductive
+# Decibels with a floor for the exact all-pass zero
+proc decibels {a} {
+    if {[lattice::magnitude $a] < 1e-10} {
+        return -200.0
     }
-    set resistance  [list $termination 0.0]
-    set denominator [complex_multiply [complex_add $series $resistance] [complex_add $cross $resistance]]
-    set reflection  [complex_divide [complex_subtract [complex_multiply $series $cross] \
-                         [complex_multiply $resistance $resistance]] $denominator]
-    set transmission [complex_divide [complex_multiply $resistance [complex_subtract $cross $series]] $denominator]
-    return [list $transmission $reflection]
+    return [lattice::decibels $a]
 }
 
 # Write one case log
@@ -72,7 +37,7 @@ proc write_case {name inductance capacitance termination {offsets {}} {scale 1.0
         foreach mhz [sparam::grid] {
             lassign [lattice_case $inductance $capacitance $termination $mhz $state] transmission reflection
             set gain  [expr {[decibels $transmission] + 20.0 * log10($scale)}]
-            set phase [degrees $transmission]
+            set phase [lattice::degrees $transmission]
             set match [expr {[decibels $reflection] + 20.0 * log10($scale)}]
             if {$state == 1 && [dict exists $offsets $mhz]} {
                 lassign [dict get $offsets $mhz] phase_offset gain_offset
