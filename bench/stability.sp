@@ -10,12 +10,8 @@
 VDD     VDD     0       {vdd}
 IBENCH  VDD     IBIAS   100u
 
-XBIAS   IBIAS   VBN     VCAS    VBP     VBS     VDD     0       bias
-XLNA    INP     INN     OUTP    OUTN    VBN     VCAS    VBP     VDD     0   lna
-
-* buffer sink reference load
-XSINK   SINK    VBS     0       0       sg13_lv_nmos  w=5u  l=0.5u  ng=1
-VSINK   VDD     SINK    0
+XBIAS   IBIAS   VCAS    VBP     VBS     VDD     0       bias
+XLNA    INP     INN     OUTP    OUTN    VCAS    VBP     VDD     0       lna
 
 * port 1, two 50 ohm sources
 V1P     S1P     0       dc 0    ac 1 0

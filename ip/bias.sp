@@ -2,29 +2,38 @@
 * bias.sp    Bias mirror for the LNA and the buffer sink
 * ============================================================================
 
-* Every leg is fed from the bench current or from the supply through RT, so the
-* network has no state without current and needs no start-up circuit.
+* A replica loop holds the PMOS reference XMPD at 100 uA with its drain at the
+* VBS level, so every PMOS on VBP (bleed, VCAS feed, VBS feed) copies it with
+* nearly its own drain voltage at every corner. The loop compares PY with
+* IBIAS, whose diode is half of the VBS diode at the same current density.
 
-.subckt bias IBIAS VBN VCAS VBP VBS VDD VSS
+.subckt bias IBIAS VCAS VBP VBS VDD VSS
 
-* cascoded replica of one LNA input pair finger, 1/60 of the 6 mA
-XM2R    IBIAS   VCAS    REPL  VSS   sg13_lv_nmos  w=4.1667u  l=0.13u  ng=1
-XM1R    REPL    IBIAS   VSS   VSS   sg13_lv_nmos  w=4.1667u  l=0.13u  ng=1
+* bench current diode, half of the VBS diode
+XMN0    IBIAS   IBIAS   VSS   VSS     sg13_lv_nmos  w=4u      l=0.3u   ng=1
 
-* VBN filter, 10 kOhm into the LNA decoupling
-XRVBN   IBIAS   VBN     VSS   rppd  w=0.5u       l=19.2u
+* PMOS reference, one bleed finger at 100 uA
+XMN1    PY      IBIAS   VSS   VSS     sg13_lv_nmos  w=4u      l=0.3u   ng=1
+XMPD    PY      VBP     VDD   VDD     sg13_lv_pmos  w=3.6u    l=0.18u  ng=1
 
-* bleed reference, 200 uA sink into a diode copy of the bleed
-XM1A    VBP     IBIAS   VSS   VSS   sg13_lv_nmos  w=8.333u   l=0.13u  ng=2
-XMPD    VBP     VBP     VDD   VDD   sg13_lv_pmos  w=10u      l=0.25u  ng=2
+* replica amplifier, drives VBP until PY equals IBIAS
+XMA     AMP_A   PY      TAIL  VSS     sg13_lv_nmos  w=8u      l=0.5u   ng=1
+XMB     VBP     IBIAS   TAIL  VSS     sg13_lv_nmos  w=8u      l=0.5u   ng=1
+XMPA    AMP_A   AMP_A   VDD   VDD     sg13_lv_pmos  w=6u      l=0.5u   ng=1
+XMPB    VBP     AMP_A   VDD   VDD     sg13_lv_pmos  w=6u      l=0.5u   ng=1
+XRT     TAIL    VSS     VSS   rppd    w=0.5u        l=2.88u
 
-* VCAS sits one cascode Vgs above VBP, so the input devices of the LNA and the
-* sink XM1A see nearly the same drain voltage at every corner.
-XRT     VDD     VCAS    VSS   rppd  w=0.5u       l=17.3u
-XMC     VCAS    VCAS    VBP   VSS   sg13_lv_nmos  w=1u       l=0.13u  ng=1
+* loop compensation, 2 pF on VBP
+XCVBP   VBP     VDD     cap_cmim      w=36.5u       l=36.5u
+XCBVBP  VDD     VSS     cparasitic    c=14f
 
-* buffer sink reference, about 200 uA
-XMPS    VBS     VBP     VDD   VDD   sg13_lv_pmos  w=10u      l=0.25u  ng=2
-XMBS    VBS     VBS     VSS   VSS   sg13_lv_nmos  w=5u       l=0.5u   ng=1
+* VCAS, cascode replica on 7 kOhm, cascode source near 0.3 V
+XMPC    VCAS    VBP     VDD   VDD     sg13_lv_pmos  w=1.8u    l=0.18u  ng=1
+XMC     VCAS    VCAS    VCS   VSS     sg13_lv_nmos  w=1.4u    l=0.13u  ng=1
+XRC     VCS     VSS     VSS   rppd    w=0.5u        l=13.46u
+
+* buffer sink reference, two reference fingers into the VBS diode
+XMPS    VBS     VBP     VDD   VDD     sg13_lv_pmos  w=7.2u    l=0.18u  ng=2
+XMBS    VBS     VBS     VSS   VSS     sg13_lv_nmos  w=8u      l=0.3u   ng=2
 
 .ends bias

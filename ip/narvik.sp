@@ -5,10 +5,10 @@
 .subckt narvik INP INN OUTP OUTN STATE IBIAS VDD VSS
 
 * bias network
-XBIAS     IBIAS VBN VCAS VBP VBS VDD VSS                     bias
+XBIAS     IBIAS VCAS VBP VBS VDD VSS                         bias
 
 * low-noise amplifier
-XLNA      INP INN LATTICE_AP LATTICE_AN VBN VCAS VBP VDD VSS lna
+XLNA      INP INN LATTICE_AP LATTICE_AN VCAS VBP VDD VSS     lna
 
 * phase bit
 XLATTICE  LATTICE_AP LATTICE_AN LATTICE_BP LATTICE_BN STATE VDD VSS lattice
