@@ -271,4 +271,56 @@ test stability-span-1 {a short sweep fails} -body {
     stability::figures [values_of_text [stability_text {} 30]]
 } -returnCodes error -match glob -result {*fewer than*}
 
+# ----------------------------------------------------------------------------
+# Start-up and supply step
+# ----------------------------------------------------------------------------
+
+source [file join $root meas startup.tcl]
+
+# Every node ramps to 0.5 V by sample 9, steps by 10 mV, and the node named
+# in overshoots passes its new value by the given millivolts at 20 ns.
+proc startup_text {overshoots {drop {}}} {
+    set text ""
+    foreach node $startup::nodes {
+        if {$node ne $drop} {
+            append text "start_op_$node = 0.5\n"
+        }
+        for {set sample 0} {$sample < 150} {incr sample} {
+            if {$sample < 9} {
+                set value [expr {0.5 * ($sample + 1) / 10.0}]
+            } elseif {$sample < 50} {
+                set value 0.5
+            } else {
+                set value 0.51
+                if {$sample == 60 && [dict exists $overshoots $node]} {
+                    set value [expr {0.51 + [dict get $overshoots $node] / 1000.0}]
+                }
+            }
+            append text [format "start_%s_t%d = %.9e\n" $node $sample $value]
+        }
+    }
+    return $text
+}
+
+test startup-known-1 {known settling, end point and overshoot} -body {
+    set figures [startup::figures [values_of_text [startup_text {vbs 1.0}]]]
+    list [format %.3f [figure $figures startup_settle_us]] [format %.6f [figure $figures startup_error_pct]] \
+         [format %.3f [figure $figures step_overshoot_pct]]
+} -result {1.000 0.000000 10.000}
+
+test startup-worst-1 {unequal overshoots give one worst value in both orders} -body {
+    set first  [startup::figures [values_of_text [startup_text {vbp 2.0 src 0.5}]]]
+    set second [startup::figures [values_of_text [startup_text {vbp 0.5 src 2.0}]]]
+    list [format %.3f [figure $first step_overshoot_pct]] [format %.3f [figure $second step_overshoot_pct]]
+} -result {20.000 20.000}
+
+test startup-missing-1 {a missing operating point fails} -body {
+    startup::figures [values_of_text [startup_text {} vcas]]
+} -returnCodes error -match glob -result {*missing measure start_op_vcas*}
+
+test startup-truncated-1 {truncated start-up fails} -body {
+    set text [startup_text {}]
+    startup::figures [values_of_text [string range $text 0 [expr {[string length $text] / 2}]]]
+} -returnCodes error -match regexp -result {missing measure|unparsed value}
+
 cleanupTests
