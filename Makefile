@@ -3,19 +3,27 @@
 # ============================================================================
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := sparam noise switch stability lattice
+BENCHES  := sparam noise switch stability lattice startup
 CORNERS  := tt slow_hot slow_cold fast_cold
+CROSSINGS := fast_hot slow_cold_bcs fast_cold_wcs
 CORNER   ?= tt
 
-.PHONY: all benches corners table test unit signoff cases clean
+.PHONY: all benches corners crossings table test unit signoff cases plots clean
 
 # main job: every bench at one corner, then the table
 all: benches table
 
+# A missed row is a result and the loop goes on; a bench that cannot run
+# (exit code 2, or a row not measured) stops it.
 benches:
+	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench at $(CORNER)"; \
-	    signoff sim signoff/narvik.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	    log=build/benches/$$bench.$(CORNER).txt; \
+	    signoff sim signoff/narvik.toml $$bench --corner $(CORNER) --samples 0 > $$log 2>&1; \
+	    status=$$?; \
+	    grep -v '^[a-z]* $(CORNER): ' $$log; \
+	    if [ $$status -gt 1 ] || grep -q 'not measured' $$log; then exit 1; fi; \
 	done
 
 # every bench at every corner, for the datasheet
@@ -23,6 +31,19 @@ corners:
 	@for corner in $(CORNERS); do \
 	    $(MAKE) --no-print-directory benches CORNER=$$corner || exit 1; \
 	    tclsh meas/results_table.tcl build/results_$$corner.md $$corner; \
+	done
+
+# corner crossings inside the specification's ranges, outside CI
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(BENCHES); do \
+	        log=build/crossings/$$bench.$$corner.txt; \
+	        signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1; \
+	        status=$$?; \
+	        grep '^row' $$log; \
+	        if [ $$status -gt 1 ] || grep -q 'not measured' $$log; then cat $$log; exit 1; fi; \
+	    done; \
 	done
 
 table:
@@ -43,6 +64,13 @@ signoff:
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# datasheet curves and table from the last sign-off run (needs gnuplot)
+plots:
+	tclsh meas/plots.tcl build/signoff/narvik/spec/sparam/tt_sample_1/run.log \
+	    build/signoff/narvik/spec/switch/tt/run.log doc \
+	    "schematic, tt, mismatch sample 1 of signoff run" "schematic, tt, signoff run"
+	tclsh meas/datasheet_table.tcl README.md
 
 # measure-log cases of the suite
 cases:

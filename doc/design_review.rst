@@ -29,8 +29,9 @@ covers it. Rows are the rows of ``signoff/narvik.toml``, tests are cases of
        device sit across an input resistance near 100 ohm, so Sdd11 reaches
        -3.4 to -5.5 dB against -7 dB.
      - serious
-     - A series input coil LG of about 1 nH per side forms a low-pass section
-       with the pad and the gate.
+     - A series input coil LG of 1.1 nH per side forms a low-pass section with
+       the pad and the gate, and the input device is 300 um so that the gate
+       node stays near 0.45 pF.
      - row ``input_match`` at every corner, both states, 2 to 8 GHz
    * - R2
      - With R0 of 200 ohm differential the LNA's output resistance of R0/2
@@ -61,7 +62,8 @@ covers it. Rows are the rows of ``signoff/narvik.toml``, tests are cases of
      - A feedback MIM sized for 2 GHz leaves the LNA open loop at 0.1 GHz, and
        Rollett K there is 0.42 to 0.51.
      - serious
-     - The feedback loop is closed down to 0.1 GHz, and the common mode is
+     - The feedback is DC-coupled from the cascode drain to the gate, so no
+       MIM sits in the loop and it stays closed at 0.1 GHz. The common mode is
        simulated beside the differential mode.
      - rows ``lna_stability_k`` and ``lna_stability_delta`` at every corner;
        project rows ``lna_stability_k_cm`` and ``lna_stability_delta_cm``
@@ -69,8 +71,9 @@ covers it. Rows are the rows of ``signoff/narvik.toml``, tests are cases of
      - The noise budget was taken at 290 K with typical gains. At slow_hot the
        same chain reaches NF of 5.9 to 6.5 dB against 6.0 dB.
      - serious
-     - Input device current and bleed gm set for slow_hot at 358 K. The noise
-       script has a known-answer test with a matched resistive pad.
+     - The input device carries 6.7 to 6.9 mA a side for 63 mS at slow_hot,
+       and the budget is taken at 358 K. The noise script has a known-answer
+       test with a matched resistive pad, run both in Tcl and through ngspice.
      - row ``noise_figure`` at slow_hot; tests ``noise-pad-*``
    * - R7
      - One deck for both states prints every .meas twice, once on the other
@@ -91,7 +94,8 @@ covers it. Rows are the rows of ``signoff/narvik.toml``, tests are cases of
      - The follower loses 4.6 dB at slow_hot, not 3.8 dB, and current cannot
        buy it back within the power row.
      - minor
-     - The buffer is booked at its simulated loss in the chain budget.
+     - The buffer is booked at its simulated loss, and the LNA's gain, with a
+       series output coil, carries the chain above 0 dB at slow_hot.
      - row ``chain_gain`` at slow_hot
    * - S1
      - Daisy-chained state registers lose a bit to clock skew. Element 1's sdo

@@ -6,8 +6,10 @@ narvik design failures
 ======================
 
 Each note below is a failure met while the first circuit was designed, with
-its cause and the fix taken. Figures are from schematic runs at the corner
-named.
+its cause and the fix taken. Its figures are from schematic runs at the corner
+named, most of them runs of one block in a bench of the designer's own that the
+project does not keep. The figures in README.md come from the project's own
+benches.
 
 1. Bottom-plate estimate
 ------------------------
@@ -55,27 +57,35 @@ The first draft of the buffer tied the kit's bottom-plate pin to the follower
 gate while its bottom-plate load sat on the port. The plates were swapped so
 that the bottom plate faces the port, as its load says.
 
-6. Series output coil in the LNA
---------------------------------
+6. Series output coil inside the LNA's loop
+-------------------------------------------
 
-A 1 nH coil between the LNA's drain and its output MIM restored 7 dB of gain
-at 8 GHz, but Rollett K fell to 0.19 at 12.6 GHz. The coil was removed.
+In the first cut of the LNA the feedback resistor was taken behind the output
+MIM, and a 1 nH coil between the drain and that MIM restored 7 dB of gain at
+8 GHz but put the coil inside the loop, where Rollett K fell to 0.19 at
+12.6 GHz. The second cut takes the feedback at the drain, ahead of a 1.7 nH
+output coil, so the coil tunes out the drain capacitance from outside the
+loop and K stays at 1.22 or more.
 
 7. LNA output level over corners
 --------------------------------
 
-With plain mirrors, the PMOS bleed near 0.4 V of drain voltage and the 0.13 um
-input device both changed their current strongly with drain voltage, and the
-output level drifted by more than the headroom allows. The bias now sets VCAS
-one cascode gate-source voltage above VBP, which holds the input devices and
-the bias sink at nearly the same drain voltage.
+In the first cut, with plain mirrors, the PMOS bleed near 0.4 V of drain
+voltage and the 0.13 um input device both changed their current strongly with
+drain voltage, and the output level, set by the difference of two mirrored
+currents, drifted by more than the headroom allows. Setting VCAS one cascode
+gate-source voltage above VBP held it within 0.3 V. The second cut removed the
+cause, because its DC-coupled feedback lets each input device bias itself at
+its own drain level and the bleed alone sets the current.
 
 8. LNA cascode width
 --------------------
 
 With the cascode narrowed to 200 um, the drain of the input device fell to
 0.12 V at slow_cold, because the VCAS diode's current density no longer
-matched the cascode's. The cascode was returned to the input device's width.
+matched the cascode's. The cascode was returned to the input device's width,
+and when both were widened to 300 um the VCAS replica was tuned again
+(1.4 um on 7 kOhm) for a worst saturation margin of 64 mV.
 
 9. Loop counter named after a node
 ----------------------------------
@@ -122,3 +132,54 @@ The equation script finds it holds only from about 60 to 190 fF per node. At
 200 fF the worst S11 is -15.2, -14.9 and -14.6 dB for arm capacitors of 35,
 37.5 and 40 fF, and with no port capacitance it is -13.0 to -14.8 dB. The
 script prints this table with the verdict on each line.
+
+14. LNA input device and its gate node
+--------------------------------------
+
+The review took 72 mS from a 150 to 170 um device with about 0.25 pF of gate.
+In this kit a 0.13 um NMOS at 6 mA gives 47 mS at 150 um and needs about
+430 um for 72 mS, and its gate-drain overlap is about 0.42 fF/um. With
+AC-coupled feedback and a 400 um device, Miller on the overlap and two
+bottom plates put about 0.8 pF on the gate, Rin fell to about 20 ohm from 5 to
+8 GHz and Sdd11 was -3 to -7 dB at tt. The device is 300 um (63 mS at
+slow_hot), the feedback is DC-coupled and the input MIM is 6 pF.
+
+15. Resistor load beside the bleed
+----------------------------------
+
+The plan's rppd load of about 400 ohm sat in parallel with a PMOS bleed whose
+output resistance is only 300 to 400 ohm near its knee, so the drain saw about
+200 ohm and the gain was near 10 dB at tt. The resistor load was removed, and
+the DC-coupled feedback resistor now sets the drain level.
+
+16. Plain PMOS reference
+------------------------
+
+With the bleed's reference as a plain diode, the bleed lost 15% of its current
+at the slow corners, and 1 um NMOS mirrors moved 2.5% per 100 mV of drain
+voltage. A replica loop now holds the PMOS reference at 100 uA with its drain
+at the VBS level, so every PMOS on VBP copies it at nearly its own drain
+voltage. The LNA current stays within 6.66 to 6.85 mA a side over the four
+corners in the block runs.
+
+17. Replica loop attempts
+-------------------------
+
+A resistor from the reference drain into the old VBN node latched the replica
+loop in a state with no current. A resistive load on the loop's amplifier left
+up to 140 mV of offset, and a 2 um PMOS load pushed its NMOS into triode, with
+VBS 2.8% high at slow_hot. The loop now takes its reference from IBIAS
+directly and has a 6 um by 0.5 um mirror load. The start-up bench holds the
+loop to its operating point after a ramp from zero at every corner.
+
+18. Gate pull-up for bleed headroom
+-----------------------------------
+
+A pull-up resistor on the bleed's gate gave it headroom at the slow corners
+but put the cascode in triode at fast_cold, and it was dropped.
+
+19. Shorter output coil
+-----------------------
+
+A 1.4 nH output coil made the LNA's output more resistive but worsened Sdd11
+at slow_cold to -7.3 dB, so the coil stays at 1.7 nH.

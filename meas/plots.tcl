@@ -2,15 +2,15 @@
 # plots.tcl    Datasheet curves from bench logs, through gnuplot
 # ============================================================================
 
-# Usage: tclsh meas/plots.tcl SPARAM_LOG SWITCH_LOG FOLDER LABEL
-# Writes FOLDER/sparam.png and FOLDER/switch.png. LABEL names the run.
+# Usage: tclsh meas/plots.tcl SPARAM_LOG SWITCH_LOG FOLDER SPARAM_LABEL SWITCH_LABEL
+# Writes FOLDER/sparam.png and FOLDER/switch.png. Each label names its run.
 
 source [file join [file dirname [info script]] sparam.tcl]
 source [file join [file dirname [info script]] switch.tcl]
 
-lassign $argv sparam_log switch_log folder label
-if {$label eq ""} {
-    puts stderr "usage: tclsh meas/plots.tcl SPARAM_LOG SWITCH_LOG FOLDER LABEL"
+lassign $argv sparam_log switch_log folder sparam_label switch_label
+if {$switch_label eq ""} {
+    puts stderr "usage: tclsh meas/plots.tcl SPARAM_LOG SWITCH_LOG FOLDER SPARAM_LABEL SWITCH_LABEL"
     exit 2
 }
 file mkdir $folder
@@ -42,10 +42,10 @@ close $channel
 # gnuplot
 set script [file join $work plots.gp]
 set channel [open $script w]
-puts $channel [string map [list @WORK@ $work @FOLDER@ $folder @LABEL@ $label] {
+puts $channel [string map [list @WORK@ $work @FOLDER@ $folder @SPARAM@ $sparam_label @SWITCH@ $switch_label] {
 set terminal pngcairo size 720,520 font "sans,10"
 set output "@FOLDER@/sparam.png"
-set multiplot layout 2,1 title "narvik chain, @LABEL@"
+set multiplot layout 2,1 title "narvik chain, @SPARAM@"
 set grid
 set xrange [1:10]
 set ylabel "dB"
@@ -61,7 +61,7 @@ plot "@WORK@/sparam.dat" using 1:6 with lines lw 2 title "state 1 - state 0 - 18
 unset multiplot
 
 set output "@FOLDER@/switch.png"
-set title "5 GHz output phase across two state edges, @LABEL@"
+set title "5 GHz output phase across two state edges, @SWITCH@"
 set xrange [0:40]
 set xlabel "time (ns)"
 set ylabel "output phase (deg)"

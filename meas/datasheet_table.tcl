@@ -1,0 +1,112 @@
+# ============================================================================
+# datasheet_table.tcl    Writes the results table of the sign-off run
+# ============================================================================
+
+# Reads build/signoff/narvik after `signoff run signoff/narvik.toml`: each
+# corner's figure from spec/values.csv, limits and status from spec/table.md
+# (whose measured lines stand in the same order), and the rows with no figure
+# from report.json. The table replaces the lines between the two result
+# markers of the file given.
+
+package require json
+package require csv
+
+set target [lindex $argv 0]
+if {$target eq ""} {
+    puts stderr "usage: tclsh meas/datasheet_table.tcl FILE"
+    exit 2
+}
+set folder  build/signoff/narvik
+set corners {tt slow_hot slow_cold fast_cold}
+
+proc read_file {path} {
+    if {![file exists $path]} {
+        puts stderr "datasheet_table: $path is missing"
+        exit 1
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# figures by row and corner, rows in their order
+set figures [dict create]
+set names   {}
+set csv_lines [split [string trim [read_file [file join $folder spec values.csv]]] \n]
+foreach line [lrange $csv_lines 1 end] {
+    lassign [csv::split $line] row where value unit netlist
+    if {$row ni $names} {
+        lappend names $row
+    }
+    dict set figures $row $where [format %.4g $value]
+}
+
+# limits and status of the measured rows, in the same order
+set lines {}
+foreach line [split [read_file [file join $folder spec table.md]] \n] {
+    if {[string match "| *" $line] && ![string match "| Row *" $line] && ![string match "|---*" $line]
+        && ![string match "*| not measured |" $line]} {
+        lappend lines $line
+    }
+}
+if {[llength $lines] != [llength $names]} {
+    puts stderr "datasheet_table: [llength $lines] measured table lines against [llength $names] rows"
+    exit 1
+}
+
+# rows with no figure yet
+set report [json::json2dict [read_file [file join $folder report.json]]]
+set open {}
+foreach item [dict get $report checks spec items] {
+    if {[dict get $item name] ni $names} {
+        lappend open [dict get $item name]
+    }
+}
+
+# table
+set table {}
+lappend table "| row | limit | unit | tt | slow_hot | slow_cold | fast_cold | status |"
+lappend table "|---|---|---|---|---|---|---|---|"
+foreach name $names line $lines {
+    set cells  [lrange [split [string map {"\\|" "!"} $line] |] 1 end-1]
+    set limit  [string trim [lindex $cells 1]]
+    set unit   [string trim [lindex $cells 3]]
+    set status [string trim [lindex $cells 7]]
+    set row "| $name | $limit | $unit |"
+    foreach corner $corners {
+        set value ""
+        if {[dict exists $figures $name $corner]} {
+            set value [dict get $figures $name $corner]
+        } elseif {$corner eq "tt"} {
+            # a mismatch row reports samples, not corners
+            set samples [dict filter [dict get $figures $name] key "tt sample*"]
+            if {[dict size $samples] > 0} {
+                set worst [tcl::mathfunc::max {*}[lmap value [dict values $samples] {expr {abs($value)}}]]
+                set value "[format %.4g $worst], worst of [dict size $samples] samples"
+            }
+        }
+        append row " $value |"
+    }
+    append row " $status |"
+    lappend table $row
+}
+foreach name $open {
+    lappend table "| $name | | | | | | | not built yet |"
+}
+
+# into the file between the markers
+set text [read_file $target]
+set begin "<!-- results begin: written by meas/datasheet_table.tcl -->"
+set end   "<!-- results end -->"
+set first [string first $begin $text]
+set last  [string first $end $text]
+if {$first < 0 || $last < $first} {
+    puts stderr "datasheet_table: $target has no result markers"
+    exit 1
+}
+set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $table \n]\n[string range $text $last end]"
+set channel [open $target w]
+puts -nonewline $channel $text
+close $channel
+puts "datasheet_table: [llength $names] rows into $target"

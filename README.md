@@ -1,0 +1,174 @@
+# narvik
+
+narvik is a 180-degree phase bit for the receive path of a phased-array chip on
+IHP SG13G2 at 1.2 V, for 2 to 8 GHz. A differential resistive-feedback cascode
+LNA drives a switched symmetric lattice, and a source-follower buffer reads the
+lattice into a 100 ohm differential load. The lattice's NMOS switches make it a
+low-pass lattice (series L, cross C) in state 0 and a high-pass lattice (series
+C, cross L) in state 1. Swapping the arm types of a symmetric lattice is the
+same as crossing its output wires, so the two states differ by exactly 180
+degrees at every frequency as long as the four arms and the two switch drivers
+are equal. The chain is differential from a 100 ohm differential source and is
+biased from a 100 uA bench current.
+
+## 1. Block diagram
+
+```
+             IBIAS
+               |
+            [bias]---VCAS,VBP----------+------------------VBS-------+
+                                       |                            |
+INP -[pad]-LG-[ lna ]=6pF=+--[ lattice ]--+=384fF=[ buffer ]=5pF=[pad]-- OUTP
+INN -[pad]-LG-[     ]=6pF=+   4 coils     +  80 ohm to VSS each  [pad]-- OUTN
+                          |   core: 8 switches, 8 Rg,        50 ohm per side
+                 STATE ---+-->[driver] x2 (inside lattice_core)
+```
+
+## 2. Results
+
+Every figure in the table below comes from the schematic, because no block is
+drawn yet. The table is written by `meas/datasheet_table.tcl` from the
+sign-off run `signoff run signoff/narvik.toml` of this commit, which is the run
+that CI makes. Each row is held at the corners that the specification names
+for it, and a blank cell is a corner where the row is not held. On the
+schematic the four arms and the two drivers are exact copies, so the phase and
+gain differences read the print resolution of the measure lines (5e-05 degree)
+and only the 30 mismatch samples at tt show a spread.
+
+<!-- results begin: written by meas/datasheet_table.tcl -->
+| row | limit | unit | tt | slow_hot | slow_cold | fast_cold | status |
+|---|---|---|---|---|---|---|---|
+| phase_difference | at most 6 | deg | 5e-05 | 5e-05 | 5e-05 | 5e-05 | met on the schematic |
+| phase_difference_mismatch | at most 6 | deg | 0.1465, worst of 30 samples |  |  |  | met on the schematic |
+| gain_difference | at most 1 | dB | 0 | 0 | 0 | 0 | met on the schematic |
+| chain_gain | at least 0 | dB |  | 0.6536 |  |  | met on the schematic |
+| input_match | at most -7 | dB | -10.05 | -8.178 | -8.493 | -11.16 | met on the schematic |
+| noise_figure | at most 6 | dB |  | 5.717 |  |  | met on the schematic |
+| settling | at most 2 | deg |  | 0.02547 | 0.02725 |  | met on the schematic |
+| supply_power | at most 40 | mW | 35.97 |  |  |  | met on the schematic |
+| function_typical | at least 174, at most 186 | deg | 180 |  |  |  | met on the schematic |
+| function_corners | at least 174, at most 186 | deg | 180 | 180 | 180 | 180 | met on the schematic |
+| lna_stability_k | at least 1 |  | 1.236 | 1.304 | 1.29 | 1.224 | met on the schematic |
+| lna_stability_delta | at most 1 |  | 0.9467 | 0.9458 | 0.9473 | 0.9474 | met on the schematic |
+| phase_difference_wide | at most 3 | deg | 5e-05 | 5e-05 | 5e-05 | 5e-05 | met on the schematic (stretch) |
+| noise_figure_typical | at most 4.5 | dB | 4.76 |  |  |  | missed on the schematic (stretch) |
+| lna_stability_k_cm | at least 1 |  | 1.28 | 1.377 | 1.338 | 1.25 | met on the schematic |
+| lna_stability_delta_cm | at most 1 |  | 0.9357 | 0.9372 | 0.9376 | 0.9371 | met on the schematic |
+| lattice_equation_phase | at most 0.5 | deg | 0.1324 |  |  |  | met on the schematic |
+| lattice_equation_gain | at most 0.3 | dB | 0.1857 |  |  |  | met on the schematic |
+| startup_time | at most 2 | us | 1.1 | 1.1 | 1.1 | 1 | met on the schematic |
+| startup_point | at most 1 | % | 6.005e-06 | 1.117e-05 | 2.538e-06 | 9.15e-06 | met on the schematic |
+| bias_loop_overshoot | at most 25 | % | 6.09 | 6.292 | 5.402 | 4.468 | met on the schematic |
+| model_agreement | | | | | | | not built yet |
+| logic_bench | | | | | | | not built yet |
+| logic_reset | | | | | | | not built yet |
+| flow_violations | | | | | | | not built yet |
+| flow_setup_slack | | | | | | | not built yet |
+| flow_hold_slack | | | | | | | not built yet |
+<!-- results end -->
+
+The rows named lna_stability_k_cm and after are the project's own. The stretch
+row for the noise figure at tt is missed by 0.26 dB, and like every row that
+is not built or not met it stands in `signoff/pending`.
+
+The curves below are from the same sign-off run. The upper one shows Sdd21 and
+Sdd11 of both states and the phase difference of mismatch sample 1, the
+worst of the 30. The lower one shows the 5 GHz output phase of the switch
+transient at tt in one-nanosecond windows, across a rising state edge at 10 ns
+and a falling one at 25 ns.
+
+![S-parameters of both states](doc/sparam.png)
+
+![Output phase across two state edges](doc/switch.png)
+
+## 3. Set-up and use
+
+Two commands do all the set-up on a machine with ngspice 45, the IHP SG13G2
+kit under PDK_ROOT, tclsh with tcllib, and the signoff command.
+
+| command | what it runs |
+|---|---|
+| `make` | the main job: every bench at the typical corner through `signoff sim`, then a results table in build/results_tt.md |
+| `make test` | the tcltest suite (`tclsh tests/all.tcl`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
+
+Other targets are for designing. `make corners` runs every bench at each of
+the four corners, `make crossings` runs them at the corner crossings of
+`bench/crossings.toml` (fast and hot at low supply, and each process against
+the opposite passives), and `make plots` writes the curves and the results
+table from the last sign-off run. `make plots` needs gnuplot (Debian's
+gnuplot-nox). CI runs `.ci/run`, which installs the Debian packages it uses and
+calls `make test`.
+
+## 4. Sign-off
+
+signoff is a tool that the project needs: its `signoff run` judges the chain
+on transistors against the locked limits in `signoff/narvik.limits.toml`, an
+equal copy of the specification's limits file. Only a last line of SIGNOFF
+PASS is signed off. At this commit the run ends in SIGNOFF OPEN, because every
+row that fails stands in `signoff/pending` with its reason: the model, the
+state register with its flow, the drawn core and the planted faults are not
+built yet, and the corner crossings are not closed.
+
+## 5. Blocks and ports
+
+The table lists one subcircuit a file. The leaf blocks are the cells of
+`signoff/narvik.toml`, and narvik and lattice are included by the decks.
+
+| block | file | ports | contents |
+|---|---|---|---|
+| narvik | ip/narvik.sp | INP INN OUTP OUTN STATE IBIAS VDD VSS | top level, no devices of its own |
+| lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | 1.1 nH series input coil, 6 pF input MIM, 300 um CS NMOS and cascode, PMOS bleed, DC-coupled rppd feedback, 1.7 nH series output coil, 6 pF output MIM |
+| lattice | ip/lattice.sp | AP AN BP BN STATE VDD VSS | lattice_core and four 1.8 nH coils |
+| lattice_core | ip/lattice_core.sp | AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS | eight 130 um switches with 20 fF MIMs, eight 6.2 kOhm gate rppd, eight 20 kOhm island rppd, two drivers |
+| driver | ip/driver.sp | IN OUT VDD VSS | two-inverter chain |
+| bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current, replica loop for the PMOS reference, VCAS replica, VBS diode |
+| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 384 fF coupling MIM, 100 um NMOS follower, 336 um NMOS sink, 5.05 pF output MIM |
+| coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz, series R and oxide C |
+| phase_ctrl | rtl/phase_ctrl.sv | sclk sdi sdo load rst_n state[2:0] | not built yet |
+
+phase_ctrl will shift a 3-bit state in on the rising edge of sclk and copy it
+to the output register on load, and rst_n clears it to state 0. Its sdo is
+launched from a flop on the falling edge of sclk, so that the next element of
+a daisy chain, which samples sdi on the rising edge, keeps half a period of
+hold margin against clock skew between elements.
+
+## 6. Operating conditions
+
+The locked limits hold four corners, and every bench feeds every supply from
+the corner's vdd.
+
+| corner | process | vdd | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| slow_hot | ss | 1.08 V | 85 C | wcs |
+| slow_cold | ss | 1.08 V | -40 C | wcs |
+| fast_cold | ff | 1.32 V | -40 C | bcs |
+
+## 7. Benches
+
+Every bench is a plain ngspice deck in bench/, and a Tcl script in meas/ reads
+its measure lines and prints the figures. Each expected measure must appear
+exactly once, and a failed, missing, repeated or unparsed measure fails the
+script.
+
+| bench | analysis | figures |
+|---|---|---|
+| sparam | .ac of both states, 1 to 10 GHz in 100 MHz steps, two independent antiphase 50 ohm sources, 80 fF pads, 50 ohm loads | phase_err_deg, gain_diff_db, s21_min_db, s11_max_db, phase_err_wide_deg |
+| noise | one-point .noise at 5 GHz of each state, noiseless source and load resistors | nf_db |
+| switch | .tran of the whole chain, 5 GHz tone, state edges of 50 ps through 100 ohm at 10 and 25 ns | flip_deg, settle_err_deg, power_mw |
+| stability | .ac of the LNA with its bias, 0.1 to 20 GHz, differential and common mode | k_min, delta_max, k_cm_min, delta_cm_max |
+| lattice | .ac of the lattice between 80 ohm terminations, against meas/lattice_equations.tcl | lattice_s21_diff_db, lattice_phase_diff_deg |
+| startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
+
+The noise figure is F = 1 + Sin / (4 k 290 K x 100 ohm), where Sin is the
+input-referred noise density across the 100 ohm differential source. The
+supply power is the mean of the supply's power from 5 to 10 ns of the switch
+transient, bench current included.
+
+## 8. Folders
+
+ip/ holds the subcircuits, models/ the coil, bench/ the decks and the crossing
+configuration, meas/ the measurement scripts and the lattice equation script,
+tests/ the tcltest suite with its cases in tests/cases/, signoff/ the
+configuration, the copy of the locked limits and the pending list, and doc/ the
+design review, the failure notes and the curves. Generated files go to build/.
