@@ -32,11 +32,11 @@ XFOLLOWN   VDD      GATEN    SOURCEN  VSS   sg13_lv_nmos  w=100u  l=0.13u  ng=50
 XSINKP     SOURCEP  VBS      VSS      VSS   sg13_lv_nmos  w=336u  l=0.3u   ng=84
 XSINKN     SOURCEN  VBS      VSS      VSS   sg13_lv_nmos  w=336u  l=0.3u   ng=84
 
-* output coupling, 5.05 pF
-XOUTCAPP   OUTP     SOURCEP           cap_cmim      w=58u   l=58u
-XOUTCAPN   OUTN     SOURCEN           cap_cmim      w=58u   l=58u
-XOUTCAPBP  SOURCEP  VSS               cparasitic    c=30f
-XOUTCAPBN  SOURCEN  VSS               cparasitic    c=30f
+* output coupling, 6 pF, at least 5.4 pF at bcs
+XOUTCAPP   OUTP     SOURCEP           cap_cmim      w=63.2u l=63.2u
+XOUTCAPN   OUTN     SOURCEN           cap_cmim      w=63.2u l=63.2u
+XOUTCAPBP  SOURCEP  VSS               cparasitic    c=35f
+XOUTCAPBN  SOURCEN  VSS               cparasitic    c=35f
 
 * wire loads
 XWIREINP   INP      VSS               cparasitic    c=5f

@@ -41,10 +41,10 @@ and only the 30 mismatch samples at tt show a spread.
 | phase_difference | at most 6 | deg | 5e-05 | 5e-05 | 5e-05 | 5e-05 | met on the schematic |
 | phase_difference_mismatch | at most 6 | deg | 0.1465, worst of 30 samples |  |  |  | met on the schematic |
 | gain_difference | at most 1 | dB | 0 | 0 | 0 | 0 | met on the schematic |
-| chain_gain | at least 0 | dB |  | 0.6536 |  |  | met on the schematic |
+| chain_gain | at least 0 | dB |  | 0.6624 |  |  | met on the schematic |
 | input_match | at most -7 | dB | -10.05 | -8.178 | -8.493 | -11.16 | met on the schematic |
 | noise_figure | at most 6 | dB |  | 5.717 |  |  | met on the schematic |
-| settling | at most 2 | deg |  | 0.02547 | 0.02725 |  | met on the schematic |
+| settling | at most 2 | deg |  | 0.02546 | 0.02734 |  | met on the schematic |
 | supply_power | at most 40 | mW | 35.97 |  |  |  | met on the schematic |
 | function_typical | at least 174, at most 186 | deg | 180 |  |  |  | met on the schematic |
 | function_corners | at least 174, at most 186 | deg | 180 | 180 | 180 | 180 | met on the schematic |
@@ -58,7 +58,7 @@ and only the 30 mismatch samples at tt show a spread.
 | lattice_equation_gain | at most 0.3 | dB | 0.1857 |  |  |  | met on the schematic |
 | startup_time | at most 2 | us | 1.1 | 1.1 | 1.1 | 1 | met on the schematic |
 | startup_point | at most 1 | % | 6.005e-06 | 1.117e-05 | 2.538e-06 | 9.15e-06 | met on the schematic |
-| bias_loop_overshoot | at most 25 | % | 6.09 | 6.292 | 5.402 | 4.468 | met on the schematic |
+| bias_loop_overshoot | at most 25 | % | 6.1 | 6.322 | 5.41 | 4.478 | met on the schematic |
 | model_agreement | | | | | | | not built yet |
 | logic_bench | | | | | | | not built yet |
 | logic_reset | | | | | | | not built yet |
