@@ -74,7 +74,8 @@ covers it. Rows are the rows of ``signoff/narvik.toml``, tests are cases of
      - The input device carries 6.7 to 6.9 mA a side for 63 mS at slow_hot,
        and the budget is taken at 358 K. The noise script has a known-answer
        test with a matched resistive pad, run both in Tcl and through ngspice.
-     - row ``noise_figure`` at slow_hot; tests ``noise-pad-*``
+     - row ``noise_figure`` at slow_hot; tests ``noise-pad-*`` and
+       ``rppd-noise-*``, the latter holding the kit's rppd to 4kTR in ngspice
    * - R7
      - One deck for both states prints every .meas twice, once on the other
        state's data, ``.meas noise`` is not an analysis, and vp() gives

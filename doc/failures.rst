@@ -142,7 +142,9 @@ In this kit a 0.13 um NMOS at 6 mA gives 47 mS at 150 um and needs about
 AC-coupled feedback and a 400 um device, Miller on the overlap and two
 bottom plates put about 0.8 pF on the gate, Rin fell to about 20 ohm from 5 to
 8 GHz and Sdd11 was -3 to -7 dB at tt. The device is 300 um (63 mS at
-slow_hot), the feedback is DC-coupled and the input MIM is 6 pF.
+slow_hot), the feedback is DC-coupled and the input MIM is 6 pF. With the
+gate biased through the feedback resistor, VBN had no use left, and the port
+was dropped from lna and bias.
 
 15. Resistor load beside the bleed
 ----------------------------------

@@ -7,40 +7,12 @@ source [file join $here measlib.tcl]
 source [file join $here sparam.tcl]
 source [file join $here lattice_equations.tcl]
 
-namespace eval lattice_compare {
-    # Typical values of the drawn lattice
-    # Port capacitance per node is the stand-in neighbour (60 fF), the port
-    # wire (5 fF) and two switch drains (34.3 fF each). The island holds the
-    # switch source junction (35.7 fF), bottom plate, wire, coil oxide and
-    # island rppd.
-    variable typical [dict create \
-        kind      switched  \
-        r0        160.0     \
-        l         1.8e-9    \
-        coil_q    12.0      \
-        q_freq    5.0e9     \
-        ron       4.9       \
-        cmim      20.0e-15  \
-        coff      24.0e-15  \
-        cport     133.6e-15 \
-        cisland   53.7e-15]
-}
-
-# Signed difference of two phases, wrapped to -180 to 180
-proc lattice_compare::phase_difference {found expected} {
-    set difference [expr {fmod($found - $expected, 360.0)}]
-    if {$difference > 180.0} {
-        set difference [expr {$difference - 360.0}]
-    } elseif {$difference <= -180.0} {
-        set difference [expr {$difference + 360.0}]
-    }
-    return $difference
-}
+namespace eval lattice_compare {}
 
 # Worst bench and model differences over the band
 proc lattice_compare::figures {values} {
-    variable typical
-    set elements [lattice::elements $typical]
+    # typical values of the drawn lattice, as the equation script carries them
+    set elements [lattice::elements {}]
     set measures [measlib::require $values [sparam::expected]]
     lassign $sparam::band low high
 
@@ -64,7 +36,7 @@ proc lattice_compare::figures {values} {
             lappend match_differences \
                 [expr {[dict get $measures s11_db_s${state}_f$mhz] - $match}]
             if {$state == 0} {
-                lappend phase_differences [phase_difference \
+                lappend phase_differences [measlib::phase_distance \
                     [dict get $measures s21_deg_s0_f$mhz] [lattice::degrees [dict get $model s21]]]
             }
         }
@@ -78,17 +50,12 @@ proc lattice_compare::figures {values} {
         lattice_phase_diff_deg   [measlib::worst_absolute $phase_differences]]
 }
 
+# Bench figures and comparison together
+proc lattice_compare::all {values} {
+    return [dict merge [sparam::figures $values] [lattice_compare::figures $values]]
+}
+
 # Post script
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {
-        set values     [measlib::read_log [measlib::log_path $argv]]
-        set bench      [sparam::figures $values]
-        set comparison [lattice_compare::figures $values]
-    } message]} {
-        puts stderr "lattice_compare: $message"
-        exit 1
-    }
-    dict for {name value} [dict merge $bench $comparison] {
-        measlib::emit $name $value
-    }
+    measlib::post lattice_compare lattice_compare::all $argv
 }

@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval measlib {
-    namespace export read_log require emit wrap_difference worst_absolute
+    namespace export read_log require emit wrap_difference phase_distance worst_absolute
 }
 
 # Number form of a measure line
@@ -70,6 +70,15 @@ proc measlib::wrap_difference {phase_one phase_zero} {
     return [expr {$difference - 180.0}]
 }
 
+# Signed distance between two phases, -180 to 180 degrees
+proc measlib::phase_distance {phase reference} {
+    set difference [expr {fmod($phase - $reference + 540.0, 360.0) - 180.0}]
+    if {$difference < -180.0} {
+        set difference [expr {$difference + 360.0}]
+    }
+    return $difference
+}
+
 # Largest magnitude of a list
 proc measlib::worst_absolute {values} {
     if {[llength $values] == 0} {
@@ -80,6 +89,22 @@ proc measlib::worst_absolute {values} {
         set worst [expr {max($worst, abs($value))}]
     }
     return $worst
+}
+
+# Run a post script
+# Reads the log, turns its measures into figures with the command given, and
+# prints them; any error stops the script with a non-zero exit.
+proc measlib::post {label command arguments} {
+    if {[catch {
+        set values  [measlib::read_log [measlib::log_path $arguments]]
+        set figures [{*}$command $values]
+    } message]} {
+        puts stderr "$label: $message"
+        exit 1
+    }
+    dict for {name value} $figures {
+        measlib::emit $name $value
+    }
 }
 
 # Main script's log path

@@ -40,14 +40,5 @@ proc noise::figures {values} {
 
 # Post script
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {
-        set values  [measlib::read_log [measlib::log_path $argv]]
-        set figures [noise::figures $values]
-    } message]} {
-        puts stderr "noise: $message"
-        exit 1
-    }
-    dict for {name value} $figures {
-        measlib::emit $name $value
-    }
+    measlib::post noise noise::figures $argv
 }

@@ -100,14 +100,5 @@ proc sparam::phase_error_at {values mhz} {
 
 # Post script
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {
-        set values  [measlib::read_log [measlib::log_path $argv]]
-        set figures [sparam::figures $values]
-    } message]} {
-        puts stderr "sparam: $message"
-        exit 1
-    }
-    dict for {name value} $figures {
-        measlib::emit $name $value
-    }
+    measlib::post sparam sparam::figures $argv
 }

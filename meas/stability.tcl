@@ -67,14 +67,5 @@ proc stability::figures {values} {
 
 # Post script
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {
-        set values  [measlib::read_log [measlib::log_path $argv]]
-        set figures [stability::figures $values]
-    } message]} {
-        puts stderr "stability: $message"
-        exit 1
-    }
-    dict for {name value} $figures {
-        measlib::emit $name $value
-    }
+    measlib::post stability stability::figures $argv
 }

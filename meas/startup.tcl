@@ -90,14 +90,5 @@ proc startup::figures {values} {
 
 # Post script
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {
-        set values  [measlib::read_log [measlib::log_path $argv]]
-        set figures [startup::figures $values]
-    } message]} {
-        puts stderr "startup: $message"
-        exit 1
-    }
-    dict for {name value} $figures {
-        measlib::emit $name $value
-    }
+    measlib::post startup startup::figures $argv
 }

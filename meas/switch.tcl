@@ -32,15 +32,6 @@ proc switch::phase {measures window} {
     return [expr {atan2(-$quadrature, $in_phase) * 180.0 / acos(-1.0)}]
 }
 
-# Signed distance between two phases, -180 to 180
-proc switch::distance {phase reference} {
-    set difference [expr {fmod($phase - $reference + 540.0, 360.0) - 180.0}]
-    if {$difference < -180.0} {
-        set difference [expr {$difference + 360.0}]
-    }
-    return $difference
-}
-
 # Last window that ends by a time
 proc switch::last_window_before {end_ns} {
     variable first_ns
@@ -112,7 +103,7 @@ proc switch::figures {values} {
     set distances {}
     foreach {edge_ns final_ns final_phase} [list $rise_ns $fall_ns $before_fall $fall_ns $end_ns $at_end] {
         foreach window [switch::windows_between [expr {$edge_ns + $settle_ns}] $final_ns] {
-            lappend distances [switch::distance [switch::phase $measures $window] $final_phase]
+            lappend distances [measlib::phase_distance [switch::phase $measures $window] $final_phase]
         }
     }
 
@@ -132,14 +123,5 @@ proc switch::figures {values} {
 
 # Post script
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {
-        set values  [measlib::read_log [measlib::log_path $argv]]
-        set figures [switch::figures $values]
-    } message]} {
-        puts stderr "switch: $message"
-        exit 1
-    }
-    dict for {name value} $figures {
-        measlib::emit $name $value
-    }
+    measlib::post switch switch::figures $argv
 }

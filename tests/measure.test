@@ -121,6 +121,10 @@ test measlib-wrap-1 {wrap across the phase cut, both orders} -body {
     list [format %.3f [measlib::wrap_difference -1.5 179.0]] [format %.3f [measlib::wrap_difference 179.0 -1.5]]
 } -result {-0.500 0.500}
 
+test measlib-distance-1 {phase distance across the cut, both orders} -body {
+    list [format %.3f [measlib::phase_distance 179.0 -179.0]] [format %.3f [measlib::phase_distance -179.0 179.0]]
+} -result {-2.000 2.000}
+
 test measlib-missing-1 {a missing log fails} -body {
     measlib::read_log [file join $cases no_such.log]
 } -returnCodes error -match glob -result {*no log*}
