@@ -103,8 +103,9 @@ calls `make test`.
 
 signoff is a tool that the project needs: its `signoff run` judges the chain
 on transistors against the locked limits in `signoff/narvik.limits.toml`, an
-equal copy of the specification's limits file. Only a last line of SIGNOFF
-PASS is signed off. At this commit the run ends in SIGNOFF OPEN, because every
+equal copy of the specification's limits file.
+Only a last line of SIGNOFF PASS is signed off.
+At this commit the run ends in SIGNOFF OPEN, because every
 row that fails stands in `signoff/pending` with its reason: the model, the
 state register with its flow, the drawn core and the planted faults are not
 built yet, and the corner crossings are not closed.
