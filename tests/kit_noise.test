@@ -9,6 +9,10 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root  [file normalize [file join [file dirname [info script]] ..]]
+
+# scratch files under build/, away from the sources
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 set cases [file join $root tests cases]
 source [file join $root meas measlib.tcl]
 
@@ -39,13 +43,13 @@ proc rppd_run {celsius} {
     set log [file join $folder rppd.log]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b rppd.sp > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed: $message"
+    try {
+        exec ngspice -b rppd.sp > $log 2>@1
+        set measures [measlib::require [measlib::read_log $log] {rppd_ohm noise_v2}]
+    } finally {
+        cd $here
+        file delete -force $folder
     }
-    set measures [measlib::require [measlib::read_log $log] {rppd_ohm noise_v2}]
-    file delete -force $folder
     set kelvin [expr {$celsius + 273.15}]
     set expected [expr {4.0 * 1.380649e-23 * $kelvin * [dict get $measures rppd_ohm]}]
     return [expr {[dict get $measures noise_v2] / $expected}]

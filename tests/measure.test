@@ -6,6 +6,10 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root  [file normalize [file join [file dirname [info script]] ..]]
+
+# scratch files under build/, away from the sources
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 set cases [file join $root tests cases]
 source [file join $root meas sparam.tcl]
 source [file join $root meas noise.tcl]
@@ -174,9 +178,12 @@ proc pad_run {celsius} {
     puts -nonewline $channel $deck
     close $channel
     set log [file join $folder pad.log]
-    exec ngspice -b [file join $folder pad.sp] > $log 2>@1
-    set figures [noise::figures [measlib::read_log $log]]
-    file delete -force $folder
+    try {
+        exec ngspice -b [file join $folder pad.sp] > $log 2>@1
+        set figures [noise::figures [measlib::read_log $log]]
+    } finally {
+        file delete -force $folder
+    }
     return [expr {pow(10.0, [dict get $figures nf_db] / 10.0)}]
 }
 
