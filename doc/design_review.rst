@@ -54,7 +54,7 @@ covers it. Rows are the rows of ``signoff/narvik.toml``, tests are cases of
      - Buffer outputs DC-coupled into the 50 ohm loads draw 8 to 11 mA beyond
        the sink, so supply power reaches 49 to 56 mW at tt.
      - serious
-     - Each output is coupled by a 5.05 pF MIM, so the sink alone sets the
+     - Each output is coupled by a 6 pF MIM, so the sink alone sets the
        follower's current.
      - row ``supply_power`` at tt from the switch transient, with 50 ohm loads
        to VSS

@@ -18,7 +18,7 @@ biased from a 100 uA bench current.
                |
             [bias]---VCAS,VBP----------+------------------VBS-------+
                                        |                            |
-INP -[pad]-LG-[ lna ]=6pF=+--[ lattice ]--+=384fF=[ buffer ]=5pF=[pad]-- OUTP
+INP -[pad]-LG-[ lna ]=6pF=+--[ lattice ]--+=384fF=[ buffer ]=6pF=[pad]-- OUTP
 INN -[pad]-LG-[     ]=6pF=+   4 coils     +  80 ohm to VSS each  [pad]-- OUTN
                           |   core: 8 switches, 8 Rg,        50 ohm per side
                  STATE ---+-->[driver] x2 (inside lattice_core)
@@ -123,7 +123,7 @@ The table lists one subcircuit a file. The leaf blocks are the cells of
 | lattice_core | ip/lattice_core.sp | AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS | eight 130 um switches with 20 fF MIMs, eight 6.2 kOhm gate rppd, eight 20 kOhm island rppd, two drivers |
 | driver | ip/driver.sp | IN OUT VDD VSS | two-inverter chain |
 | bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current, replica loop for the PMOS reference, VCAS replica, VBS diode |
-| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 384 fF coupling MIM, 100 um NMOS follower, 336 um NMOS sink, 5.05 pF output MIM |
+| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 384 fF coupling MIM, 100 um NMOS follower, 336 um NMOS sink, 6 pF output MIM |
 | coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz, series R and oxide C |
 | phase_ctrl | rtl/phase_ctrl.sv | sclk sdi sdo load rst_n state[2:0] | not built yet |
 
