@@ -52,7 +52,10 @@ while state_index < 2
   alterparam state_sel = $&state_index
   reset
   set tag = s$&state_index
-  noise v(pad_outp, pad_outn) vsourcep lin 1 5e9 5e9
+  noise v(pad_outp, pad_outn) vsourcep lin 1 5e9 5e9 1
+
+  * every device's output noise density, ahead of the state's own figure
+  print all
   let inoise_v2_{$tag} = inoise_spectrum * inoise_spectrum
   print inoise_v2_{$tag}
   let state_index = state_index + 1

@@ -113,24 +113,4 @@ XBLEED_X1B  X1B  VSS  VSS  rppd  w=0.5u  l=40u  b=0
 XBLEED_X2A  X2A  VSS  VSS  rppd  w=0.5u  l=40u  b=0
 XBLEED_X2B  X2B  VSS  VSS  rppd  w=0.5u  l=40u  b=0
 
-* ----------------------------------------------------------------------------
-* RF wire loads
-* ----------------------------------------------------------------------------
-
-* ports
-XWIRE_AP  AP  VSS  cparasitic  c=5f
-XWIRE_AN  AN  VSS  cparasitic  c=5f
-XWIRE_BP  BP  VSS  cparasitic  c=5f
-XWIRE_BN  BN  VSS  cparasitic  c=5f
-
-* islands to the coils
-XWIRE_S1A  S1A  VSS  cparasitic  c=5f
-XWIRE_S1B  S1B  VSS  cparasitic  c=5f
-XWIRE_S2A  S2A  VSS  cparasitic  c=5f
-XWIRE_S2B  S2B  VSS  cparasitic  c=5f
-XWIRE_X1A  X1A  VSS  cparasitic  c=5f
-XWIRE_X1B  X1B  VSS  cparasitic  c=5f
-XWIRE_X2A  X2A  VSS  cparasitic  c=5f
-XWIRE_X2B  X2B  VSS  cparasitic  c=5f
-
 .ends lattice_core

@@ -146,22 +146,42 @@ proc lattice::chain {first second} {
         [add [multiply $c1 $b2] [multiply $d1 $d2]]]
 }
 
+# Coil winding impedance, the ladder of models/coil.sp
+# A fixed resistance, then a resistance shunted by a small inductance, with
+# the constants of models/coil.sp, so the resistance rises as the square root
+# of frequency and the coil is exactly l with Q of coil_q at q_freq. A coil_q
+# of 0 stands for a lossless coil.
+proc lattice::coil_impedance {l coil_q q_freq omega} {
+    variable pi
+    if {$coil_q <= 0} {
+        return [complex 0.0 [expr {$omega * $l}]]
+    }
+    set omega_q [expr {2.0 * $pi * $q_freq}]
+    set r_q     [expr {$omega_q * $l / $coil_q}]
+    set r_fixed [expr {0.51104 * $r_q}]
+    set r_skin  [expr {1.15493 * $r_q}]
+    set l_skin  [expr {0.85689 * $r_skin / $omega_q}]
+    set l_fixed [expr {$l - $l_skin / (1.0 + 0.85689 * 0.85689)}]
+
+    # skin branch, r_skin parallel with l_skin
+    set skin_l  [complex 0.0 [expr {$omega * $l_skin}]]
+    set skin    [divide [multiply [complex $r_skin] $skin_l] \
+                        [add [complex $r_skin] $skin_l]]
+    return [add [complex $r_fixed [expr {$omega * $l_fixed}]] $skin]
+}
+
 # One arm: switch, island, coil, island, switch
 # An on arm is L plus 2 Ron (the paper's equations (1) and (3)). An off arm is
 # L in series with two switch positions of Cmim + Coff, that is L in series
-# with half of (Cmim + Coff) (the paper's equations (2) and (4)). The coil's
-# series resistance is fixed at omega L / Q at q_freq, and a coil_q of 0 stands
-# for a lossless coil.
+# with half of (Cmim + Coff) (the paper's equations (2) and (4)).
 proc lattice::arm_matrix {elements on omega} {
-    variable pi
     dict with elements {}
     if {$on} {
         set switch [complex $ron]
     } else {
         set switch [complex 0.0 [expr {-1.0 / ($omega * ($cmim + $coff))}]]
     }
-    set resistance [expr {$coil_q > 0 ? 2.0 * $pi * $q_freq * $l / $coil_q : 0.0}]
-    set coil   [complex $resistance [expr {$omega * $l}]]
+    set coil   [coil_impedance $l $coil_q $q_freq $omega]
     set island [complex 0.0 [expr {$omega * $cisland}]]
 
     set matrix [series_matrix $switch]
