@@ -4,11 +4,12 @@
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := sparam noise switch stability lattice startup
-CORNERS  := tt slow_hot slow_cold fast_cold
-CROSSINGS := fast_hot slow_cold_bcs fast_cold_wcs
+CORNERS  := tt slow_hot slow_hot_bcs slow_cold fast_cold
+CROSSINGS := fast_hot fast_hot_wcs slow_cold_bcs fast_cold_wcs
+SAMPLES  := 300
 CORNER   ?= tt
 
-.PHONY: all benches corners crossings table test unit signoff cases plots clean
+.PHONY: all benches corners crossings mismatch table test unit signoff cases plots clean
 
 # main job: every bench at one corner, then the table
 all: benches table
@@ -45,6 +46,14 @@ crossings:
 	        if [ $$status -gt 1 ] || grep -q 'not measured' $$log; then cat $$log; exit 1; fi; \
 	    done; \
 	done
+
+# fixed-seed mismatch run at tt, outside CI, recorded in doc/
+mismatch:
+	@mkdir -p build/mismatch
+	signoff sim signoff/narvik.toml sparam --corner tt --samples $(SAMPLES) > build/mismatch/sparam.txt 2>&1
+	grep '^row' build/mismatch/sparam.txt
+	tclsh meas/mismatch_stats.tcl build/signoff/narvik.sim.sparam/spec/values.csv $(SAMPLES) \
+	    doc/mismatch.rst "make mismatch, $(SAMPLES) samples of the sparam bench at tt"
 
 table:
 	tclsh meas/results_table.tcl build/results_$(CORNER).md $(CORNER)

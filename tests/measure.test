@@ -165,6 +165,63 @@ test noise-missing-1 {one state missing fails} -body {
     noise::figures [values_of_text "inoise_v2_s0 = 1e-18\n"]
 } -returnCodes error -match glob -result {*missing measure inoise_v2_s1*}
 
+# Noise shares from a log of device tables
+# State 0's table has the LNA's two feedback resistors at 3 and 4 nV/sqrt(Hz)
+# and a buffer sink at 0, so the shares are exactly 36% and 64% of the
+# 5 nV/sqrt(Hz) total. A suffix entry (_body) is a part and must not count.
+proc share_log {total_zero total_one} {
+    set text ""
+    foreach state {0 1} total [list $total_zero $total_one] {
+        append text "onoise_n.xnarvik.xlna.xrfp.nr1 = 3e-9\n"
+        append text "onoise_n.xnarvik.xlna.xrfp.nr1_body = 3e-9\n"
+        append text "onoise_n.xnarvik.xlna.xrfn.nr1 = 4e-9\n"
+        append text "onoise_n.xnarvik.xbuffer.xsinkp.nsg13_lv_nmos = 0\n"
+        append text "onoise_spectrum = $total\n"
+        append text "inoise_v2_s$state = [expr {$state ? 2e-18 : 1e-18}]\n"
+    }
+    set path [file join [temporaryDirectory] shares_[pid].log]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test noise-shares-1 {shares of the worse state add to 100% by group} -body {
+    set path [share_log 1 5e-9]
+    set figures [noise::figures_with_shares $path [measlib::read_log $path]]
+    file delete $path
+    list [format %.6f [figure $figures share_lna_rf_pct]] \
+         [format %.6f [figure $figures share_buffer_sink_pct]]
+} -result {100.000000 0.000000}
+
+test noise-shares-2 {a device missing from the table fails} -body {
+    set path [share_log 5e-9 6e-9]
+    try {
+        noise::figures_with_shares $path [measlib::read_log $path]
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*adds up to*}
+
+test noise-shares-3 {a table missing for a state fails} -body {
+    set path [file join [temporaryDirectory] shares_[pid].log]
+    set channel [open $path w]
+    puts $channel "inoise_v2_s0 = 1e-18\ninoise_v2_s1 = 1e-18"
+    close $channel
+    try {
+        noise::figures_with_shares $path [measlib::read_log $path]
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*no device noise table*}
+
+test noise-groups-1 {both sides of a device count in one group} -body {
+    list [noise::group n.xnarvik.xbuffer.xsinkp.nsg13_lv_nmos] \
+         [noise::group n.xnarvik.xbuffer.xsinkn.nsg13_lv_nmos] \
+         [noise::group r.xnarvik.xlattice.xcoil_s1.r1] \
+         [noise::group rstate]
+} -result {buffer_sink buffer_sink lattice bench}
+
 # The pad deck runs in ngspice, so the bench's own way of taking the noise is
 # held to the same known answer. A missing ngspice fails these cases.
 proc pad_run {celsius} {

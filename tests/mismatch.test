@@ -1,0 +1,66 @@
+# ============================================================================
+# mismatch.test    Known answers for the mismatch statistics
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+set cases [file join $root tests cases]
+source [file join $root meas mismatch_stats.tcl]
+
+# Case file with one line changed
+proc edited_case {from to} {
+    set channel [open [file join $::cases mismatch_values.csv] r]
+    set text [read $channel]
+    close $channel
+    set path [file join [temporaryDirectory] mismatch_[pid].csv]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
+test mismatch-statistics-1 {1, 3 and 2 give mean 2, sigma 1 and worst 3} -body {
+    mismatch::statistics {1.0 3.0 2.0}
+} -result {3 2.0 1.0 3.0}
+
+test mismatch-statistics-2 {the worst is the same in both orders} -body {
+    list [lindex [mismatch::statistics {0.5 0.1 0.3}] 3] \
+         [lindex [mismatch::statistics {0.3 0.1 0.5}] 3]
+} -result {0.5 0.5}
+
+test mismatch-samples-1 {only sample lines of the two rows are read} -body {
+    set found [mismatch::samples [file join $cases mismatch_values.csv]]
+    list [dict get $found phase_difference_mismatch] [dict get $found gain_difference_mismatch]
+} -result {{1.0 3.0 2.0} {0.5 0.1 0.3}}
+
+test mismatch-count-1 {a sample count other than the one asked for fails} -body {
+    mismatch::table [mismatch::samples [file join $cases mismatch_values.csv]] 30 case
+} -returnCodes error -match glob -result {*3 samples, not 30*}
+
+test mismatch-garbled-1 {a garbled value fails} -body {
+    set path [edited_case "tt sample 2,0.1," "tt sample 2,0.1x,"]
+    try {
+        mismatch::samples $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*unparsed value*}
+
+test mismatch-missing-1 {a row with no samples fails} -body {
+    set path [edited_case "gain_difference_mismatch" "gain_difference_other"]
+    try {
+        mismatch::table [mismatch::samples $path] 3 case
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*no samples of gain_difference_mismatch*}
+
+test mismatch-missing-file-1 {a missing values file fails} -body {
+    mismatch::samples [file join $cases no_such_values.csv]
+} -returnCodes error -match glob -result {*no values at*}
+
+cleanupTests
