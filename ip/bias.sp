@@ -2,18 +2,27 @@
 * bias.sp    Bias mirror for the LNA and the buffer sink
 * ============================================================================
 
-* A replica loop holds the PMOS reference XMPD at 100 uA with its drain at the
-* VBS level, so every PMOS on VBP (bleed, VCAS feed, VBS feed) copies it with
-* nearly its own drain voltage at every corner. The loop compares PY with
-* IBIAS, whose diode is half of the VBS diode at the same current density.
+* A replica loop holds the PMOS reference XMPD at the current of a Widlar leg
+* with its drain at the VBS level, so every PMOS on VBP (bleed, VCAS feed, VBS
+* feed) copies it with nearly its own drain voltage at every corner. The loop
+* compares PY with IBIAS, whose diode is half of the VBS diode at the same
+* current density.
+*
+* The Widlar leg's rppd makes the reference rise where the LNA's gm times
+* resistance falls: by 8% hot with bcs passives and 9% at fast_hot, against
+* 2% at tt, where alone the supply power is held. It falls 6% at slow_cold.
 
 .subckt bias IBIAS VCAS VBP VBS VDD VSS
 
 * bench current diode, half of the VBS diode
 XMN0    IBIAS   IBIAS   VSS   VSS     sg13_lv_nmos  w=4u      l=0.3u   ng=1
 
-* PMOS reference, one bleed finger at 100 uA
-XMN1    PY      IBIAS   VSS   VSS     sg13_lv_nmos  w=4u      l=0.3u   ng=1
+* Widlar leg, twice the bench diode over 0.55 kOhm, about 104 uA at tt
+XMN1    PY      IBIAS   SW    VSS     sg13_lv_nmos  w=8u      l=0.3u   ng=2
+XRW     SW      VSS     VSS   rppd    w=1u          l=1.95u
+XWSW    SW      VSS           cparasitic    c=5f
+
+* PMOS reference, one bleed finger at the Widlar current
 XMPD    PY      VBP     VDD   VDD     sg13_lv_pmos  w=3.6u    l=0.18u  ng=1
 
 * replica amplifier, drives VBP until PY equals IBIAS
@@ -27,10 +36,12 @@ XRT     TAIL    VSS     VSS   rppd    w=0.5u        l=2.88u
 XCVBP   VBP     VDD     cap_cmim      w=36.5u       l=36.5u
 XCBVBP  VDD     VSS     cparasitic    c=14f
 
-* VCAS, cascode replica on 7 kOhm, cascode source near 0.3 V
+* VCAS, cascode replica on 6.5 kOhm, cascode source near 0.33 V
+* 6.5 kOhm splits the stack's margin between the input device at slow_hot_bcs
+* and the cascode at fast_hot, where the drain sits lowest.
 XMPC    VCAS    VBP     VDD   VDD     sg13_lv_pmos  w=1.8u    l=0.18u  ng=1
 XMC     VCAS    VCAS    VCS   VSS     sg13_lv_nmos  w=1.4u    l=0.13u  ng=1
-XRC     VCS     VSS     VSS   rppd    w=0.5u        l=13.46u
+XRC     VCS     VSS     VSS   rppd    w=0.5u        l=12.5u
 
 * buffer sink reference, two reference fingers into the VBS diode
 XMPS    VBS     VBP     VDD   VDD     sg13_lv_pmos  w=7.2u    l=0.18u  ng=2

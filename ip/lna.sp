@@ -10,8 +10,9 @@
 .subckt lna INP INN OUTP OUTN VCAS VBP VDD VSS
 
 * input coil, absorbs pad and gate capacitance
-XLGP    INP     INP_A   coil          l=1.1n
-XLGN    INN     INN_A   coil          l=1.1n
+* 1.2 nH holds Sdd11 at slow_hot and slow_cold with the 1.36 nH output coil.
+XLGP    INP     INP_A   coil          l=1.2n
+XLGN    INN     INN_A   coil          l=1.2n
 
 * input MIM, 6 pF, bottom plate on the gate side
 XCINP   INP_A   GATEP   cap_cmim      w=63.2u   l=63.2u
@@ -27,7 +28,7 @@ XM1N    CASN    GATEN   VSS   VSS     sg13_lv_nmos  w=300u  l=0.13u  ng=70
 XM2P    DRAINP  VCAS    CASP  VSS     sg13_lv_nmos  w=300u  l=0.13u  ng=48
 XM2N    DRAINN  VCAS    CASN  VSS     sg13_lv_nmos  w=300u  l=0.13u  ng=48
 
-* bleed, 70 fingers of the bias reference, about 6.8 mA
+* bleed, 70 fingers of the bias reference, 7.1 mA at tt, 7.7 mA hot with bcs
 XMBP    DRAINP  VBP     VDD   VDD     sg13_lv_pmos  w=252u  l=0.18u  ng=70
 XMBN    DRAINN  VBP     VDD   VDD     sg13_lv_pmos  w=252u  l=0.18u  ng=70
 
@@ -36,8 +37,9 @@ XRFP    DRAINP  GATEP   VSS   rppd    w=2u      l=2.54u
 XRFN    DRAINN  GATEN   VSS   rppd    w=2u      l=2.54u
 
 * series output coil, tunes out the drain capacitance
-XLOP    DRAINP  COILP   coil          l=1.7n
-XLON    DRAINN  COILN   coil          l=1.7n
+* 1.36 nH moves the drain-to-lattice peak toward 8 GHz, where gain is least.
+XLOP    DRAINP  COILP   coil          l=1.36n
+XLON    DRAINN  COILN   coil          l=1.36n
 
 * output MIM, 6 pF, bottom plate on the coil side
 XCOUTP  OUTP    COILP   cap_cmim      w=63.2u   l=63.2u
