@@ -17,9 +17,9 @@
 * bench current diode, half of the VBS diode
 XMN0    IBIAS   IBIAS   VSS   VSS     sg13_lv_nmos  w=4u      l=0.3u   ng=1
 
-* Widlar leg, twice the bench diode over 0.55 kOhm, about 104 uA at tt
+* Widlar leg, twice the bench diode over 0.57 kOhm, about 103 uA at tt
 XMN1    PY      IBIAS   SW    VSS     sg13_lv_nmos  w=8u      l=0.3u   ng=2
-XRW     SW      VSS     VSS   rppd    w=1u          l=1.95u
+XRW     SW      VSS     VSS   rppd    w=1u          l=2.05u
 XWSW    SW      VSS           cparasitic    c=5f
 
 * PMOS reference, one bleed finger at the Widlar current
@@ -36,12 +36,12 @@ XRT     TAIL    VSS     VSS   rppd    w=0.5u        l=2.88u
 XCVBP   VBP     VDD     cap_cmim      w=36.5u       l=36.5u
 XCBVBP  VDD     VSS     cparasitic    c=14f
 
-* VCAS, cascode replica on 6.5 kOhm, cascode source near 0.33 V
-* 6.5 kOhm splits the stack's margin between the input device at slow_hot_bcs
+* VCAS, cascode replica on 6 kOhm, cascode source near 0.3 V
+* 6 kOhm splits the stack's margin between the input device at slow_hot_bcs
 * and the cascode at fast_hot, where the drain sits lowest.
 XMPC    VCAS    VBP     VDD   VDD     sg13_lv_pmos  w=1.8u    l=0.18u  ng=1
 XMC     VCAS    VCAS    VCS   VSS     sg13_lv_nmos  w=1.4u    l=0.13u  ng=1
-XRC     VCS     VSS     VSS   rppd    w=0.5u        l=12.5u
+XRC     VCS     VSS     VSS   rppd    w=0.5u        l=11.5u
 
 * buffer sink reference, two reference fingers into the VBS diode
 XMPS    VBS     VBP     VDD   VDD     sg13_lv_pmos  w=7.2u    l=0.18u  ng=2

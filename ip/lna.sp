@@ -5,7 +5,7 @@
 .include ../models/coil.sp
 
 * RF runs from the cascode drain straight to the gate, so each input device is
-* self-biased at its own drain level and the bleed alone sets the current.
+* self-biased at its own drain level and the two bleeds set the current.
 
 .subckt lna INP INN OUTP OUTN VCAS VBP VDD VSS
 
@@ -28,9 +28,17 @@ XM1N    CASN    GATEN   VSS   VSS     sg13_lv_nmos  w=300u  l=0.13u  ng=70
 XM2P    DRAINP  VCAS    CASP  VSS     sg13_lv_nmos  w=300u  l=0.13u  ng=48
 XM2N    DRAINN  VCAS    CASN  VSS     sg13_lv_nmos  w=300u  l=0.13u  ng=48
 
-* bleed, 70 fingers of the bias reference, 7.1 mA at tt, 7.7 mA hot with bcs
-XMBP    DRAINP  VBP     VDD   VDD     sg13_lv_pmos  w=252u  l=0.18u  ng=70
-XMBN    DRAINN  VBP     VDD   VDD     sg13_lv_pmos  w=252u  l=0.18u  ng=70
+* drain bleed, 40 fingers of the bias reference, about 4.1 mA at tt
+* Its drain capacitance and output conductance load the output, so it carries
+* only what the cascode needs.
+XMBP    DRAINP  VBP     VDD   VDD     sg13_lv_pmos  w=144u  l=0.18u  ng=40
+XMBN    DRAINN  VBP     VDD   VDD     sg13_lv_pmos  w=144u  l=0.18u  ng=40
+
+* cascode-source bleed, 30 fingers, about 3.3 mA at tt
+* Current fed at the cascode source adds gm to the input device without loading
+* the drain, and it has some 0.8 V of headroom at 1.08 V.
+XMBCP   CASP    VBP     VDD   VDD     sg13_lv_pmos  w=108u  l=0.18u  ng=30
+XMBCN   CASN    VBP     VDD   VDD     sg13_lv_pmos  w=108u  l=0.18u  ng=30
 
 * feedback, about 360 ohm, DC-coupled
 XRFP    DRAINP  GATEP   VSS   rppd    w=2u      l=2.54u
@@ -60,6 +68,8 @@ XWGP    GATEP   VSS     cparasitic    c=5f
 XWGN    GATEN   VSS     cparasitic    c=5f
 XWDP    DRAINP  VSS     cparasitic    c=8f
 XWDN    DRAINN  VSS     cparasitic    c=8f
+XWCP    CASP    VSS     cparasitic    c=5f
+XWCN    CASN    VSS     cparasitic    c=5f
 XWOP    OUTP    VSS     cparasitic    c=5f
 XWON    OUTN    VSS     cparasitic    c=5f
 
