@@ -9,8 +9,8 @@
 * current density.
 *
 * The Widlar leg's rppd makes the reference rise where the LNA's gm times
-* resistance falls: by 8% hot with bcs passives and 9% at fast_hot, against
-* 2% at tt, where alone the supply power is held. It falls 6% at slow_cold.
+* resistance falls: by 12% hot with bcs passives and 5% at slow_hot, against
+* 3% at tt, where alone the supply power is held. It falls 6% at slow_cold.
 
 .subckt bias IBIAS VCAS VBP VBS VDD VSS
 
