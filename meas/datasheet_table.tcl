@@ -17,7 +17,7 @@ if {$target eq ""} {
     exit 2
 }
 set folder  build/signoff/narvik
-set corners {tt slow_hot slow_cold fast_cold}
+set corners {tt slow_hot slow_hot_bcs slow_cold fast_cold fast_hot}
 
 proc read_file {path} {
     if {![file exists $path]} {
@@ -66,8 +66,8 @@ foreach item [dict get $report checks spec items] {
 
 # table
 set table {}
-lappend table "| row | limit | unit | tt | slow_hot | slow_cold | fast_cold | status |"
-lappend table "|---|---|---|---|---|---|---|---|"
+lappend table "| row | limit | unit | [join $corners " | "] | status |"
+lappend table "|---|---|---|[string repeat "---|" [llength $corners]]---|"
 foreach name $names line $lines {
     set cells  [lrange [split [string map {"\\|" "!"} $line] |] 1 end-1]
     set limit  [string trim [lindex $cells 1]]
@@ -92,7 +92,7 @@ foreach name $names line $lines {
     lappend table $row
 }
 foreach name $open {
-    lappend table "| $name | | | | | | | not built yet |"
+    lappend table "| $name | | |[string repeat " |" [llength $corners]] not built yet |"
 }
 
 # into the file between the markers
