@@ -7,8 +7,11 @@ BENCHES  := sparam noise switch stability lattice startup
 CORNERS  := tt slow_hot slow_cold fast_cold
 CROSSINGS := fast_hot slow_cold_bcs fast_cold_wcs
 CORNER   ?= tt
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches corners crossings table test unit signoff cases plots clean
+.PHONY: all benches corners crossings table test unit signoff cases plots layout layout-plot clean
 
 # main job: every bench at one corner, then the table
 all: benches table
@@ -49,13 +52,24 @@ crossings:
 table:
 	tclsh meas/results_table.tcl build/results_$(CORNER).md $(CORNER)
 
+# drawn core: Magic's GDS, then the resistors' EXTBlock
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lattice_core.tcl > build/layout/magic.log 2>&1 \
+	    || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/lattice_core_magic.gds build/layout/lattice_core.gds lattice_core
+
+# picture of the drawn core for the datasheet
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/lattice_core.gds -rd png=doc/layout.png
+
 # tcltest suite, then the sign-off of every configuration
 test: unit signoff
 
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -16,7 +16,4 @@ XNMOS_IN   MIDDLE  IN      VSS  VSS  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
 XPMOS_OUT  OUT     MIDDLE  VDD  VDD  sg13_lv_pmos  w=16u  l=0.13u  ng=4
 XNMOS_OUT  OUT     MIDDLE  VSS  VSS  sg13_lv_nmos  w=8u   l=0.13u  ng=2
 
-* wire load
-XWIRE_MID  MIDDLE  VSS  cparasitic  c=2f
-
 .ends driver

@@ -16,17 +16,14 @@
 * ----------------------------------------------------------------------------
 
 * state inversion ahead of the series driver
+* The NMOS is 1 um, since the kit's Magic generator draws Metal2 too close
+* together on a 0.5 um device.
 XPMOS_STATE  STATE_BAR  STATE  VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XNMOS_STATE  STATE_BAR  STATE  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XNMOS_STATE  STATE_BAR  STATE  VSS  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 
 * complementary drivers
 XDRIVE_SERIES  STATE_BAR  GATE_SERIES  VDD  VSS  driver
 XDRIVE_CROSS   STATE      GATE_CROSS   VDD  VSS  driver
-
-* driver wire loads
-XWIRE_GSER  GATE_SERIES  VSS  cparasitic  c=10f
-XWIRE_GCRS  GATE_CROSS   VSS  cparasitic  c=10f
-XWIRE_SBAR  STATE_BAR    VSS  cparasitic  c=2f
 
 * ----------------------------------------------------------------------------
 * Gate resistors, 6.2 kOhm typical, 5.6 kOhm at bcs
@@ -76,7 +73,8 @@ XSWITCH_X2B  BP  GX2B  X2B  VSS  sg13_lv_nmos  w=130u  l=0.13u  ng=34
 * Cmim plus Coff is about 43 fF, and two in series give a 21 fF arm
 * capacitor. The island's own 54 fF to VSS and the port capacitance make up
 * the rest of the cross capacitance. The bottom plate faces the island, which
-* keeps it off the port.
+* keeps it off the port. The plates' and wires' own capacitance inside the
+* core comes from extraction of layout/lattice_core.tcl.
 XMIM_S1A  AP  S1A  cap_cmim  w=3.6u  l=3.6u
 XMIM_S1B  BP  S1B  cap_cmim  w=3.6u  l=3.6u
 XMIM_S2A  AN  S2A  cap_cmim  w=3.6u  l=3.6u
@@ -85,16 +83,6 @@ XMIM_X1A  AP  X1A  cap_cmim  w=3.6u  l=3.6u
 XMIM_X1B  BN  X1B  cap_cmim  w=3.6u  l=3.6u
 XMIM_X2A  AN  X2A  cap_cmim  w=3.6u  l=3.6u
 XMIM_X2B  BP  X2B  cap_cmim  w=3.6u  l=3.6u
-
-* bottom plates
-XPLATE_S1A  S1A  VSS  cparasitic  c=2f
-XPLATE_S1B  S1B  VSS  cparasitic  c=2f
-XPLATE_S2A  S2A  VSS  cparasitic  c=2f
-XPLATE_S2B  S2B  VSS  cparasitic  c=2f
-XPLATE_X1A  X1A  VSS  cparasitic  c=2f
-XPLATE_X1B  X1B  VSS  cparasitic  c=2f
-XPLATE_X2A  X2A  VSS  cparasitic  c=2f
-XPLATE_X2B  X2B  VSS  cparasitic  c=2f
 
 * ----------------------------------------------------------------------------
 * Island discharge, 20 kOhm typical
