@@ -67,7 +67,7 @@ proc resistor_end {x y} {
 # ----------------------------------------------------------------------------
 
 # Fingers of 3.82 um give 129.9 um on the 5 nm grid.
-set switch  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 3.82 l 0.13 nf 34 guard 1 conn_gates 1 doports 0]
+set switch  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 3.82 l 0.13 nf 34 guard 1 conn_gates 1 viasrc 0 viadrn 0 doports 0]
 set mim     [magic::gencell_makecell sg13g2::cap_cmim w 3.6 l 3.6 doports 0]
 set rgate   [magic::gencell_makecell sg13g2::rppd w 0.5 l 12 bar 0 guard 0 doports 0]
 set rbleed  [magic::gencell_makecell sg13g2::rppd w 0.5 l 40 bar 0 guard 0 doports 0]
@@ -85,7 +85,9 @@ set p_out   [magic::gencell_makecell sg13g2::sg13_lv_pmos w 4.0 l 0.13 nf 4 guar
 # The port is to the right, the island (MIM, bleed, coil) to the left and the
 # driver below. Strips sit at -8.67 + 0.51 k um. The 17 odd ones take the
 # port, which keeps the smaller junction there, and the 18 even ones the
-# island.
+# island. The strips stay on Metal1 alone, and each bar on Metal2 crosses
+# the other net's strips only: stacked strips tripled the metal capacitance
+# across the switch.
 start lattice_unit
 place $switch    0.0  0.0
 place $mim     -13.0  0.0
@@ -94,22 +96,22 @@ place $rgate     0.0 -3.8 90
 for {set k 0} {$k <= 34} {incr k} {
     set x [expr {-8.67 + 0.51 * $k}]
     if {$k % 2} {
-        rect via2 [expr {$x - 0.1}] -1.70 [expr {$x + 0.1}] -0.25
+        rect via1 [expr {$x - 0.1}] -1.70 [expr {$x + 0.1}] -0.25
     } else {
-        rect via2 [expr {$x - 0.1}]  0.25 [expr {$x + 0.1}]  1.70
+        rect via1 [expr {$x - 0.1}]  0.25 [expr {$x + 0.1}]  1.70
     }
 }
 
 # port bar, stacked up to TopMetal1
-rect metal3 -8.77 -1.70  8.77 -0.25
-via {via3 via4} -8.50 -1.65  8.50 -0.30
+rect metal2 -8.82 -1.75  8.82 -0.20
+via {via2 via3 via4} -8.50 -1.65  8.50 -0.30
 via via5        -8.50 -1.45  8.50 -0.51
 rect metal6    -14.60 -1.80 11.00 -0.16
 
 # island bar to the MIM's bottom plate
 # Via4 keeps 0.81 um from the MIM (MIM.i).
-rect metal3 -10.35 0.25  8.82 1.70
-via {via3 via4} -10.30 0.30 -9.55 1.65
+rect metal2 -10.35 0.20  8.82 1.75
+via {via2 via3 via4} -10.30 0.30 -9.55 1.65
 rect metal5 -10.70 0.25 -9.50 1.70
 
 # gate resistor to the lower gate strap, and towards the driver
