@@ -120,12 +120,24 @@ The table lists one subcircuit a file. The leaf blocks are the cells of
 | narvik | ip/narvik.sp | INP INN OUTP OUTN STATE IBIAS VDD VSS | top level, no devices of its own |
 | lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | 1.1 nH series input coil, 6 pF input MIM, 300 um CS NMOS and cascode, PMOS bleed, DC-coupled rppd feedback, 1.7 nH series output coil, 6 pF output MIM |
 | lattice | ip/lattice.sp | AP AN BP BN STATE VDD VSS | lattice_core and four 1.8 nH coils |
-| lattice_core | ip/lattice_core.sp | AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS | eight 130 um switches with 20 fF MIMs, eight 6.2 kOhm gate rppd, eight 20 kOhm island rppd, two drivers |
+| lattice_core | ip/lattice_core.sp | AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS | eight 130 um switches with 20 fF MIMs, eight 6.2 kOhm gate rppd, eight 20 kOhm island rppd, two drivers; drawn in layout/lattice_core.tcl |
 | driver | ip/driver.sp | IN OUT VDD VSS | two-inverter chain |
 | bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current, replica loop for the PMOS reference, VCAS replica, VBS diode |
 | buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 384 fF coupling MIM, 100 um NMOS follower, 336 um NMOS sink, 6 pF output MIM |
 | coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz, series R and oxide C |
 | phase_ctrl | rtl/phase_ctrl.sv | sclk sdi sdo load rst_n state[2:0] | not built yet |
+
+lattice_core is drawn. `make layout` runs layout/lattice_core.tcl in Magic,
+which draws one arm (two switches, their MIMs, gate and island rppd) once and
+places it four times, mirrored about both axes of the core, with the two
+drivers on the axis between the arms. layout/extblock.py then adds the
+EXTBlock layer that Magic leaves out of its GDS. The core measures 140.4 um by
+54.8 um (7694 um2), passes the kit's DRC and matches ip/lattice_core.sp, and
+every bench simulates its extraction. signoff/lattice_core.toml signs it off
+alone at tt, slow_hot and fast_cold. `make layout-plot` draws the picture
+below.
+
+![Drawn lattice core](doc/layout.png)
 
 phase_ctrl will shift a 3-bit state in on the rising edge of sclk and copy it
 to the output register on load, and rst_n clears it to state 0. Its sdo is
@@ -170,6 +182,8 @@ transient, bench current included.
 
 ip/ holds the subcircuits, models/ the coil, bench/ the decks and the crossing
 configuration, meas/ the measurement scripts and the lattice equation script,
-tests/ the tcltest suite with its cases in tests/cases/, signoff/ the
-configuration, the copy of the locked limits and the pending list, and doc/ the
-design review, the failure notes and the curves. Generated files go to build/.
+tests/ the tcltest suite with its cases in tests/cases/ and its planted faults
+in tests/faults/, layout/ the Magic script of the core with its EXTBlock and
+plot steps, signoff/ the configurations, the copy of the locked limits and the
+pending list, and doc/ the design review, the failure notes, the curves and
+the layout picture. Generated files go to build/.
