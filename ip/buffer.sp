@@ -2,6 +2,12 @@
 * buffer.sp    Differential source-follower output buffer
 * ============================================================================
 
+* Each side's sink is driven from the other side's follower source through a
+* MIM, so the pair adds a negative differential conductance at the source
+* nodes and the follower's gain rises towards one. The drive is taken from the
+* source nodes and not from the lattice ports, because a sink gate on a port
+* costs about 1 fF of port capacitance for every fF of MIM.
+
 .subckt buffer INP INN OUTP OUTN VBS VDD VSS
 
 * input termination, R0/2 per side
@@ -9,28 +15,48 @@
 XTERMP     INP      VSS      VSS      rppd          w=10u   l=2.8u   b=0
 XTERMN     INN      VSS      VSS      rppd          w=10u   l=2.8u   b=0
 
-* input coupling, 384 fF
-* Twice the follower's input capacitance, so the divider costs about 1 dB.
+* input coupling, 2.4 pF
+* About 20 times the follower's gate node, so the divider costs about 0.4 dB.
 * Bottom plates follow the kit's Metal5 rule, 7.1 aF/um2 and 27.5 aF/um.
-XCOUPLEP   GATEP    INP               cap_cmim      w=16u   l=16u
-XCOUPLEN   GATEN    INN               cap_cmim      w=16u   l=16u
-XCOUPLEBP  INP      VSS               cparasitic    c=3.6f
-XCOUPLEBN  INN      VSS               cparasitic    c=3.6f
+XCOUPLEP   GATEP    INP               cap_cmim      w=40u   l=40u
+XCOUPLEN   GATEN    INN               cap_cmim      w=40u   l=40u
+XCOUPLEBP  INP      VSS               cparasitic    c=15.8f
+XCOUPLEBN  INN      VSS               cparasitic    c=15.8f
 
 * gate bias, 20 kOhm from VDD
 XBIASP     VDD      GATEP    VSS      rppd          w=0.5u  l=40u    b=0
 XBIASN     VDD      GATEN    VSS      rppd          w=0.5u  l=40u    b=0
 
 * follower, 2 um fingers
-* Width trades gain against port load, about 0.4 dB for 8 fF at slow_hot.
-XFOLLOWP   VDD      GATEP    SOURCEP  VSS   sg13_lv_nmos  w=100u  l=0.13u  ng=50
-XFOLLOWN   VDD      GATEN    SOURCEN  VSS   sg13_lv_nmos  w=100u  l=0.13u  ng=50
+* Widest that keeps Sdd11 at slow_hot below -8 dB, since its gate-drain
+* overlap of about 0.4 fF/um sits on the port unbootstrapped. The lower
+* gate-source voltage lifts the source by about 60 mV at slow_hot.
+XFOLLOWP   VDD      GATEP    SOURCEP  VSS   sg13_lv_nmos  w=140u  l=0.13u  ng=70
+XFOLLOWN   VDD      GATEN    SOURCEN  VSS   sg13_lv_nmos  w=140u  l=0.13u  ng=70
 
-* sink, 42 times the VBS diode
-* L of 0.3 um keeps the knee near 0.24 V at slow_hot, where the follower
-* leaves the sink only about 0.26 V.
-XSINKP     SOURCEP  VBS      VSS      VSS   sg13_lv_nmos  w=336u  l=0.3u   ng=84
-XSINKN     SOURCEN  VBS      VSS      VSS   sg13_lv_nmos  w=336u  l=0.3u   ng=84
+* resistive sink, about 100 ohm, half the current
+* A resistor across the source's whole headroom makes less than half the
+* noise of an NMOS sink at the same current. The cross-driven sink cancels
+* its conductance.
+XLOADP     SOURCEP  VSS      VSS      rppd          w=20u   l=7.5u   b=0
+XLOADN     SOURCEN  VSS      VSS      rppd          w=20u   l=7.5u   b=0
+
+* cross-driven sink, 4 um fingers at VBS
+* L of 0.2 um gives 1.6 times the gm per gate capacitance of the 0.3 um
+* mirror length. It carries 2.8 to 4.1 mA over the corners.
+XSINKP     SOURCEP  SINKGATEP VSS     VSS   sg13_lv_nmos  w=180u  l=0.2u   ng=45
+XSINKN     SOURCEN  SINKGATEN VSS     VSS   sg13_lv_nmos  w=180u  l=0.2u   ng=45
+
+* sink gate bias, 20 kOhm from VBS
+XSINKBIASP VBS      SINKGATEP VSS     rppd          w=0.5u  l=40u    b=0
+XSINKBIASN VBS      SINKGATEN VSS     rppd          w=0.5u  l=40u    b=0
+
+* cross drive, 2.4 pF from the opposite source
+* Five times the sink's gate node, bottom plate on the source side.
+XCROSSP    SINKGATEP SOURCEN          cap_cmim      w=40u   l=40u
+XCROSSN    SINKGATEN SOURCEP          cap_cmim      w=40u   l=40u
+XCROSSBP   SOURCEN  VSS               cparasitic    c=15.8f
+XCROSSBN   SOURCEP  VSS               cparasitic    c=15.8f
 
 * output coupling, 6 pF, at least 5.4 pF at bcs
 XOUTCAPP   OUTP     SOURCEP           cap_cmim      w=63.2u l=63.2u
@@ -41,8 +67,12 @@ XOUTCAPBN  SOURCEN  VSS               cparasitic    c=35f
 * wire loads
 XWIREINP   INP      VSS               cparasitic    c=5f
 XWIREINN   INN      VSS               cparasitic    c=5f
+XWIREGP    GATEP    VSS               cparasitic    c=5f
+XWIREGN    GATEN    VSS               cparasitic    c=5f
 XWIRESP    SOURCEP  VSS               cparasitic    c=5f
 XWIRESN    SOURCEN  VSS               cparasitic    c=5f
+XWIREKP    SINKGATEP VSS              cparasitic    c=8f
+XWIREKN    SINKGATEN VSS              cparasitic    c=8f
 XWIREOP    OUTP     VSS               cparasitic    c=5f
 XWIREON    OUTN     VSS               cparasitic    c=5f
 
