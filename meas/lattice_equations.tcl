@@ -8,20 +8,25 @@ namespace eval lattice {
     variable pi [expr {acos(-1.0)}]
 
     # Element values of the drawn lattice at tt
-    # The island capacitance is the switch source junction, MIM bottom plate,
-    # coil oxide and wiring on each coil terminal. It is not in the paper's
-    # two-element arm and is set to 0 to reproduce the paper's equations.
+    # Ron, Coff and the core's own port and island capacitance come from the
+    # elements bench of signoff/lattice_core.toml on the extracted core at tt
+    # (4.87 ohm, 73.65 fF across an off switch with its MIM, 90.04 fF on a
+    # port and 44.8 fF on an island). Coff holds the 23.9 fF of drawn metal
+    # across each switch. The port adds the lattice bench's 60 fF stand-in and
+    # the 5 fF outer wire, and the island the coil's 9 fF of oxide and its 5 fF
+    # wire. The island capacitance is not in the paper's two-element arm and
+    # is set to 0 to reproduce the paper's equations.
     variable design [dict create \
-        kind      switched \
-        r0        160.0    \
-        l         1.8e-9   \
-        coil_q    12.0     \
-        q_freq    5.0e9    \
-        ron       4.9      \
-        cmim      20.0e-15 \
-        coff      24.0e-15 \
-        cport     133.6e-15 \
-        cisland   53.7e-15]
+        kind      switched  \
+        r0        160.0     \
+        l         1.8e-9    \
+        coil_q    12.0      \
+        q_freq    5.0e9     \
+        ron       4.87      \
+        cmim      20.0e-15  \
+        coff      53.65e-15 \
+        cport     155.0e-15 \
+        cisland   58.8e-15]
 
     variable keys [dict create \
         ideal    {r0 l c cport} \
