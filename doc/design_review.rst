@@ -110,3 +110,160 @@ covers it. Rows are the rows of ``signoff/narvik.toml``, tests are cases of
        description of phase_ctrl.
      - not built yet: a two-element logic bench with sclk 1 ns late at the
        second element, listed in ``signoff/pending``
+
+2. Review of the first cut
+--------------------------
+
+The first cut was reviewed in turn, from runs of its own benches at the
+locked corners and at crossings and from a scratch noise run, and the changed
+plan was reviewed again by hand calculation. The table below keeps those
+findings. Figures of the second cut are from the run named in README.md, on
+the extracted lattice core with the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - The worst corner for gain and noise was never run. At ss, 1.08 V,
+       85 C with bcs passives the first cut gave -1.07 dB of chain gain and a
+       noise figure of 6.59 dB.
+     - serious
+     - A fifth locked corner, slow_hot_bcs, holds both rows. The second cut
+       (section 3) gives 2.75 dB and 5.44 dB there.
+     - rows ``chain_gain`` and ``noise_figure`` at slow_hot and slow_hot_bcs
+   * - R11
+     - The LNA's PMOS bleed made 24% of the output noise at slow_hot and the
+       buffer's sink and follower 30%, against a budget that had both far
+       lower.
+     - serious
+     - The bleed is split between the drain and the cascode source, and the
+       buffer's sinks are driven from the opposite side with half their
+       current in an rppd load. The buffer's share fell from 47% to about
+       34% at slow_hot_bcs.
+     - the noise bench prints every group's share (``meas/noise.tcl``),
+       written into README.md by ``meas/noise_table.tcl``; tests
+       ``noise-shares-*``; rows ``noise_figure``
+   * - R12
+     - The coil model's fixed series resistance gave Q of 19 at 8 GHz,
+       where the chain's gain is lowest.
+     - serious
+     - ``models/coil.sp`` is a two-branch ladder whose resistance rises as
+       the square root of frequency, Q 12 at 5 GHz and 14.9 at 8 GHz.
+     - tests ``coil-q-*``, ``coil-skin-*``; rows ``chain_gain``
+   * - R13
+     - At fast_hot (ff, 1.08 V, 85 C, bcs) the first cut gave -0.42 dB and
+       6.22 dB, rows the specification does not bind there.
+     - minor
+     - fast_hot is a corner of ``signoff/narvik.toml`` with rows of the
+       project's own at 0 dB and 6.0 dB. Every row that holds at every corner
+       holds there too.
+     - rows ``chain_gain_fast_hot`` and ``noise_figure_fast_hot``;
+       ``make crossings`` for the other crossings
+   * - R14
+     - Model agreement on the phase difference alone cannot fail.
+     - serious
+     - Per-arm model parameters and a row on the model's Sdd21 magnitude.
+     - not built yet: the model and its rows, listed in ``signoff/pending``
+   * - R15
+     - Thirty mismatch samples give no 3-sigma figure.
+     - minor
+     - ``make mismatch`` runs 300 fixed-seed samples at tt outside CI, and a
+       row of the project's own holds the gain difference over the 30
+       samples of CI.
+     - ``doc/mismatch.rst``; row ``gain_difference_mismatch``
+   * - R16
+     - Current reuse adds the PMOS Cgs and its Miller Cgd to a gate node of
+       about 0.45 pF and breaks the input match at 8 GHz.
+     - serious
+     - Current reuse was not used. The cascode-source bleed adds input
+       current without touching the gate node, whose capacitance is as in
+       the first cut.
+     - row ``input_match`` at every corner
+   * - R17
+     - Resistor-ratio tricks and a lower-gm sink cannot reach the aims.
+     - serious
+     - Each way was budgeted at slow_hot_bcs before it was built (section
+       3), and the ways that lost are notes 20 to 27 of
+       ``doc/failures.rst``.
+     - rows ``chain_gain`` and ``noise_figure``
+   * - R18
+     - A one-arm slip moves the model and the transistors alike, and a slip
+       in ``ip/lattice_core.sp`` reaches no simulation once the core is drawn.
+     - serious
+     - The planted circuit fault of this cut is in ``ip/buffer.sp``, which is
+       still simulated. The model-moving fault comes with the model.
+     - fault ``buffer_cross_same_side`` on row ``chain_gain``; the
+       model-moving fault is listed in ``signoff/pending``
+   * - R19
+     - The coil change can break the lattice equation rows, because the
+       script fixed the coil's resistance.
+     - minor
+     - ``meas/lattice_equations.tcl`` evaluates the coil through the ladder
+       of ``models/coil.sp``, and its element values come from the element
+       bench of the drawn core.
+     - tests ``coil-equations-*``; rows ``lattice_equation_phase`` and
+       ``lattice_equation_gain``
+   * - R20
+     - Dropping the core's wire loads also drops the wiring outside it.
+     - minor
+     - The port and island loads stand in ``ip/lattice.sp``, and only the
+       loads inside the core were dropped.
+     - the outer loads in ``ip/lattice.sp``
+   * - R21
+     - A model bench at 5 GHz alone cannot feed a gain row at 2, 5 and
+       8 GHz.
+     - minor
+     - The model bench will run the chain at 2, 5 and 8 GHz.
+     - not built yet, listed in ``signoff/pending``
+
+3. Budgets of the second cut
+----------------------------
+
+Each way was budgeted by hand at slow_hot_bcs on the first cut's operating
+point and tried in one short bench before it was built. The table below gives
+the half-circuit budget of the LNA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - first cut
+     - second cut
+   * - input device gm
+     - 62.5 mS at 6.74 mA
+     - 69.3 mS at 7.90 mA
+   * - drain bleed
+     - 70 fingers, 3.3 mS output conductance
+     - 40 fingers, 2.39 mS, 58 mV above its knee
+   * - cascode-source bleed
+     - none
+     - 30 fingers, 3.6 mA
+   * - feedback rppd
+     - about 324 ohm at bcs
+     - unchanged
+   * - gate-to-drain gain by hand
+     - 2.90 (2.78 simulated)
+     - 3.38
+   * - chain gain from the LNA way alone
+     - -1.27 dB
+     - -0.42 dB
+
+The LNA way alone left the chain short, because at 8 GHz the lattice loses
+2.7 dB and the buffer 7.6 dB at slow_hot_bcs. The buffer's budget at
+slow_hot_bcs on the first cut was a follower of 40.0 mS with 4.3 mS of body
+effect against 72.5 mS of source conductance, a gain of 0.55, and a coupling
+divider of -1.8 dB because the follower's gate node is 81 fF and not the
+20 fF first assumed. The noise budget for 5.5 dB left 0.33 units of added
+noise factor to the follower and sink, against 1.33 in the first cut. The
+second buffer raises the coupling MIM to 2.4 pF (-0.45 dB), widens the
+follower to the 140 um that Sdd11 allows, and drives each sink from the
+opposite source, which cancels about 26 mS of source conductance, so the
+follower's loss at 8 GHz falls from 5.5 to 4.1 dB. The buffer way alone gave
++1.56 dB and 5.85 dB, and the two ways together give 2.75 dB and 5.44 dB on
+the schematic.

@@ -5,11 +5,12 @@
 narvik design failures
 ======================
 
-Each note below is a failure met while the first circuit was designed, with
-its cause and the fix taken. Its figures are from schematic runs at the corner
-named, most of them runs of one block in a bench of the designer's own that the
-project does not keep. The figures in README.md come from the project's own
-benches.
+Each note below is a failure met while the circuit was designed, with its
+cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to 36
+from the second cut and the drawn core. Their figures are from schematic runs
+at the corner named, most of them scratch copies of the project's benches or
+runs of one block in a bench that the project does not keep. The figures in
+README.md come from the project's own benches.
 
 1. Bottom-plate estimate
 ------------------------
@@ -31,7 +32,8 @@ sink), and the coupling MIM with the follower's gate forms a divider that the
 plan did not count. With the corrected bottom plates the coupling MIM was
 doubled to 384 fF and the follower widened to 100 um, which gives -6.4 dB at
 tt and -7.0 to -7.3 dB at slow_hot. The chain budget carries the buffer at its
-simulated loss.
+simulated loss. The second cut replaced this buffer with one whose sinks are
+driven from the opposite side (notes 24 to 27).
 
 3. Buffer sink knee
 -------------------
@@ -185,3 +187,160 @@ but put the cascode in triode at fast_cold, and it was dropped.
 
 A 1.4 nH output coil made the LNA's output more resistive but worsened Sdd11
 at slow_cold to -7.3 dB, so the coil stays at 1.7 nH.
+
+20. More LNA current alone
+--------------------------
+
+The second cut first tried a bias that gives more current where the gain is
+low. A reference 20% higher at slow_hot_bcs gave 69.7 mS of input gm but only
++0.12 dB of chain gain and -0.16 dB of noise figure, because the drain rose
+21 mV, the single bleed came within 36 mV of its knee, and its output
+conductance went from 3.3 to 5.0 mS. More current pays only where the bleed
+has headroom (about +0.6 dB at fast_hot). A Widlar leg of 2 to 1 stays in the
+bias for the few percent it gives hot, and a 4 to 1 leg was dropped because it
+took 6 to 12% away at slow_cold.
+
+21. Wider bleed at the same current
+-----------------------------------
+
+A bleed of 100 to 140 fingers with the reference lowered gave -1.53 to
+-4.28 dB at slow_hot_bcs. Part of it was the VCAS replica losing current, and
+with VCAS held 100 and 120 fingers still gave -1.53 and -1.90 dB, because the
+bleed's drain capacitance costs more at 8 GHz than its lower output
+conductance gives. A 360 um input device at the same current gave +0.5 dB at
+2 GHz, -0.23 dB at 8 GHz and Sdd11 of -7.9 dB. A search over bleed width,
+length and fingers, RF, both coils and the input device together reached
+-1.11 dB at slow_hot_bcs, so the single-bleed LNA is near its limit at 1.08 V.
+
+22. Drain bleed split
+---------------------
+
+With the bleed replaced by an ideal current source the chain gave +1.37 dB at
+slow_hot_bcs, and the bleed's 160 fF of drain capacitance alone cost 1.25 dB
+at 8 GHz. The bleed was split into a 40-finger part at the drain and a
+30-finger part at the cascode source, which adds input current without
+loading the drain. Splits of 50 to 20 and 20 to 50 fingers gave -0.54 and
+-0.91 dB, and at 20 to 50 the cascode lost its margin at fast_hot, so 40 to
+30 was kept. With the coils retuned (1.2 and 1.36 nH) the LNA alone took the
+chain from -1.27 to -0.42 dB at slow_hot_bcs.
+
+23. VCAS replica resistor
+-------------------------
+
+A 7.5 kOhm replica resistor gave +0.11 dB at slow_hot_bcs but left the
+cascode 3 mV above its knee at fast_hot, and 5.8 kOhm did the reverse. The
+stack is only 1.08 V wide at both corners. 6 kOhm splits the margin, with
+75 mV on the input device at slow_hot_bcs and 18 mV on the cascode at
+fast_hot.
+
+24. Buffer sink driven from the opposite port
+---------------------------------------------
+
+The first buffer way drove each sink's gate from the opposite lattice port
+through a MIM. The sink's gate node is about 870 fF, 176 fF of it gate-drain
+capacitance that carries the in-phase source swing back to the gate, so the
+port paid about 1 fF for every fF of coupling. The table below gives the
+trials at slow_hot_bcs, with Sdd11 at slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coupling MIM
+     - port capacitance
+     - Sdd11 at slow_hot
+     - gain at 8 GHz
+     - noise figure
+   * - none
+     - 81 fF
+     - -8.23 dB
+     - -1.27 dB
+     - 6.59 dB
+   * - 96 fF
+     - 185 fF
+     - -7.80 dB
+     - -1.71 dB
+     - 6.22 dB
+   * - 384 fF
+     - 396 fF
+     - -7.09 dB
+     - -1.29 dB
+     - 5.91 dB
+   * - 768 fF
+     - 564 fF
+     - -6.66 dB
+     - -1.37 dB
+     - 5.78 dB
+
+The noise figure fell but the 8 GHz gain never rose and Sdd11 failed at every
+size. The drive is now taken from the opposite follower's source, which costs
+no port capacitance. Driving one sink gate from both the port and the
+opposite source made the two compete (5.79 to 5.91 dB).
+
+25. Whole sink cross-driven
+---------------------------
+
+The first cross-driven sink was the whole 336 um, 0.3 um sink. Its 873 fF gate
+loaded the opposite source through the MIM and gave only +1.03 dB at
+slow_hot_bcs with Sdd11 of -7.99 dB at slow_hot. Half the current in a
+180 um, 0.2 um sink (1.6 times the gm per gate capacitance) and the other half
+in an rppd load gave 0.6 dB more. A 0.13 um sink carried only 9 uA/um at VBS,
+against 21 uA/um at 0.3 um, and did about 0.1 dB worse.
+
+26. Wider followers
+-------------------
+
+Followers of 200 to 260 um gave a noise figure of 5.69 to 5.76 dB at
+slow_hot_bcs, but Sdd11 of -7.6 to -7.85 dB at slow_hot, because the
+follower's gate-drain overlap of about 0.4 fF/um sits on the port
+unbootstrapped. Each 10 um costs about 0.023 dB of Sdd11 and saves about
+0.035 dB of noise figure. 140 um is the widest that keeps Sdd11 at -8 dB.
+
+27. Small termination resistor
+------------------------------
+
+A 5 um by 1.4 um termination appeared to give +0.28 dB and -0.07 dB of noise
+figure. The gain came from its end resistance, which raised the termination
+from 79.7 to 86.6 ohm at tt and moved it off R0/2, so it was rejected. An
+80 ohm rppd of half the area changes the gain by only 0.03 dB. A 3 pF output
+MIM lost 0.12 dB at 8 GHz, so the 6 pF one stays.
+
+28. Driver drawn with a supply short
+------------------------------------
+
+In the first drawing of the driver, the wire from the first stage's drains to
+the second stage's gates crossed the source risers on the same metal and
+shorted VDD to VSS through the middle node. LVS found it. The middle node now
+crosses on Metal4.
+
+29. Switch wiring across the switch
+-----------------------------------
+
+With the kit generator's Metal1 and Metal2 strip stack and Metal3 bars, the
+extraction gave 41.6 fF of metal across each switch, twice the 20 fF MIM. The
+strips were kept on Metal1 alone with Metal2 bars, for 23.9 fF. Narrower bars
+reached only 21.2 fF and broke the via rule TV1.d, so the wide bars stay.
+
+30. Kit rules met in the core
+-----------------------------
+
+The kit's Magic generator drew Metal2 closer than 0.21 um on a 0.5 um
+single-finger NMOS, so the state inverter's NMOS became 1 um in both the layout
+and the schematic, its smallest clean width. The gate pads of single-finger
+devices and the rppd end pads fell under the 0.144 um2 Metal2 area rule (M2.d)
+and got larger pads. A jumper between the gate strap's contact bumps left
+0.095 um notches (M2.b) and now lands on one bump. Vias at the end of
+minimum-width lines failed the end-cap rules (M3.c1, V*.c1), so every via now
+has both metals 0.05 um past the cut, and the MIMs moved 0.1 um to keep Via4
+0.81 um away (MIM.i).
+
+31. Lattice equations after drawing
+-----------------------------------
+
+Once the chain ran on the extracted core, the lattice equation rows read
+11.8 degrees and 0.327 dB at tt, because the equation script still carried
+the schematic's element values. The element bench of
+signoff/lattice_core.toml now measures Ron, the off switch with its MIM, and
+the port and island capacitance at 5 GHz. On the schematic core it gives back
+the first values (4.86 ohm, 43.9 fF, 69.0 fF and 37.8 fF), and on the drawn
+core 4.87 ohm, 73.65 fF, 90.0 fF and 44.8 fF, which put the rows at
+0.33 degrees and 0.16 dB.

@@ -1,5 +1,5 @@
 # ============================================================================
-# stability.tcl    Rollett K and delta of the LNA
+# stability.tcl    Rollett K and delta of the LNA and buffer
 # ============================================================================
 
 source [file join [file dirname [info script]] measlib.tcl]
@@ -33,13 +33,20 @@ proc stability::points {values} {
 }
 
 # Figures from the measures
-proc stability::figures {values} {
+# The LNA's names carry no prefix and the buffer's carry buffer_, and each
+# block's figures carry the same prefix.
+proc stability::figures {values {blocks {"" buffer_}}} {
     variable lowest_hz
     variable highest_hz
     set count [stability::points $values]
     set names {}
     for {set point 0} {$point < $count} {incr point} {
-        lappend names stab_freq_i$point k_dm_i$point delta_dm_i$point k_cm_i$point delta_cm_i$point
+        lappend names stab_freq_i$point
+        foreach block $blocks {
+            foreach quantity {k_dm delta_dm k_cm delta_cm} {
+                lappend names ${block}${quantity}_i$point
+            }
+        }
     }
     set measures [measlib::require $values $names]
 
@@ -51,16 +58,18 @@ proc stability::figures {values} {
     }
 
     set figures [dict create]
-    foreach mode {dm cm} {
-        set factors {}
-        set deltas  {}
-        for {set point 0} {$point < $count} {incr point} {
-            lappend factors [dict get $measures k_${mode}_i$point]
-            lappend deltas  [dict get $measures delta_${mode}_i$point]
+    foreach block $blocks {
+        foreach mode {dm cm} {
+            set factors {}
+            set deltas  {}
+            for {set point 0} {$point < $count} {incr point} {
+                lappend factors [dict get $measures ${block}k_${mode}_i$point]
+                lappend deltas  [dict get $measures ${block}delta_${mode}_i$point]
+            }
+            set suffix [expr {$mode eq "dm" ? "" : "_cm"}]
+            dict set figures ${block}k${suffix}_min     [tcl::mathfunc::min {*}$factors]
+            dict set figures ${block}delta${suffix}_max [tcl::mathfunc::max {*}$deltas]
         }
-        set suffix [expr {$mode eq "dm" ? "" : "_cm"}]
-        dict set figures k${suffix}_min     [tcl::mathfunc::min {*}$factors]
-        dict set figures delta${suffix}_max [tcl::mathfunc::max {*}$deltas]
     }
     return $figures
 }

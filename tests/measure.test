@@ -321,6 +321,8 @@ proc stability_text {dips {count 47} {skip -1}} {
         }
         append text [format "stab_freq_i%d = %.9e\nk_dm_i%d = %.9e\ndelta_dm_i%d = %.9e\nk_cm_i%d = %.9e\ndelta_cm_i%d = %.9e\n" \
             $point $frequency $point $factor $point $delta $point 5.0 $point 0.1]
+        append text [format "buffer_k_dm_i%d = %.9e\nbuffer_delta_dm_i%d = %.9e\nbuffer_k_cm_i%d = %.9e\nbuffer_delta_cm_i%d = %.9e\n" \
+            $point 4.0 $point 0.3 $point [expr {$point == 7 ? 0.8 : 6.0}] $point 0.2]
     }
     return $text
 }
@@ -330,6 +332,17 @@ test stability-worst-1 {unequal dips give one worst value in both orders} -body 
     set second [stability::figures [values_of_text [stability_text {3 {1.5 0.9} 40 {1.2 0.6}}]]]
     list [figure $first k_min] [figure $second k_min] [figure $first delta_max] [figure $second delta_max]
 } -result {1.2 1.2 0.9 0.9}
+
+test stability-buffer-1 {the buffer's figures are its own} -body {
+    set figures [stability::figures [values_of_text [stability_text {3 {1.2 0.6}}]]]
+    list [figure $figures k_min] [figure $figures buffer_k_min] \
+         [figure $figures k_cm_min] [figure $figures buffer_k_cm_min]
+} -result {1.2 4.0 5.0 0.8}
+
+test stability-buffer-2 {a missing buffer point fails} -body {
+    set text [string map {"buffer_k_cm_i9 = " "buffer_k_cm_x9 = "} [stability_text {}]]
+    stability::figures [values_of_text $text]
+} -returnCodes error -match glob -result {*missing measure buffer_k_cm_i9*}
 
 test stability-gap-1 {a missing sweep point fails} -body {
     stability::figures [values_of_text [stability_text {} 47 20]]
