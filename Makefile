@@ -56,7 +56,7 @@ mismatch:
 	signoff sim signoff/narvik.toml sparam --corner tt --samples $(SAMPLES) > build/mismatch/sparam.txt 2>&1
 	grep '^row' build/mismatch/sparam.txt
 	tclsh meas/mismatch_stats.tcl build/signoff/narvik.sim.sparam/spec/values.csv $(SAMPLES) \
-	    doc/mismatch.rst "make mismatch, $(SAMPLES) samples of the sparam bench at tt"
+	    doc/mismatch.rst "\`\`make mismatch\`\`, the sparam bench at tt on the extracted lattice core with the other blocks on the schematic"
 
 table:
 	tclsh meas/results_table.tcl build/results_$(CORNER).md $(CORNER)
@@ -92,8 +92,9 @@ signoff: layout
 plots:
 	tclsh meas/plots.tcl build/signoff/narvik/spec/sparam/tt_sample_1/run.log \
 	    build/signoff/narvik/spec/switch/tt/run.log doc \
-	    "schematic, tt, mismatch sample 1 of signoff run" "schematic, tt, signoff run"
+	    "extracted core, tt, mismatch sample 1 of signoff run" "extracted core, tt, signoff run"
 	tclsh meas/datasheet_table.tcl README.md
+	tclsh meas/noise_table.tcl README.md
 
 # measure-log cases of the suite
 cases:

@@ -7,6 +7,7 @@
 # row must hold exactly the number of samples asked for.
 
 package require csv
+package require textutil::adjust
 
 namespace eval mismatch {
     variable rows {
@@ -70,7 +71,14 @@ proc mismatch::statistics {values} {
 proc mismatch::table {found expected run} {
     variable rows
     set lines {}
-    lappend lines ".. Written by meas/mismatch_stats.tcl from $run."
+    lappend lines ".. Written by meas/mismatch_stats.tcl; do not edit."
+    lappend lines ""
+    lappend lines "narvik mismatch statistics"
+    lappend lines "=========================="
+    lappend lines ""
+    set intro "The table below gives the mean, sigma and worst of each mismatch\
+        figure over $expected fixed-seed samples, from $run."
+    lappend lines [textutil::adjust::adjust $intro -length 76]
     lappend lines ""
     lappend lines ".. list-table::"
     lappend lines "   :header-rows: 1"
@@ -97,6 +105,13 @@ proc mismatch::table {found expected run} {
         lappend lines [format "     - %.4g" [expr {$mean + 3.0 * $sigma}]]
         lappend lines [format "     - %.4g" $worst]
     }
+    set note "The extracted core lists each switch finger as a device of its\
+        own, each with its own mismatch draw, where the schematic has one\
+        34-finger device with one draw. Thirty samples at tt gave 0.1465\
+        degree of worst phase difference on the schematic core of the first\
+        cut, and the extracted core gives a sixth to a quarter of that."
+    lappend lines ""
+    lappend lines [textutil::adjust::adjust $note -length 76]
     return [join $lines \n]
 }
 

@@ -16,24 +16,34 @@ biased from a 100 uA bench current.
 ```
              IBIAS
                |
-            [bias]---VCAS,VBP----------+------------------VBS-------+
-                                       |                            |
-INP -[pad]-LG-[ lna ]=6pF=+--[ lattice ]--+=384fF=[ buffer ]=6pF=[pad]-- OUTP
-INN -[pad]-LG-[     ]=6pF=+   4 coils     +  80 ohm to VSS each  [pad]-- OUTN
-                          |   core: 8 switches, 8 Rg,        50 ohm per side
+            [bias]---VCAS,VBP----------+------------------VBS--------+
+                                       |                             |
+INP -[pad]-LG-[ lna ]=6pF=+--[ lattice ]--+=2.4pF=[ buffer ]=6pF=[pad]-- OUTP
+INN -[pad]-LG-[     ]=6pF=+   4 coils     +  80 ohm to VSS each   [pad]-- OUTN
+                          |   core: 8 switches, 8 Rg,         50 ohm per side
                  STATE ---+-->[driver] x2 (inside lattice_core)
 ```
 
+The LNA's bleed is split between the cascode drain and the cascode source, so
+the input device carries more current than the drain is loaded with. Each of
+the buffer's two sinks is driven through a MIM from the other side's follower
+source, which cancels part of the source conductance and brings the follower's
+gain closer to one. lattice_core is drawn and extracted, and every row of the
+chain is judged on its extraction.
+
 ## 2. Results
 
-Every figure in the table below comes from the schematic, because no block is
-drawn yet. The table is written by `meas/datasheet_table.tcl` from the
-sign-off run `signoff run signoff/narvik.toml` of this commit, which is the run
-that CI makes. Each row is held at the corners that the specification names
-for it, and a blank cell is a corner where the row is not held. On the
-schematic the four arms and the two drivers are exact copies, so the phase and
-gain differences read the print resolution of the measure lines (5e-05 degree)
-and only the 30 mismatch samples at tt show a spread.
+Every figure in the table below comes from the chain on transistors with the
+lattice core extracted from its layout and the LNA, bias and buffer on the
+schematic (tagged extracted). The table is written by
+`meas/datasheet_table.tcl` from the sign-off run
+`signoff run signoff/narvik.toml` of this commit, which is the run that CI
+makes. Each row is held at the corners that the specification or the project
+names for it, and a blank cell is a corner where the row is not held. The
+five locked corners come first, and fast_hot is a corner of the project's own
+(section 6). The drawn core is mirror-symmetric, so the phase and gain
+differences read near the print resolution of the measure lines, and only
+the 30 mismatch samples at tt show a spread.
 
 <!-- results begin: written by meas/datasheet_table.tcl -->
 | row | limit | unit | tt | slow_hot | slow_cold | fast_cold | status |
@@ -67,15 +77,39 @@ and only the 30 mismatch samples at tt show a spread.
 | flow_hold_slack | | | | | | | not built yet |
 <!-- results end -->
 
-The rows named lna_stability_k_cm and after are the project's own. The stretch
-row for the noise figure at tt is missed by 0.26 dB, and like every row that
-is not built or not met it stands in `signoff/pending`.
+The rows named lna_stability_k_cm and after are the project's own. Every
+binding row is met, and `signoff/pending` holds what is not built yet (the
+model, the state register with its flow, and their faults).
+
+The output noise at 5 GHz, worse state, is shared between the blocks as the
+table below gives, from the noise bench of the same sign-off run. The buffer's
+groups are its termination, its followers and its cross-driven sinks, and the
+other devices are the buffer's resistive sinks, the LNA's output coils and the
+biasing parts.
+
+<!-- noise begin: written by meas/noise_table.tcl -->
+<!-- noise end -->
+
+A 300-sample mismatch run at tt (`make mismatch`, outside CI) is recorded in
+doc/mismatch.rst. The corner crossings inside the specification's ranges were
+run once with `make crossings`, outside CI, on the extracted core. The table
+below gives their main figures. Every binding row holds at each of them. The
+supply power reaches 40.1 mW at fast_cold_wcs (1.32 V), where the
+specification does not hold it, since it holds 40 mW at 1.2 V and the typical
+corner only.
+
+| crossing | process, vdd, temperature, passives | chain gain | NF at 5 GHz | worst Sdd11 | settling | power |
+|---|---|---|---|---|---|---|
+| fast_hot | ff, 1.08 V, 85 C, bcs | 3.56 dB | 5.24 dB | -10.68 dB | 0.031 deg | 36.6 mW |
+| fast_hot_wcs | ff, 1.08 V, 85 C, wcs | 4.33 dB | 4.91 dB | -8.40 dB | 0.081 deg | 33.4 mW |
+| slow_cold_bcs | ss, 1.08 V, -40 C, bcs | 4.19 dB | 3.83 dB | -11.31 dB | 0.057 deg | 29.3 mW |
+| fast_cold_wcs | ff, 1.32 V, -40 C, wcs | 7.11 dB | 3.38 dB | -9.25 dB | 0.078 deg | 40.1 mW |
 
 The curves below are from the same sign-off run. The upper one shows Sdd21 and
-Sdd11 of both states and the phase difference of mismatch sample 1, the
-worst of the 30. The lower one shows the 5 GHz output phase of the switch
-transient at tt in one-nanosecond windows, across a rising state edge at 10 ns
-and a falling one at 25 ns.
+Sdd11 of both states and the phase difference of mismatch sample 1. The lower
+one shows the 5 GHz output phase of the switch transient at tt in
+one-nanosecond windows, across a rising state edge at 10 ns and a falling one
+at 25 ns.
 
 ![S-parameters of both states](doc/sparam.png)
 
@@ -92,12 +126,14 @@ kit under PDK_ROOT, tclsh with tcllib, and the signoff command.
 | `make test` | the tcltest suite (`tclsh tests/all.tcl`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
 
 Other targets are for designing. `make corners` runs every bench at each of
-the four corners, `make crossings` runs them at the corner crossings of
-`bench/crossings.toml` (fast and hot at low supply, and each process against
-the opposite passives), and `make plots` writes the curves and the results
-table from the last sign-off run. `make plots` needs gnuplot (Debian's
-gnuplot-nox). CI runs `.ci/run`, which installs the Debian packages it uses and
-calls `make test`.
+the five locked corners, `make crossings` runs them at fast_hot and at the
+corner crossings of `bench/crossings.toml` (each process against the opposite
+passives), `make mismatch` runs 300 fixed-seed mismatch samples of the sparam
+bench at tt and writes doc/mismatch.rst, `make layout` draws the lattice core
+into build/layout, `make layout-plot` draws doc/layout.png with KLayout, and
+`make plots` writes the curves and the results and noise tables from the last
+sign-off run. `make plots` needs gnuplot (Debian's gnuplot-nox). CI runs
+`.ci/run`, which installs the Debian packages it uses and calls `make test`.
 
 ## 4. Sign-off
 
@@ -105,10 +141,18 @@ signoff is a tool that the project needs: its `signoff run` judges the chain
 on transistors against the locked limits in `signoff/narvik.limits.toml`, an
 equal copy of the specification's limits file.
 Only a last line of SIGNOFF PASS is signed off.
-At this commit the run ends in SIGNOFF OPEN, because every
-row that fails stands in `signoff/pending` with its reason: the model, the
-state register with its flow, the drawn core and the planted faults are not
-built yet, and the corner crossings are not closed.
+At this commit the run of signoff/narvik.toml ends in SIGNOFF OPEN, because
+every row that fails stands in `signoff/pending` with its reason: the model and
+the state register with its flow are not built yet, nor the two planted faults
+that come with them. The run of signoff/lattice_core.toml, the drawn core
+alone, ends in SIGNOFF PASS.
+
+signoff labels the chain's figures "on the schematic" while the LNA, bias and
+buffer are schematics, even though the lattice core in the same run is its
+extraction. The core's extraction is what the runs simulate (the lattice
+equation rows moved from 0.13 to 11.8 degrees when it came in, until the
+equation script took the drawn core's element values), so this project tags
+those figures extracted.
 
 ## 5. Blocks and ports
 
@@ -118,13 +162,13 @@ The table lists one subcircuit a file. The leaf blocks are the cells of
 | block | file | ports | contents |
 |---|---|---|---|
 | narvik | ip/narvik.sp | INP INN OUTP OUTN STATE IBIAS VDD VSS | top level, no devices of its own |
-| lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | 1.1 nH series input coil, 6 pF input MIM, 300 um CS NMOS and cascode, PMOS bleed, DC-coupled rppd feedback, 1.7 nH series output coil, 6 pF output MIM |
-| lattice | ip/lattice.sp | AP AN BP BN STATE VDD VSS | lattice_core and four 1.8 nH coils |
+| lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | 1.2 nH series input coil, 6 pF input MIM, 300 um CS NMOS and cascode, 40-finger PMOS bleed at the drain and 30-finger bleed at the cascode source, DC-coupled rppd feedback, 1.36 nH series output coil, 6 pF output MIM |
+| lattice | ip/lattice.sp | AP AN BP BN STATE VDD VSS | lattice_core, four 1.8 nH coils and the wire loads outside the core |
 | lattice_core | ip/lattice_core.sp | AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS | eight 130 um switches with 20 fF MIMs, eight 6.2 kOhm gate rppd, eight 20 kOhm island rppd, two drivers; drawn in layout/lattice_core.tcl |
 | driver | ip/driver.sp | IN OUT VDD VSS | two-inverter chain |
-| bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current, replica loop for the PMOS reference, VCAS replica, VBS diode |
-| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 384 fF coupling MIM, 100 um NMOS follower, 336 um NMOS sink, 6 pF output MIM |
-| coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz, series R and oxide C |
+| bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current with a Widlar leg, replica loop for the PMOS reference, VCAS replica, VBS diode |
+| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 2.4 pF coupling MIM, 140 um NMOS follower, 100 ohm rppd sink and 180 um NMOS sink driven through 2.4 pF from the other side's source, 6 pF output MIM |
+| coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz and 14.9 at 8 GHz, skin-effect ladder and oxide C |
 | phase_ctrl | rtl/phase_ctrl.sv | sclk sdi sdo load rst_n state[2:0] | not built yet |
 
 lattice_core is drawn. `make layout` runs layout/lattice_core.tcl in Magic,
@@ -134,7 +178,10 @@ drivers on the axis between the arms. layout/extblock.py then adds the
 EXTBlock layer that Magic leaves out of its GDS. The core measures 140.4 um by
 54.8 um (7694 um2), passes the kit's DRC and matches ip/lattice_core.sp, and
 every bench simulates its extraction. signoff/lattice_core.toml signs it off
-alone at tt, slow_hot and fast_cold. `make layout-plot` draws the picture
+alone at tt, slow_hot and fast_cold, with one row of its own, the phase
+difference of the lattice bench held to 1 degree (the drawn-asymmetry
+budget), and an element bench that measures Ron and the core's capacitances
+at 5 GHz for meas/lattice_equations.tcl. `make layout-plot` draws the picture
 below.
 
 ![Drawn lattice core](doc/layout.png)
@@ -147,15 +194,18 @@ hold margin against clock skew between elements.
 
 ## 6. Operating conditions
 
-The locked limits hold four corners, and every bench feeds every supply from
-the corner's vdd.
+The locked limits hold five corners, and signoff/narvik.toml adds fast_hot,
+where the first cut lost its gain and noise rows. Every bench feeds every
+supply from the corner's vdd.
 
 | corner | process | vdd | temperature | resistors, capacitors |
 |---|---|---|---|---|
 | tt | tt | 1.20 V | 27 C | typical |
 | slow_hot | ss | 1.08 V | 85 C | wcs |
+| slow_hot_bcs | ss | 1.08 V | 85 C | bcs |
 | slow_cold | ss | 1.08 V | -40 C | wcs |
 | fast_cold | ff | 1.32 V | -40 C | bcs |
+| fast_hot | ff | 1.08 V | 85 C | bcs |
 
 ## 7. Benches
 
@@ -167,16 +217,19 @@ script.
 | bench | analysis | figures |
 |---|---|---|
 | sparam | .ac of both states, 1 to 10 GHz in 100 MHz steps, two independent antiphase 50 ohm sources, 80 fF pads, 50 ohm loads | phase_err_deg, gain_diff_db, s21_min_db, s11_max_db, phase_err_wide_deg |
-| noise | one-point .noise at 5 GHz of each state, noiseless source and load resistors | nf_db |
+| noise | one-point .noise at 5 GHz of each state, noiseless source and load resistors | nf_db, and share_*_pct for each group of devices |
 | switch | .tran of the whole chain, 5 GHz tone, state edges of 50 ps through 100 ohm at 10 and 25 ns | flip_deg, settle_err_deg, power_mw |
-| stability | .ac of the LNA with its bias, 0.1 to 20 GHz, differential and common mode | k_min, delta_max, k_cm_min, delta_cm_max |
-| lattice | .ac of the lattice between 80 ohm terminations, against meas/lattice_equations.tcl | lattice_s21_diff_db, lattice_phase_diff_deg |
+| stability | .ac of the LNA and of the buffer with their bias, 0.1 to 20 GHz, differential and common mode | k_min, delta_max, k_cm_min, delta_cm_max, and the same with buffer_ for the buffer |
+| lattice | .ac of the lattice between 80 ohm terminations, against meas/lattice_equations.tcl | lattice_s21_diff_db, lattice_phase_diff_deg, phase_err_deg |
+| elements | .ac of lattice_core alone at 5 GHz, every terminal held and one driven at a time (signoff/lattice_core.toml) | ron_ohm, cacross_off_ff, cport_ff, cisland_off_ff, cisland_on_ff |
 | startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
 
 The noise figure is F = 1 + Sin / (4 k 290 K x 100 ohm), where Sin is the
 input-referred noise density across the 100 ohm differential source. The
 supply power is the mean of the supply's power from 5 to 10 ns of the switch
-transient, bench current included.
+transient, bench current included. A group's share of the noise is the sum of
+the squares of its devices' output noise densities over the square of the
+total, and the script fails if the devices do not add up to the total.
 
 ## 8. Folders
 
