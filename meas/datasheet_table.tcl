@@ -55,6 +55,35 @@ if {[llength $lines] != [llength $names]} {
     exit 1
 }
 
+# bench of each row, from the configuration and its limits
+# signoff names every figure of a run with a schematic block "on the
+# schematic". The lattice core is drawn and extracted in every bench but the
+# stability bench, which holds the LNA and the buffer alone, so the netlist
+# column is the project's own.
+set benches [dict create]
+foreach path {signoff/narvik.limits.toml signoff/narvik.toml} {
+    set name ""
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+            continue
+        }
+        if {$name ne "" && [regexp {^figure\s*=\s*"([a-z_]+)\.} $line -> bench]} {
+            dict set benches $name $bench
+            set name ""
+        }
+    }
+}
+proc netlist_of {name} {
+    if {![dict exists $::benches $name]} {
+        puts stderr "datasheet_table: no bench for row $name"
+        exit 1
+    }
+    if {[dict get $::benches $name] eq "stability"} {
+        return "schematic"
+    }
+    return "extracted core"
+}
+
 # rows with no figure yet
 set report [json::json2dict [read_file [file join $folder report.json]]]
 set open {}
@@ -66,13 +95,13 @@ foreach item [dict get $report checks spec items] {
 
 # table
 set table {}
-lappend table "| row | limit | unit | [join $corners " | "] | status |"
-lappend table "|---|---|---|[string repeat "---|" [llength $corners]]---|"
+lappend table "| row | limit | unit | [join $corners " | "] | status | netlist |"
+lappend table "|---|---|---|[string repeat "---|" [llength $corners]]---|---|"
 foreach name $names line $lines {
     set cells  [lrange [split [string map {"\\|" "!"} $line] |] 1 end-1]
     set limit  [string trim [lindex $cells 1]]
     set unit   [string trim [lindex $cells 3]]
-    set status [string trim [lindex $cells 7]]
+    set status [string map {" on the schematic" ""} [string trim [lindex $cells 7]]]
     set row "| $name | $limit | $unit |"
     foreach corner $corners {
         set value ""
@@ -88,11 +117,11 @@ foreach name $names line $lines {
         }
         append row " $value |"
     }
-    append row " $status |"
+    append row " $status | [netlist_of $name] |"
     lappend table $row
 }
 foreach name $open {
-    lappend table "| $name | | |[string repeat " |" [llength $corners]] not built yet |"
+    lappend table "| $name | | |[string repeat " |" [llength $corners]] not built yet | |"
 }
 
 # into the file between the markers

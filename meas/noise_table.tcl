@@ -12,19 +12,21 @@ if {$target eq ""} {
     exit 2
 }
 set folder  build/signoff/narvik/spec/noise
-set corners {tt slow_hot slow_hot_bcs}
+set corners {tt slow_hot slow_hot_bcs fast_hot}
 
 # Groups in the order of the chain, with their words
 set groups {
-    lna_lg     {LNA input coils}
-    lna_m1     {LNA input NMOS}
-    lna_m2     {LNA cascodes}
-    lna_mb     {LNA PMOS bleed}
-    lna_rf     {LNA feedback rppd}
-    lattice    {lattice}
+    lna_lg        {LNA input coils}
+    lna_m1        {LNA input NMOS}
+    lna_m2        {LNA cascodes}
+    lna_mb        {LNA drain bleed}
+    lna_mbc       {LNA cascode-source bleed}
+    lna_rf        {LNA feedback rppd}
+    lattice       {lattice}
     buffer_term   {buffer termination}
-    buffer_follow {buffer follower}
-    buffer_sink   {buffer sink}
+    buffer_follow {buffer followers}
+    buffer_sink   {buffer cross-driven sinks}
+    buffer_load   {buffer resistive sinks}
 }
 
 proc read_file {path} {

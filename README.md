@@ -33,9 +33,11 @@ chain is judged on its extraction.
 
 ## 2. Results
 
-Every figure in the table below comes from the chain on transistors with the
-lattice core extracted from its layout and the LNA, bias and buffer on the
-schematic (tagged extracted). The table is written by
+Every figure in the table below comes from transistors. The netlist column
+says extracted core where the bench holds the lattice core extracted from its
+layout, with the LNA, bias and buffer on the schematic, and schematic for the
+stability rows, whose bench holds the LNA and the buffer alone. The table is
+written by
 `meas/datasheet_table.tcl` from the sign-off run
 `signoff run signoff/narvik.toml` of this commit, which is the run that CI
 makes. Each row is held at the corners that the specification or the project
@@ -46,35 +48,42 @@ differences read near the print resolution of the measure lines, and only
 the 30 mismatch samples at tt show a spread.
 
 <!-- results begin: written by meas/datasheet_table.tcl -->
-| row | limit | unit | tt | slow_hot | slow_cold | fast_cold | status |
-|---|---|---|---|---|---|---|---|
-| phase_difference | at most 6 | deg | 5e-05 | 5e-05 | 5e-05 | 5e-05 | met on the schematic |
-| phase_difference_mismatch | at most 6 | deg | 0.1465, worst of 30 samples |  |  |  | met on the schematic |
-| gain_difference | at most 1 | dB | 0 | 0 | 0 | 0 | met on the schematic |
-| chain_gain | at least 0 | dB |  | 0.6624 |  |  | met on the schematic |
-| input_match | at most -7 | dB | -10.05 | -8.178 | -8.493 | -11.16 | met on the schematic |
-| noise_figure | at most 6 | dB |  | 5.717 |  |  | met on the schematic |
-| settling | at most 2 | deg |  | 0.02546 | 0.02734 |  | met on the schematic |
-| supply_power | at most 40 | mW | 35.97 |  |  |  | met on the schematic |
-| function_typical | at least 174, at most 186 | deg | 180 |  |  |  | met on the schematic |
-| function_corners | at least 174, at most 186 | deg | 180 | 180 | 180 | 180 | met on the schematic |
-| lna_stability_k | at least 1 |  | 1.236 | 1.304 | 1.29 | 1.224 | met on the schematic |
-| lna_stability_delta | at most 1 |  | 0.9467 | 0.9458 | 0.9473 | 0.9474 | met on the schematic |
-| phase_difference_wide | at most 3 | deg | 5e-05 | 5e-05 | 5e-05 | 5e-05 | met on the schematic (stretch) |
-| noise_figure_typical | at most 4.5 | dB | 4.76 |  |  |  | missed on the schematic (stretch) |
-| lna_stability_k_cm | at least 1 |  | 1.28 | 1.377 | 1.338 | 1.25 | met on the schematic |
-| lna_stability_delta_cm | at most 1 |  | 0.9357 | 0.9372 | 0.9376 | 0.9371 | met on the schematic |
-| lattice_equation_phase | at most 0.5 | deg | 0.1324 |  |  |  | met on the schematic |
-| lattice_equation_gain | at most 0.3 | dB | 0.1857 |  |  |  | met on the schematic |
-| startup_time | at most 2 | us | 1.1 | 1.1 | 1.1 | 1 | met on the schematic |
-| startup_point | at most 1 | % | 6.005e-06 | 1.117e-05 | 2.538e-06 | 9.15e-06 | met on the schematic |
-| bias_loop_overshoot | at most 25 | % | 6.1 | 6.322 | 5.41 | 4.478 | met on the schematic |
-| model_agreement | | | | | | | not built yet |
-| logic_bench | | | | | | | not built yet |
-| logic_reset | | | | | | | not built yet |
-| flow_violations | | | | | | | not built yet |
-| flow_setup_slack | | | | | | | not built yet |
-| flow_hold_slack | | | | | | | not built yet |
+| row | limit | unit | tt | slow_hot | slow_hot_bcs | slow_cold | fast_cold | fast_hot | status | netlist |
+|---|---|---|---|---|---|---|---|---|---|---|
+| phase_difference | at most 6 | deg | 0.00014 | 0.00019 | 7e-05 | 0.00019 | 8e-05 | 0.00012 | met | extracted core |
+| phase_difference_mismatch | at most 6 | deg | 0.02303, worst of 30 samples |  |  |  |  |  | met | extracted core |
+| gain_difference | at most 1 | dB | 2e-05 | 2.9e-05 | 2.5e-05 | 2.3e-05 | 1.3e-05 | 2.5e-05 | met | extracted core |
+| chain_gain | at least 0 | dB |  | 3.899 | 2.752 |  |  |  | met | extracted core |
+| input_match | at most -7 | dB | -10.07 | -8.055 | -10.12 | -8.864 | -11.99 | -10.68 | met | extracted core |
+| noise_figure | at most 6 | dB |  | 5.001 | 5.436 |  |  |  | met | extracted core |
+| settling | at most 2 | deg |  | 0.1331 |  | 0.1538 |  |  | met | extracted core |
+| supply_power | at most 40 | mW | 37.44 |  |  |  |  |  | met | extracted core |
+| function_typical | at least 174, at most 186 | deg | 180 |  |  |  |  |  | met | extracted core |
+| function_corners | at least 174, at most 186 | deg | 180 | 180 | 180 | 180 | 180 | 180 | met | extracted core |
+| lna_stability_k | at least 1 |  | 1.168 | 1.206 | 1.238 | 1.182 | 1.161 | 1.203 | met | schematic |
+| lna_stability_delta | at most 1 |  | 0.9294 | 0.9074 | 0.9363 | 0.9102 | 0.9505 | 0.9414 | met | schematic |
+| phase_difference_wide | at most 3 | deg | 0.000188 | 0.00022 | 0.000117 | 0.000203 | 0.000191 | 0.000161 | met (stretch) | extracted core |
+| noise_figure_typical | at most 4.5 | dB | 4.219 |  |  |  |  |  | met (stretch) | extracted core |
+| lna_stability_k_cm | at least 1 |  | 1.196 | 1.254 | 1.29 | 1.21 | 1.181 | 1.248 | met | schematic |
+| lna_stability_delta_cm | at most 1 |  | 0.92 | 0.8932 | 0.9263 | 0.8945 | 0.9459 | 0.9319 | met | schematic |
+| buffer_stability_k | at least 1 |  | 1.756 | 1.699 | 2.14 | 1.619 | 1.867 | 2.01 | met | schematic |
+| buffer_stability_delta | at most 1 |  | 0.6299 | 0.6533 | 0.57 | 0.6636 | 0.5983 | 0.5878 | met | schematic |
+| buffer_stability_k_cm | at least 1 |  | 4.036 | 4.014 | 4.834 | 3.852 | 4.051 | 4.516 | met | schematic |
+| buffer_stability_delta_cm | at most 1 |  | 0.3961 | 0.4132 | 0.3599 | 0.4153 | 0.3798 | 0.3737 | met | schematic |
+| chain_gain_fast_hot | at least 0 | dB |  |  |  |  |  | 3.561 | met | extracted core |
+| noise_figure_fast_hot | at most 6 | dB |  |  |  |  |  | 5.242 | met | extracted core |
+| gain_difference_mismatch | at most 1 | dB | 0.002564, worst of 30 samples |  |  |  |  |  | met | extracted core |
+| lattice_equation_phase | at most 0.5 | deg | 0.3272 |  |  |  |  |  | met | extracted core |
+| lattice_equation_gain | at most 0.3 | dB | 0.1643 |  |  |  |  |  | met | extracted core |
+| startup_time | at most 2 | us | 1.2 | 1.3 | 1.2 | 1.3 | 1.2 | 1.2 | met | extracted core |
+| startup_point | at most 1 | % | 1.081e-05 | 1.244e-05 | 1.413e-05 | 6.727e-06 | 3.956e-06 | 1.068e-05 | met | extracted core |
+| bias_loop_overshoot | at most 25 | % | 6.994 | 4.756 | 9.068 | 4.4 | 8.842 | 9.774 | met | extracted core |
+| model_agreement | | | | | | | | | not built yet | |
+| logic_bench | | | | | | | | | not built yet | |
+| logic_reset | | | | | | | | | not built yet | |
+| flow_violations | | | | | | | | | not built yet | |
+| flow_setup_slack | | | | | | | | | not built yet | |
+| flow_hold_slack | | | | | | | | | not built yet | |
 <!-- results end -->
 
 The rows named lna_stability_k_cm and after are the project's own. Every
@@ -82,12 +91,26 @@ binding row is met, and `signoff/pending` holds what is not built yet (the
 model, the state register with its flow, and their faults).
 
 The output noise at 5 GHz, worse state, is shared between the blocks as the
-table below gives, from the noise bench of the same sign-off run. The buffer's
-groups are its termination, its followers and its cross-driven sinks, and the
-other devices are the buffer's resistive sinks, the LNA's output coils and the
-biasing parts.
+table below gives, from the noise bench of the same sign-off run. Each group
+holds both sides, and the other devices are the LNA's output coils, the
+coupling MIMs and the biasing parts.
 
 <!-- noise begin: written by meas/noise_table.tcl -->
+| source | tt | slow_hot | slow_hot_bcs | fast_hot |
+|---|---|---|---|---|
+| LNA input coils | 4.0% | 3.7% | 3.2% | 3.4% |
+| LNA input NMOS | 19.6% | 19.0% | 17.4% | 18.2% |
+| LNA cascodes | 4.1% | 4.2% | 3.6% | 3.8% |
+| LNA drain bleed | 19.6% | 19.1% | 17.2% | 18.3% |
+| LNA cascode-source bleed | 8.8% | 8.2% | 7.4% | 8.0% |
+| LNA feedback rppd | 19.6% | 16.7% | 17.3% | 18.3% |
+| lattice | 1.8% | 2.3% | 2.1% | 2.1% |
+| buffer termination | 6.9% | 6.7% | 9.2% | 9.0% |
+| buffer followers | 8.2% | 10.2% | 11.4% | 9.8% |
+| buffer cross-driven sinks | 5.2% | 7.1% | 7.8% | 6.5% |
+| buffer resistive sinks | 1.8% | 2.3% | 3.0% | 2.3% |
+| other devices | 0.4% | 0.4% | 0.5% | 0.5% |
+| noise figure | 4.22 dB | 5.00 dB | 5.44 dB | 5.24 dB |
 <!-- noise end -->
 
 A 300-sample mismatch run at tt (`make mismatch`, outside CI) is recorded in
