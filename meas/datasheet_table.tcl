@@ -9,7 +9,7 @@
 # markers of the file given.
 
 package require json
-package require csv
+source [file join [file dirname [info script]] tables.tcl]
 
 set target [lindex $argv 0]
 if {$target eq ""} {
@@ -19,23 +19,11 @@ if {$target eq ""} {
 set folder  build/signoff/narvik
 set corners {tt slow_hot slow_hot_bcs slow_cold fast_cold fast_hot}
 
-proc read_file {path} {
-    if {![file exists $path]} {
-        puts stderr "datasheet_table: $path is missing"
-        exit 1
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # figures by row and corner, rows in their order
 set figures [dict create]
 set names   {}
-set csv_lines [split [string trim [read_file [file join $folder spec values.csv]]] \n]
-foreach line [lrange $csv_lines 1 end] {
-    lassign [csv::split $line] row where value unit netlist
+foreach record [tables::csv_records [file join $folder spec values.csv]] {
+    dict with record {}
     if {$row ni $names} {
         lappend names $row
     }
@@ -44,7 +32,7 @@ foreach line [lrange $csv_lines 1 end] {
 
 # limits and status of the measured rows, in the same order
 set lines {}
-foreach line [split [read_file [file join $folder spec table.md]] \n] {
+foreach line [split [tables::read_file [file join $folder spec table.md]] \n] {
     if {[string match "| *" $line] && ![string match "| Row *" $line] && ![string match "|---*" $line]
         && ![string match "*| not measured |" $line]} {
         lappend lines $line
@@ -63,7 +51,7 @@ if {[llength $lines] != [llength $names]} {
 set benches [dict create]
 foreach path {signoff/narvik.limits.toml signoff/narvik.toml} {
     set name ""
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [tables::read_file $path] \n] {
         if {[regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
             continue
         }
@@ -85,7 +73,7 @@ proc netlist_of {name} {
 }
 
 # rows with no figure yet
-set report [json::json2dict [read_file [file join $folder report.json]]]
+set report [json::json2dict [tables::read_file [file join $folder report.json]]]
 set open {}
 foreach item [dict get $report checks spec items] {
     if {[dict get $item name] ni $names} {
@@ -125,17 +113,6 @@ foreach name $open {
 }
 
 # into the file between the markers
-set text [read_file $target]
-set begin "<!-- results begin: written by meas/datasheet_table.tcl -->"
-set end   "<!-- results end -->"
-set first [string first $begin $text]
-set last  [string first $end $text]
-if {$first < 0 || $last < $first} {
-    puts stderr "datasheet_table: $target has no result markers"
-    exit 1
-}
-set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $table \n]\n[string range $text $last end]"
-set channel [open $target w]
-puts -nonewline $channel $text
-close $channel
+tables::replace_between $target "<!-- results begin: written by meas/datasheet_table.tcl -->" \
+    "<!-- results end -->" $table
 puts "datasheet_table: [llength $names] rows into $target"

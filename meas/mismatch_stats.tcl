@@ -6,8 +6,8 @@
 # sigma and worst of each mismatch row into a reStructuredText table. Every
 # row must hold exactly the number of samples asked for.
 
-package require csv
 package require textutil::adjust
+source [file join [file dirname [info script]] tables.tcl]
 
 namespace eval mismatch {
     variable rows {
@@ -22,17 +22,8 @@ proc mismatch::samples {path} {
     if {![file readable $path]} {
         error "mismatch: no values at $path"
     }
-    set channel [open $path r]
-    set columns [csv::split [gets $channel]]
     set found [dict create]
-    while {[gets $channel line] >= 0} {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set record [dict create]
-        foreach name $columns value [csv::split $line] {
-            dict set record $name $value
-        }
+    foreach record [tables::csv_records $path] {
         set row [dict get $record row]
         if {$row ni [dict keys $rows] || ![string match "* sample *" [dict get $record where]]} {
             continue
@@ -43,7 +34,6 @@ proc mismatch::samples {path} {
         }
         dict lappend found $row $value
     }
-    close $channel
     return $found
 }
 

@@ -6,6 +6,8 @@
 # `signoff run signoff/narvik.toml` and writes the shares of the output
 # noise, worse state at 5 GHz, between the noise markers of the file given.
 
+source [file join [file dirname [info script]] tables.tcl]
+
 set target [lindex $argv 0]
 if {$target eq ""} {
     puts stderr "usage: tclsh meas/noise_table.tcl FILE"
@@ -29,21 +31,10 @@ set groups {
     buffer_load   {buffer resistive sinks}
 }
 
-proc read_file {path} {
-    if {![file exists $path]} {
-        puts stderr "noise_table: $path is missing"
-        exit 1
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # shares and noise figure of each corner
 set shares [dict create]
 foreach corner $corners {
-    foreach line [split [read_file [file join $folder $corner post.log]] \n] {
+    foreach line [split [tables::read_file [file join $folder $corner post.log]] \n] {
         if {[regexp {^(share_(\S+)_pct|nf_db)\s*=\s*(\S+)$} $line -> name group value]} {
             if {$name eq "nf_db"} {
                 dict set shares $corner nf $value
@@ -91,17 +82,6 @@ foreach corner $corners {
 lappend table $row
 
 # into the file between the markers
-set text [read_file $target]
-set begin "<!-- noise begin: written by meas/noise_table.tcl -->"
-set end   "<!-- noise end -->"
-set first [string first $begin $text]
-set last  [string first $end $text]
-if {$first < 0 || $last < $first} {
-    puts stderr "noise_table: $target has no noise markers"
-    exit 1
-}
-set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $table \n]\n[string range $text $last end]"
-set channel [open $target w]
-puts -nonewline $channel $text
-close $channel
+tables::replace_between $target "<!-- noise begin: written by meas/noise_table.tcl -->" \
+    "<!-- noise end -->" $table
 puts "noise_table: [llength $corners] corners into $target"

@@ -5,7 +5,7 @@
 # Reads the values.csv that each `signoff sim` run leaves, and writes the rows
 # of one corner as a Markdown table. A bench with no values file stops it.
 
-package require csv
+source [file join [file dirname [info script]] tables.tcl]
 
 set output [lindex $argv 0]
 set corner [lindex $argv 1]
@@ -21,22 +21,11 @@ foreach folder [lsort [glob -nocomplain -directory build/signoff -type d narvik.
         puts stderr "results_table: no values in $folder"
         exit 1
     }
-    set channel [open $path r]
-    gets $channel header
-    set columns [csv::split $header]
-    while {[gets $channel line] >= 0} {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set record [dict create]
-        foreach name $columns value [csv::split $line] {
-            dict set record $name $value
-        }
+    foreach record [tables::csv_records $path] {
         if {[string match "$corner*" [dict get $record where]]} {
             lappend rows $record
         }
     }
-    close $channel
 }
 if {[llength $rows] == 0} {
     puts stderr "results_table: no rows at $corner"

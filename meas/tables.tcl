@@ -1,0 +1,51 @@
+# ============================================================================
+# tables.tcl    File, CSV and marker helpers for the table scripts
+# ============================================================================
+
+package require csv
+
+namespace eval tables {}
+
+# Whole text of a file that must exist
+proc tables::read_file {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Records of a CSV file with a header line, one dict a line
+proc tables::csv_records {path} {
+    set lines [split [string trim [tables::read_file $path]] \n]
+    set columns [csv::split [lindex $lines 0]]
+    set records {}
+    foreach line [lrange $lines 1 end] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set record [dict create]
+        foreach name $columns value [csv::split $line] {
+            dict set record $name $value
+        }
+        lappend records $record
+    }
+    return $records
+}
+
+# Replace the lines between two marker lines of a file
+proc tables::replace_between {path begin end lines} {
+    set text  [tables::read_file $path]
+    set first [string first $begin $text]
+    set last  [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        error "$path has no markers '$begin' and '$end'"
+    }
+    set head [string range $text 0 [expr {$first + [string length $begin] - 1}]]
+    set text "$head\n[join $lines \n]\n[string range $text $last end]"
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
