@@ -19,7 +19,7 @@ all: benches table
 
 # A missed row is a result and the loop goes on; a bench that cannot run
 # (exit code 2, or a row not measured) stops it.
-benches:
+benches: layout
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench at $(CORNER)"; \
@@ -38,7 +38,7 @@ corners:
 	done
 
 # corner crossings inside the specification's ranges, outside CI
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	    for bench in $(BENCHES); do \
@@ -51,7 +51,7 @@ crossings:
 	done
 
 # fixed-seed mismatch run at tt, outside CI, recorded in doc/
-mismatch:
+mismatch: layout
 	@mkdir -p build/mismatch
 	signoff sim signoff/narvik.toml sparam --corner tt --samples $(SAMPLES) > build/mismatch/sparam.txt 2>&1
 	grep '^row' build/mismatch/sparam.txt

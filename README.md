@@ -140,13 +140,14 @@ at 25 ns.
 
 ## 3. Set-up and use
 
-Two commands do all the set-up on a machine with ngspice 45, the IHP SG13G2
-kit under PDK_ROOT, tclsh with tcllib, and the signoff command.
+Two commands do all the set-up on a machine with ngspice 45, Magic, the IHP
+SG13G2 kit under PDK_ROOT, a Python with KLayout's klayout module
+(PYTHON_EXE, or python3), tclsh with tcllib, and the signoff command.
 
 | command | what it runs |
 |---|---|
-| `make` | the main job: every bench at the typical corner through `signoff sim`, then a results table in build/results_tt.md |
-| `make test` | the tcltest suite (`tclsh tests/all.tcl`), then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
+| `make` | the main job: the drawn core into build/layout, every bench at the typical corner through `signoff sim`, then a results table in build/results_tt.md |
+| `make test` | the tcltest suite (`tclsh tests/all.tcl`), then the drawn core and `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
 
 Other targets are for designing. `make corners` runs every bench at each of
 the five locked corners, `make crossings` runs them at fast_hot and at the
