@@ -205,7 +205,12 @@ every bench simulates its extraction. signoff/lattice_core.toml signs it off
 alone at tt, slow_hot and fast_cold, with one row of its own, the phase
 difference of the lattice bench held to 1 degree (the drawn-asymmetry
 budget), and an element bench that measures Ron and the core's capacitances
-at 5 GHz for meas/lattice_equations.tcl. `make layout-plot` draws the picture
+at 5 GHz for meas/lattice_equations.tcl. The eight gate resistors are drawn
+alike, but the wires from the two drivers to them are not of equal length
+(the series wires run at 34 um from the axis and the cross wires at 37 um, on
+other layers), and the state input enters from the left edge only. Those
+wires carry only the gate edges behind 6.2 kOhm, and the core's phase row
+reads 6e-05 degree at its three corners. `make layout-plot` draws the picture
 below.
 
 ![Drawn lattice core](doc/layout.png)
