@@ -144,8 +144,8 @@ the extracted lattice core with the other blocks on the schematic.
      - serious
      - The bleed is split between the drain and the cascode source, and the
        buffer's sinks are driven from the opposite side with half their
-       current in an rppd load. The buffer's share fell from 47% to about
-       34% at slow_hot_bcs.
+       current in an rppd load. The buffer's share at slow_hot_bcs fell from
+       47% in the first cut to 31% in the sign-off run named in README.md.
      - the noise bench prints every group's share (``meas/noise.tcl``),
        written into README.md by ``meas/noise_table.tcl``; tests
        ``noise-shares-*``; rows ``noise_figure``
@@ -265,5 +265,6 @@ second buffer raises the coupling MIM to 2.4 pF (-0.45 dB), widens the
 follower to the 140 um that Sdd11 allows, and drives each sink from the
 opposite source, which cancels about 26 mS of source conductance, so the
 follower's loss at 8 GHz falls from 5.5 to 4.1 dB. The buffer way alone gave
-+1.56 dB and 5.85 dB, and the two ways together give 2.75 dB and 5.44 dB on
-the schematic.
++1.56 dB and 5.85 dB on the schematic. The two ways together give 2.86 dB
+and 5.45 dB on the schematic core, and 2.75 dB and 5.44 dB on the extracted
+core in the sign-off run named in README.md.
