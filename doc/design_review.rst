@@ -266,5 +266,7 @@ follower to the 140 um that Sdd11 allows, and drives each sink from the
 opposite source, which cancels about 26 mS of source conductance, so the
 follower's loss at 8 GHz falls from 5.5 to 4.1 dB. The buffer way alone gave
 +1.56 dB and 5.85 dB on the schematic. The two ways together give 2.86 dB
-and 5.45 dB on the schematic core, and 2.75 dB and 5.44 dB on the extracted
-core in the sign-off run named in README.md.
+and 5.45 dB in a sign-off run of a copy of the project with the core's
+schematic and its estimated wire loads in place of its layout (a run the
+project does not keep), and 2.75 dB and 5.44 dB on the extracted core in the
+sign-off run named in README.md.
