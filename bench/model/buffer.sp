@@ -1,0 +1,40 @@
+narvik model bench: buffer port admittances with its bias
+* ============================================================================
+* buffer.sp    Four-port admittance of the output buffer
+* ============================================================================
+
+* The buffer with its own bias cell and the 100 uA bench current has its two
+* inputs and two outputs held at 0 V, their DC level in the chain, and driven
+* one at a time.
+
+.include ../../ip/buffer.sp
+.include ../../ip/bias.sp
+
+* supply and bench current
+VDD    VDD  0      {vdd}
+IBIAS  VDD  IBIAS  100u
+
+* held ports
+VINP   INP   0  dc 0  ac 0
+VINN   INN   0  dc 0  ac 0
+VOUTP  OUTP  0  dc 0  ac 0
+VOUTN  OUTN  0  dc 0  ac 0
+
+XBIAS    IBIAS VCAS VBP VBS VDD 0          bias
+XBUFFER  INP INN OUTP OUTN VBS VDD 0       buffer
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* one table for each driven port, 1 to 10 GHz in 250 MHz steps
+foreach driven inp inn outp outn
+  alter @v{$driven}[acmag] = 1
+  ac lin 37 1e9 10e9
+  wrdata buffer_{$driven}.txt i(vinp) i(vinn) i(voutp) i(voutn)
+  alter @v{$driven}[acmag] = 0
+end
+.endc
+
+.end

@@ -1,0 +1,41 @@
+narvik model bench: LNA port admittances with its bias
+* ============================================================================
+* lna.sp    Four-port admittance of the LNA
+* ============================================================================
+
+* The LNA with its own bias cell and the 100 uA bench current has its two
+* inputs and two outputs held at 0 V, their DC level in the chain, and driven
+* one at a time. Both sides are kept apart, so the model sees the common
+* mode that an unequal lattice arm returns to the LNA.
+
+.include ../../ip/lna.sp
+.include ../../ip/bias.sp
+
+* supply and bench current
+VDD    VDD  0      {vdd}
+IBIAS  VDD  IBIAS  100u
+
+* held ports
+VINP   INP   0  dc 0  ac 0
+VINN   INN   0  dc 0  ac 0
+VOUTP  OUTP  0  dc 0  ac 0
+VOUTN  OUTN  0  dc 0  ac 0
+
+XBIAS  IBIAS VCAS VBP VBS VDD 0            bias
+XLNA   INP INN OUTP OUTN VCAS VBP VDD 0    lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* one table for each driven port, 1 to 10 GHz in 250 MHz steps
+foreach driven inp inn outp outn
+  alter @v{$driven}[acmag] = 1
+  ac lin 37 1e9 10e9
+  wrdata lna_{$driven}.txt i(vinp) i(vinn) i(voutp) i(voutn)
+  alter @v{$driven}[acmag] = 0
+end
+.endc
+
+.end
