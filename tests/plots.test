@@ -1,0 +1,301 @@
+# ============================================================================
+# plots.test    Known answers for the data behind the curves
+# ============================================================================
+
+# gnuplot itself runs only in `make plots`; these cases check what the
+# curves are drawn from, and the size check of every picture.
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+set cases [file join $root tests cases]
+source [file join $root meas plot_sparam_corners.tcl]
+source [file join $root meas plot_phase_mismatch.tcl]
+source [file join $root meas plot_noise_shares.tcl]
+source [file join $root meas plot_switch.tcl]
+
+# Text into a scratch file
+proc scratch {name text {binary 0}} {
+    set path [file join [temporaryDirectory] [pid]_$name]
+    set channel [open $path w]
+    if {$binary} {
+        fconfigure $channel -translation binary
+    }
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Start of a PNG of a given size, padded to a number of bytes
+proc png_bytes {columns rows bytes} {
+    set head [binary format a8Ia4II "\x89PNG\r\n\x1a\n" 13 IHDR $columns $rows]
+    return "$head[string repeat \x00 [expr {$bytes - [string length $head]}]]"
+}
+
+# Switch log with known phases
+# State 0 reads -90 degrees, state 1 reads 90. The two windows after each edge
+# start 10 degrees off (rise) or -5 degrees off (fall); a window across an
+# edge reads 0.
+proc switch_log {} {
+    set lines [list "state_rise_s = 1e-08" "state_fall_s = 2.5e-08" "supply_power_w = 0.03"]
+    for {set window 0} {$window < $switch::count} {incr window} {
+        set start  [expr {$switch::first_ns + $switch::step_ns * $window}]
+        set finish [expr {$start + $switch::width_ns}]
+        if {$finish <= 10.0} {
+            set phase -90.0
+        } elseif {$start < 10.0} {
+            set phase 0.0
+        } elseif {$finish <= 25.0} {
+            set phase [expr {$start < 11.0 ? 100.0 : 90.0}]
+        } elseif {$start < 25.0} {
+            set phase 0.0
+        } else {
+            set phase [expr {$start < 26.0 ? -95.0 : -90.0}]
+        }
+        set radians [expr {$phase * acos(-1.0) / 180.0}]
+        lappend lines [format "tone_i_w%d = %.12e" $window [expr {cos($radians)}]]
+        lappend lines [format "tone_q_w%d = %.12e" $window [expr {-sin($radians)}]]
+    }
+    return [scratch switch.log "[join $lines \n]\n"]
+}
+
+# Noise post log with the shares given
+proc noise_post {shares {figure 4.5}} {
+    set lines [list "nf_db_s0 = $figure" "nf_db_s1 = $figure" "nf_db = $figure"]
+    dict for {group value} $shares {
+        lappend lines "share_${group}_pct = $value"
+    }
+    return [scratch noise_post.log "[join $lines \n]\n"]
+}
+
+# Shares of every named group, 8% each, and the rest in one more group
+proc full_shares {} {
+    set shares [dict create]
+    foreach {group words} $noise_shares::groups {
+        dict set shares $group 8.0
+    }
+    dict set shares bench 12.0
+    return $shares
+}
+
+# ----------------------------------------------------------------------------
+# Picture check
+# ----------------------------------------------------------------------------
+
+test plots-png-1 {a PNG of the set size passes} -body {
+    set path [scratch good.png [png_bytes 720 520 2000] 1]
+    try {
+        plotlib::check_png $path
+    } finally {
+        file delete $path
+    }
+} -result 2000
+
+test plots-png-2 {a PNG of another size fails} -body {
+    set path [scratch small.png [png_bytes 640 480 2000] 1]
+    try {
+        plotlib::check_png $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*is 640 x 480, not 720 x 520*}
+
+test plots-png-3 {a PNG over 100 kB fails} -body {
+    set path [scratch large.png [png_bytes 720 520 100001] 1]
+    try {
+        plotlib::check_png $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*100001 bytes, more than 100000*}
+
+test plots-png-4 {a file that is not a PNG fails} -body {
+    set path [scratch text.png "set terminal pngcairo\n"]
+    try {
+        plotlib::check_png $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*is not a PNG*}
+
+test plots-png-5 {a picture that was not written fails} -body {
+    plotlib::check_png [file join [temporaryDirectory] no_such.png]
+} -returnCodes error -match glob -result {*was not written*}
+
+test plots-log-1 {a missing run log fails} -body {
+    plotlib::log_path [file join [temporaryDirectory] no_run] sparam tt run.log
+} -returnCodes error -match glob -result {*no run.log of sparam at tt*}
+
+# ----------------------------------------------------------------------------
+# S-parameter curves
+# ----------------------------------------------------------------------------
+
+test plots-sparam-1 {ideal lattice: both states equal, 0 dB at 5 GHz} -body {
+    lassign [sparam_corners::curves [file join $cases ideal_lattice.log]] rows figures
+    list [llength $rows] [format %.6f [sparam_corners::gain_at $rows 5]] \
+         [expr {[sparam_corners::state_difference $rows] < 1e-9}]
+} -result {91 0.000000 1}
+
+test plots-sparam-2 {a state difference in Sdd11 is found in either order} -body {
+    list [sparam_corners::state_difference {{1.0 5.0 5.0 -10.0 -10.5} {2.0 4.0 4.1 -12.0 -12.0}}] \
+         [sparam_corners::state_difference {{2.0 4.0 4.1 -12.0 -12.0} {1.0 5.0 5.0 -10.5 -10.0}}]
+} -result {0.5 0.5}
+
+test plots-sparam-3 {S-parameters doubled are refused before any curve} -body {
+    sparam_corners::curves [file join $cases doubled_lattice.log]
+} -returnCodes error -match glob -result {*above 0 dB*}
+
+# ----------------------------------------------------------------------------
+# Phase difference over mismatch samples
+# ----------------------------------------------------------------------------
+
+test plots-mismatch-1 {three degrees at 5 GHz in the case log} -body {
+    set errors [phase_mismatch::errors [file join $cases three_degrees.log]]
+    format %.6f [lindex $errors [lsearch [sparam::grid] 5000]]
+} -result 3.000000
+
+test plots-mismatch-2 {mean, sigma, least and greatest at each point} -body {
+    phase_mismatch::spread {{1.0 -2.0} {3.0 -4.0} {2.0 -3.0}}
+} -result {{2.0 1.0 1.0 3.0} {-3.0 1.0 -4.0 -2.0}}
+
+test plots-mismatch-3 {the worst is the same in both sample orders} -body {
+    set curves {}
+    foreach offset {0.01 -0.03 0.02} {
+        lappend curves [lmap mhz [sparam::grid] {expr {$offset * $mhz / 1000.0}}]
+    }
+    set forward [phase_mismatch::worst [phase_mismatch::spread $curves] 2000 8000]
+    set backward [phase_mismatch::worst [phase_mismatch::spread [lreverse $curves]] 2000 8000]
+    list [format %.6f [lindex $forward 1 0]] [lindex $forward 1 1] \
+         [expr {$forward eq $backward}]
+} -result {0.240000 8000 1}
+
+test plots-mismatch-4 {a sample folder count other than the one asked for fails} -body {
+    set run [file join [temporaryDirectory] [pid]_run]
+    file mkdir [file join $run spec sparam tt_sample_1] [file join $run spec sparam tt_sample_2]
+    try {
+        phase_mismatch::sample_logs $run 3
+    } finally {
+        file delete -force $run
+    }
+} -returnCodes error -match glob -result {*2 sample folders in*, not 3*}
+
+test plots-mismatch-5 {one sample gives no sigma} -body {
+    phase_mismatch::spread {{1.0 2.0}}
+} -returnCodes error -match glob -result {*1 samples give no sigma*}
+
+# ----------------------------------------------------------------------------
+# Noise shares
+# ----------------------------------------------------------------------------
+
+test plots-noise-1 {named groups and the rest, at every corner} -body {
+    set path [noise_post [full_shares]]
+    try {
+        set found [dict create]
+        foreach corner $noise_shares::corners {
+            dict set found $corner [noise_shares::read_post $path]
+        }
+        set bars [noise_shares::bars $found]
+    } finally {
+        file delete $path
+    }
+    list [llength $bars] [lindex $bars 0] [lindex $bars end]
+} -result {12 {{"LNA input coils"} 8.000000 8.000000 8.000000 8.000000} {{"other devices"} 12.000000 12.000000 12.000000 12.000000}}
+
+test plots-noise-2 {shares that do not make up the whole fail} -body {
+    set shares [full_shares]
+    dict set shares bench 2.0
+    set path [noise_post $shares]
+    try {
+        noise_shares::read_post $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*add up to 90.000%*}
+
+test plots-noise-3 {a named group missing at a corner fails} -body {
+    set shares [full_shares]
+    dict unset shares lattice
+    dict set shares bench 20.0
+    set path [noise_post $shares]
+    try {
+        set found [dict create]
+        foreach corner $noise_shares::corners {
+            dict set found $corner [noise_shares::read_post $path]
+        }
+        noise_shares::bars $found
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*no share of lattice at tt*}
+
+test plots-noise-4 {a garbled share fails} -body {
+    set shares [full_shares]
+    dict set shares lattice 8.0x
+    set path [noise_post $shares]
+    try {
+        noise_shares::read_post $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*unparsed value '8.0x' of share_lattice_pct*}
+
+# ----------------------------------------------------------------------------
+# Switch trace
+# ----------------------------------------------------------------------------
+
+test plots-switch-1 {final values, flip and settling of the known log} -body {
+    set path [switch_log]
+    try {
+        set trace [switch_plot::trace $path]
+    } finally {
+        file delete $path
+    }
+    list [lmap value [dict get $trace finals] {format %.3f $value}] \
+         [format %.3f [dict get $trace figures flip_deg]] \
+         [format %.3f [dict get $trace figures settle_err_deg]]
+} -result {{-90.000 90.000 -90.000} 180.000 0.000}
+
+test plots-switch-2 {distance from the final value, NaN across an edge} -body {
+    set path [switch_log]
+    try {
+        set rows [dict get [switch_plot::trace $path] rows]
+    } finally {
+        file delete $path
+    }
+    set picked {}
+    foreach row $rows {
+        if {[lindex $row 0] in {9.500 10.000 10.500 11.500 25.500 26.500 27.000}} {
+            lappend picked [lindex $row 0] [lindex $row 2]
+        }
+    }
+    set picked
+} -result {9.500 0.000000 10.000 NaN 10.500 10.000000 11.500 0.000000 25.500 -5.000000 26.500 0.000000 27.000 0.000000}
+
+test plots-switch-3 {final points at the last window of each state} -body {
+    set path [switch_log]
+    try {
+        switch_plot::final_points [switch_plot::trace $path]
+    } finally {
+        file delete $path
+    }
+} -result {{9.500 -90.000000} {24.500 90.000000} {39.500 -90.000000}}
+
+test plots-switch-4 {a log with a window missing fails} -body {
+    set path [switch_log]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {tone_q_w40 = \S+\n} $text ""]
+    close $channel
+    try {
+        switch_plot::trace $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*missing measure tone_q_w40*}
+
+cleanupTests
