@@ -88,13 +88,27 @@ signoff: layout
 	cat signoff/pending; \
 	exit $$status
 
-# datasheet curves and table from the last sign-off run (needs gnuplot)
+# runs that the curves and tables are drawn from
+RUN          := build/signoff/narvik
+RUN_LABEL    := signoff run signoff/narvik.toml
+MISMATCH_RUN := build/signoff/narvik.sim.sparam
+DATASHEET    ?= doc/datasheet.rst
+
+# datasheet curves and tables from the last sign-off run and the mismatch run
+# (needs gnuplot); the characteristics table goes between the markers of
+# DATASHEET, and a missing run, log or marker stops the target
 plots:
-	tclsh meas/plots.tcl build/signoff/narvik/spec/sparam/tt_sample_1/run.log \
-	    build/signoff/narvik/spec/switch/tt/run.log doc \
-	    "extracted core, tt, mismatch sample 1 of signoff run" "extracted core, tt, signoff run"
+	tclsh meas/plot_sparam_corners.tcl $(RUN) doc/sparam_corners.png "$(RUN_LABEL)"
+	tclsh meas/plot_phase_mismatch.tcl $(MISMATCH_RUN) $(SAMPLES) doc/phase_mismatch.png \
+	    "make mismatch, signoff sim of sparam at tt with $(SAMPLES) samples"
+	tclsh meas/plot_noise_shares.tcl $(RUN) doc/noise_shares.png "$(RUN_LABEL)"
+	tclsh meas/plot_switch.tcl $(RUN) doc/switch.png "$(RUN_LABEL)"
+	tclsh meas/plots.tcl $(RUN)/spec/sparam/tt_sample_1/run.log doc/sparam.png \
+	    "tt, mismatch sample 1 of $(RUN_LABEL)"
 	tclsh meas/datasheet_table.tcl README.md
 	tclsh meas/noise_table.tcl README.md
+	tclsh meas/characteristics_table.tcl signoff/narvik.toml $(RUN)/spec/values.csv \
+	    $(MISMATCH_RUN)/spec/values.csv $(SAMPLES) $(DATASHEET)
 
 # measure-log cases of the suite
 cases:
