@@ -14,12 +14,19 @@ source [file join [file dirname [info script]] mismatch_stats.tcl]
 namespace eval characteristics {
     variable locked  {tt slow_hot slow_hot_bcs slow_cold fast_cold}
     variable own     {fast_hot}
-    variable benches {sparam noise switch stability startup}
+    variable benches {sparam noise switch stability startup model}
     variable begin   ".. characteristics-start"
     variable end     ".. characteristics-end"
 
     # benches that hold the LNA and the buffer alone, on the schematic
     variable schematic_benches {stability}
+
+    # figures of the model, alone or against the chain with the drawn core
+    variable model_figures {
+        model.dphi_err_deg   {model and extracted core}
+        model.gain_err_db    {model and extracted core}
+        model.phase_err_deg  {model}
+    }
 
     variable words {
         sparam.phase_err_deg            {Phase difference less 180, 2 to 8 GHz}
@@ -42,6 +49,9 @@ namespace eval characteristics {
         startup.startup_settle_us       {Start-up time to within 2% of the operating point}
         startup.startup_error_pct       {Operating-point error after start-up}
         startup.step_overshoot_pct      {Bias overshoot after a 50 mV supply step}
+        model.dphi_err_deg              {Model against transistors, phase difference at 5 GHz}
+        model.gain_err_db               {Model against transistors, Sdd21 at 2, 5 and 8 GHz}
+        model.phase_err_deg             {Model phase difference less 180, 2 to 8 GHz}
     }
 }
 
@@ -232,6 +242,7 @@ proc characteristics::corner_entry {figure rows values corners} {
     variable own
     variable words
     variable schematic_benches
+    variable model_figures
 
     set held [dict create]
     set unit ""
@@ -326,6 +337,9 @@ proc characteristics::corner_entry {figure rows values corners} {
 
     set bench [lindex [split $figure .] 0]
     set netlist [expr {$bench in $schematic_benches ? "schematic" : "extracted core"}]
+    if {[dict exists $model_figures $figure]} {
+        set netlist [dict get $model_figures $figure]
+    }
     return [list [dict get $words $figure] \
         [characteristics::number $least] [characteristics::number $typical] \
         [characteristics::number $greatest] {*}$extra $unit $limit $worst $netlist]

@@ -78,8 +78,13 @@ test characteristics-order-1 {figures in bench order, mismatch lines last} -body
     {Gain, lowest Sdd21 of either state, 2 to 8 GHz} \
     {Noise figure at 5 GHz, worse state} \
     {Output phase step across a state edge at 5 GHz} \
+    {Model against transistors, phase difference at 5 GHz} \
     {Phase difference less 180, 2 to 8 GHz, mismatch at tt, 3 samples (mean 2, sigma 1, mean + 3 sigma 5)} \
     {Gain difference between states, 2 to 8 GHz, mismatch at tt, 3 samples (mean 0.3, sigma 0.2, mean + 3 sigma 0.9)}]
+
+test characteristics-model-1 {a model figure is labelled with both its sides} -body {
+    lrange [entry_of [case_entries $config $values] "Model against transistors, phase difference at 5 GHz"] 1 end
+} -result {0.01 0.02 0.05 0.06 deg {at most 1.5} fast_hot {model and extracted core}}
 
 test characteristics-max-1 {a row held at every corner: five locked, fast_hot apart} -body {
     lrange [entry_of [case_entries $config $values] "Phase difference less 180, 2 to 8 GHz"] 1 end
