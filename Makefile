@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches corners crossings mismatch table test unit signoff cases plots layout layout-plot clean
+.PHONY: all benches corners crossings mismatch table test unit signoff cases plots layout layout-plot logic clean
 
 # main job: every bench at one corner, then the table
 all: benches table
@@ -71,6 +71,10 @@ layout:
 # picture of the drawn core for the datasheet
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/lattice_core.gds -rd png=doc/layout.png
+
+# phase_ctrl's benches in Icarus, with the chain model
+logic:
+	tclsh tb/logic.tcl
 
 # tcltest suite, then the sign-off of every configuration
 test: unit signoff
