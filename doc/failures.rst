@@ -6,8 +6,9 @@ narvik design failures
 ======================
 
 Each note below is a failure met while the circuit was designed, with its
-cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to 36
-from the second cut and the drawn core. Their figures are from schematic runs
+cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to 31
+from the second cut and the drawn core, and note 32 from the benches of the
+state register. Their figures are from schematic runs
 at the corner named, most of them scratch copies of the project's benches or
 runs of one block in a bench that the project does not keep. The figures in
 README.md come from the project's own benches.
@@ -344,3 +345,17 @@ the port and island capacitance at 5 GHz. On the schematic core it gives back
 the first values (4.86 ohm, 43.9 fF, 69.0 fF and 37.8 fF), and on the drawn
 core 4.87 ohm, 73.65 fF, 90.0 fF and 44.8 fF, which put the rows at
 0.33 degrees and 0.16 dB.
+
+32. Rising-edge sdo in a late chain
+-----------------------------------
+
+The first chain bench had one daisy chain, with sclk 1 ns late at the second
+element, and it passed phase_ctrl with its sdo flop clocked on the rising edge
+of sclk. In a zero-delay simulation that flop launches the old last bit on the
+edge, and the late element takes it 1 ns later, which is the bit that the
+falling-edge flop would have given. The same slip puts a whole cycle into the
+chain where the two clocks arrive together or the second one is early, and
+190 of 768 bits then land wrong. The chain bench now also runs an aligned
+chain and one with sclk 1 ns late at the first element. An sdo taken
+straight from the shift register, the hazard that the falling-edge flop
+removes, fails the late chain alone (96 of 384 bits).
