@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches corners crossings mismatch table test unit signoff cases plots layout layout-plot clean
+.PHONY: all benches corners crossings mismatch table test unit signoff cases plots layout layout-plot flow clean
 
 # main job: every bench at one corner, then the table
 all: benches table
@@ -71,6 +71,13 @@ layout:
 # picture of the drawn core for the datasheet
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/lattice_core.gds -rd png=doc/layout.png
+
+# phase_ctrl through the stock OpenROAD flow, the kit's DRC and the slack
+# check at both corners, after the readers' own tests; FLOW_ARGS holds
+# NAME=VALUE settings for the flow's make
+flow:
+	tclsh flow/flow.test
+	tclsh flow/flow.tcl $(FLOW_ARGS)
 
 # tcltest suite, then the sign-off of every configuration
 test: unit signoff
