@@ -6,11 +6,12 @@ narvik design failures
 ======================
 
 Each note below is a failure met while the circuit was designed, with its
-cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to 36
-from the second cut and the drawn core. Their figures are from schematic runs
-at the corner named, most of them scratch copies of the project's benches or
-runs of one block in a bench that the project does not keep. The figures in
-README.md come from the project's own benches.
+cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to 31
+from the second cut and the drawn core, and note 32 from phase_ctrl's flow.
+The circuit notes' figures are from schematic runs at the corner named, most
+of them scratch copies of the project's benches or runs of one block in a
+bench that the project does not keep. The figures in README.md come from the
+project's own benches.
 
 1. Bottom-plate estimate
 ------------------------
@@ -344,3 +345,18 @@ the port and island capacitance at 5 GHz. On the schematic core it gives back
 the first values (4.86 ohm, 43.9 fF, 69.0 fF and 37.8 fF), and on the drawn
 core 4.87 ohm, 73.65 fF, 90.0 fF and 44.8 fF, which put the rows at
 0.33 degrees and 0.16 dB.
+
+32. Inverted sdo clock in the tree builder
+------------------------------------------
+
+The first constraints for phase_ctrl made the sdo flop's inverted clock a
+generated clock on the output of the clock inverter that synthesis puts
+ahead of that flop. The stock flow's CTS step replaces that inverter with a
+copy beside its flop before it builds the tree, so the generated clock was
+left on a pin that no longer existed, and clock_tree_synthesis stopped with
+signal 11. The SDC now makes the generated clock only once the tree is
+built, on whatever inverter then drives the flop's clock pin, found from the
+flop. The flow reads the SDC again in its post-CTS hook and runs the timing
+repair there, with the stock repair of that step switched off. Before the
+tree the timer follows the inverter by itself, so the flop is timed on the
+falling edge of sclk throughout.
