@@ -73,11 +73,12 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/lattice_core.gds -rd png=doc/layout.png
 
 # phase_ctrl through the stock OpenROAD flow, the kit's DRC and the slack
-# check at both corners, after the readers' own tests; FLOW_ARGS holds
-# NAME=VALUE settings for the flow's make
+# check at both corners, after the readers' own tests
+# The flow's make sees only PLATFORM and FLOW_ARGS (NAME=VALUE settings)
+# from this command line, not the other variables given here.
 flow:
 	tclsh flow/flow.test
-	tclsh flow/flow.tcl $(FLOW_ARGS)
+	tclsh flow/flow.tcl $(if $(PLATFORM),PLATFORM=$(PLATFORM)) $(FLOW_ARGS)
 
 # tcltest suite, then the sign-off of every configuration
 test: unit signoff

@@ -2,10 +2,8 @@
 # flow.tcl    Takes phase_ctrl through the stock OpenROAD flow
 # ============================================================================
 
-# tclsh flow/flow.tcl ?NAME=VALUE ...?
-# Each NAME=VALUE goes to the flow's make as given. The run folder is
-# $SIGNOFF_DIR under signoff, else build/flow. Every step that fails, and
-# every count or slack that can't be read, ends the script with exit 1.
+# A step that fails, or a count or slack that can't be read, ends the run
+# with exit 1 and no figures.
 
 package require json
 
@@ -135,24 +133,20 @@ proc flow::variables {work arguments names} {
 
 # The kit's KLayout deck on the final GDS, with its main, extra and antenna
 # rules, on one thread. Density is left to the chip, because the block has
-# no fill of its own.
+# no fill of its own. The GDS is checked as streamed. Its ports lie on the
+# kit's pin datatype, which the deck's Pin rules hold inside drawn metal, so
+# a copy of them onto drawn metal would hide those rules' markers.
 proc flow::kit_drc {gds folder} {
-    variable root
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set deck [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
     file delete -force $folder
     file mkdir $folder
-    set checked [file join $folder phase_ctrl_pins.gds]
-    set log [file join $folder pins.log]
-    if {[catch {exec $python [file join $root flow pins.py] $gds $checked >& $log}]} {
-        error "pin copy failed, see $log"
-    }
 
     # run_drc.py exits 1 on markers, so its status is held to the count.
     set log [file join $folder run_drc.log]
-    set status [catch {exec $python $deck --path=$checked --topcell=phase_ctrl \
+    set status [catch {exec $python $deck --path=$gds --topcell=phase_ctrl \
         --run_dir=$folder --mp=1 --no_density --antenna >& $log}]
-    set report [file join $folder phase_ctrl_pins_phase_ctrl_full.lyrdb]
+    set report [file join $folder [file rootname [file tail $gds]]_phase_ctrl_full.lyrdb]
     set markers [marker_count $report]
     if {$status && $markers == 0} {
         error "run_drc.py failed with no markers, see $log"
@@ -185,6 +179,8 @@ proc flow::slack {work results liberty corner} {
 
 proc flow::main {arguments} {
     variable root
+
+    # NAME=VALUE settings for the flow's make
     foreach argument $arguments {
         if {![regexp {^[A-Z_0-9]+=} $argument]} {
             error "not a NAME=VALUE: $argument"
@@ -204,6 +200,8 @@ proc flow::main {arguments} {
     if {![info exists ::env(PDK_ROOT)]} {
         set ::env(PDK_ROOT) /opt/pdk
     }
+
+    # run folder, signoff's own when it runs the bench
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set work [file normalize $::env(SIGNOFF_DIR)]
     } else {

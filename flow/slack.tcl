@@ -2,9 +2,8 @@
 # slack.tcl    Worst setup and hold slack of the routed block
 # ============================================================================
 
-# openroad -exit -no_init slack.tcl, with SLACK_CORNER, SLACK_LIBERTY,
-# SLACK_RESULTS, SLACK_SDC and SLACK_REPORT set. One corner is loaded in
-# each session, because with several a generated clock's latency mixes them.
+# One corner is loaded in each session, because with several a generated
+# clock's latency mixes them (slow data against a fast strobe).
 
 # routed block and its parasitics
 foreach liberty $::env(SLACK_LIBERTY) {
