@@ -20,8 +20,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # clock uncertainty
-set_clock_uncertainty -setup 0.2  [all_clocks]  ;# jitter of the array's sclk
-set_clock_uncertainty -hold  0.05 [all_clocks]  ;# jitter between neighbouring edges
+set_clock_uncertainty -setup 0.2  [all_clocks]  ;# cycle-to-cycle jitter of the array's sclk
+set_clock_uncertainty -hold  0.05 [all_clocks]  ;# margin on the same edge
 
 # drive and load at the ports
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]  ;# array's line drivers
