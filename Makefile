@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches corners crossings mismatch table test unit signoff cases plots layout layout-plot logic clean
+.PHONY: all benches corners crossings mismatch table test unit signoff cases plots layout layout-plot logic flow clean
 
 # main job: every bench at one corner, then the table
 all: benches table
@@ -75,6 +75,14 @@ layout-plot: layout
 # phase_ctrl's benches in Icarus, with the chain model
 logic:
 	tclsh tb/logic.tcl
+
+# phase_ctrl through the stock OpenROAD flow, the kit's DRC and the slack
+# check at both corners, after the readers' own tests
+# The flow's make sees only PLATFORM and FLOW_ARGS (NAME=VALUE settings)
+# from this command line, not the other variables given here.
+flow:
+	tclsh tests/flow.test
+	tclsh flow/flow.tcl $(if $(PLATFORM),PLATFORM=$(PLATFORM)) $(FLOW_ARGS)
 
 # tcltest suite, then the sign-off of every configuration
 test: unit signoff
