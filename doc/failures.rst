@@ -375,3 +375,34 @@ flop. The flow reads the SDC again in its post-CTS hook and runs the timing
 repair there, with the stock repair of that step switched off. Before the
 tree the timer follows the inverter by itself, so the flop is timed on the
 falling edge of sclk throughout.
+
+34. Icarus and the model's complex numbers
+------------------------------------------
+
+The first model kept each complex number in an unpacked struct, which Icarus
+13 does not support, and a class, whose handles Icarus cannot hold in an
+array. Complex numbers are now (re, im) pairs of reals with tasks for the
+product and the quotient. Icarus then crashed at run time (a segmentation
+fault in its index load) wherever an array element was the output argument of
+a task, as in the back substitution of the nodal solve, so those results now
+pass through a scalar pair first. A case statement over strings compared them
+as vectors of the wrong width and matched nothing, so the parameter reader
+uses if chains.
+
+35. Block-run decks and ngspice's list variables
+------------------------------------------------
+
+The first core deck of the model bench drove each terminal with
+`alter @v$driven[acmag] = 1` inside a foreach loop. ngspice read
+`$driven[acmag]` as an element of a list variable, so nothing was driven and
+every admittance table came out zero. The name is now written `{$driven}`,
+and the parameter script fails when a driven terminal shows no current.
+
+36. Latency transient time
+--------------------------
+
+The model bench's latency run, the lattice block with a 5 GHz tone across two
+state edges, took 37 s at slow_hot on the extracted core with a 2 ps largest
+step over 19 ns. With the edges at 2 and 8 ns, 14 ns in all and a 5 ps
+largest step, it takes about 12 s, and the latency moved by under 0.5 ps at
+slow_hot (1.1674 ns at the rising edge both times).
