@@ -404,5 +404,5 @@ and the parameter script fails when a driven terminal shows no current.
 The model bench's latency run, the lattice block with a 5 GHz tone across two
 state edges, took 37 s at slow_hot on the extracted core with a 2 ps largest
 step over 19 ns. With the edges at 2 and 8 ns, 14 ns in all and a 5 ps
-largest step, it takes about 12 s, and the latency moved by under 0.5 ps at
-slow_hot (1.1674 ns at the rising edge both times).
+largest step, it takes 12 s, and the rising edge's latency at slow_hot moved
+from 1.1674 ns (2 ps step) to 1.1676 ns.
