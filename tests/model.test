@@ -249,4 +249,53 @@ test table-header {table reader stops on another header} -body {
     model_runs::read_table $path frequency {i(vb)}
 } -returnCodes error -match glob -result {*has header*}
 
+# ----------------------------------------------------------------------------
+# Agreement table
+# ----------------------------------------------------------------------------
+
+source [file join $root meas model_table.tcl]
+
+# A run folder with the model bench's log at each corner; the tt log has a
+# figure left out when asked.
+proc model_run {folder {drop ""}} {
+    set index 0
+    foreach corner $model_table::corners {
+        file mkdir [file join $folder spec model $corner]
+        set channel [open [file join $folder spec model $corner command.log] w]
+        foreach {name value} [list dphi_err_deg 1.5e-6 gain_err_db 0.0062 phase_err_deg 1.3e-4 \
+                s21_min_db [expr {3.9 + $index}] latency_rise_ns 1.0478 latency_fall_ns 1.0388 \
+                coil_x1_nh 1.8028] {
+            if {$corner eq "tt" && $name eq $drop} {
+                continue
+            }
+            puts $channel "$name = $value"
+        }
+        close $channel
+        incr index
+    }
+    return $folder
+}
+
+proc table_target {path} {
+    set channel [open $path w]
+    puts $channel "before\n.. model-start\nstale line\n.. model-end\nafter"
+    close $channel
+    return $path
+}
+
+test model-table {agreement table holds each corner in order} -body {
+    set run [model_run [file join $work run_full]]
+    set target [table_target [file join $work table.rst]]
+    model_table::main [list $run $target]
+    set text [tables::read_file $target]
+    list [regexp {\* - tt\n     - 1.5e-06\n     - 0.0062\n} $text] \
+         [regexp {\* - fast_hot\n     - 1.5e-06\n     - 0.0062\n     - 0.00013\n     - 8.90\n} $text] \
+         [regexp {stale line} $text] [regexp {before.*after} $text]
+} -result {1 1 0 1}
+
+test model-table-missing {agreement table stops on a figure missing at one corner} -body {
+    set run [model_run [file join $work run_short] latency_fall_ns]
+    model_table::main [list $run [table_target [file join $work table_short.rst]]]
+} -returnCodes error -match glob -result {*missing measure latency_fall_ns*}
+
 cleanupTests
