@@ -121,6 +121,7 @@ plots:
 	tclsh meas/noise_table.tcl README.md
 	tclsh meas/characteristics_table.tcl signoff/narvik.toml $(RUN)/spec/values.csv \
 	    $(MISMATCH_RUN)/spec/values.csv $(SAMPLES) $(DATASHEET)
+	tclsh meas/model_table.tcl $(RUN) $(DATASHEET)
 
 # measure-log cases of the suite
 cases:

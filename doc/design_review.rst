@@ -108,8 +108,9 @@ covers it. Rows are the rows of ``signoff/narvik.toml``, tests are cases of
      - sdo is launched from a flop on the falling edge of sclk, so the next
        element has half a period of hold margin. The rule stands in the port
        description of phase_ctrl.
-     - not built yet: a two-element logic bench with sclk 1 ns late at the
-       second element, listed in ``signoff/pending``
+     - row ``logic_bench``: tb/chain_tb.sv shifts every 6-bit pattern through
+       two elements with sclk 1 ns late at the second, with no skew and with
+       sclk 1 ns late at the first; fault ``phase_ctrl_sdo_rising``
 
 2. Review of the first cut
 --------------------------
@@ -169,7 +170,9 @@ the extracted lattice core with the other blocks on the schematic.
      - Model agreement on the phase difference alone cannot fail.
      - serious
      - Per-arm model parameters and a row on the model's Sdd21 magnitude.
-     - not built yet: the model and its rows, listed in ``signoff/pending``
+       The model bench takes every switch and island of each arm from the
+       core and fits each arm's coil to its own transfer admittance.
+     - rows ``model_agreement`` and ``model_gain_agreement``
    * - R15
      - Thirty mismatch samples give no 3-sigma figure.
      - minor
@@ -196,10 +199,11 @@ the extracted lattice core with the other blocks on the schematic.
      - A one-arm slip moves the model and the transistors alike, and a slip
        in ``ip/lattice_core.sp`` reaches no simulation once the core is drawn.
      - serious
-     - The planted circuit fault of this cut is in ``ip/buffer.sp``, which is
-       still simulated. The model-moving fault comes with the model.
-     - fault ``buffer_cross_same_side`` on row ``chain_gain``; the
-       model-moving fault is listed in ``signoff/pending``
+     - The model's own phase difference is held to 6 degrees, and the
+       model-moving fault writes one cross arm's coil in ``ip/lattice.sp`` as
+       2.5 nH for 1.8 nH.
+     - fault ``coil_slip_model`` on row ``model_phase_difference`` and
+       ``coil_slip_chain`` on ``phase_difference``
    * - R19
      - The coil change can break the lattice equation rows, because the
        script fixed the coil's resistance.
@@ -219,8 +223,8 @@ the extracted lattice core with the other blocks on the schematic.
      - A model bench at 5 GHz alone cannot feed a gain row at 2, 5 and
        8 GHz.
      - minor
-     - The model bench will run the chain at 2, 5 and 8 GHz.
-     - not built yet, listed in ``signoff/pending``
+     - The model bench runs the chain at 2, 5 and 8 GHz.
+     - row ``model_gain_agreement``
 
 3. Budgets of the second cut
 ----------------------------

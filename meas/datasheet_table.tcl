@@ -47,7 +47,8 @@ if {[llength $lines] != [llength $names]} {
 # signoff names every figure of a run with a schematic block "on the
 # schematic". The lattice core is drawn and extracted in every bench but the
 # stability bench, which holds the LNA and the buffer alone, so the netlist
-# column is the project's own.
+# column is the project's own. The model, logic and flow benches judge other
+# views, which the column names.
 set benches [dict create]
 foreach path {signoff/narvik.limits.toml signoff/narvik.toml} {
     set name ""
@@ -66,8 +67,16 @@ proc netlist_of {name} {
         puts stderr "datasheet_table: no bench for row $name"
         exit 1
     }
-    if {[dict get $::benches $name] eq "stability"} {
-        return "schematic"
+    switch -- [dict get $::benches $name] {
+        stability { return "schematic" }
+        logic     { return "RTL in Icarus, with the model" }
+        flow      { return "routed phase_ctrl" }
+        model {
+            if {$name eq "model_phase_difference"} {
+                return "model"
+            }
+            return "model and extracted core"
+        }
     }
     return "extracted core"
 }

@@ -1,0 +1,799 @@
+.. ============================================================================
+.. datasheet.rst    narvik 180-degree phase bit datasheet
+.. ============================================================================
+
+narvik: 180-degree lattice phase bit, 2 to 8 GHz
+================================================
+
+narvik is one 180-degree bit of the receive path of a phased-array chip on
+IHP SG13G2 at 1.2 V. A differential resistive-feedback cascode LNA drives a
+switched symmetric lattice, and a source-follower buffer reads the lattice
+into a 100 ohm differential load. The lattice's NMOS switches make it a
+low-pass lattice (series L, cross C) in state 0 and a high-pass lattice
+(series C, cross L) in state 1. Swapping the arm types of a symmetric
+lattice is the same as crossing its output wires, so the two states differ
+by 180 degrees at every frequency while the four arms and their two gate
+drivers are equal. A serial state register, phase_ctrl, holds the state of
+one element of the array.
+
+Every figure below names the run that made it and says whether it comes
+from the model, the schematic or the extracted layout. Unless a figure says
+otherwise, it comes from `signoff run signoff/narvik.toml` of this release,
+the run that CI makes, with the lattice core simulated from its extraction
+and the LNA, bias and buffer from their schematics. No part has been made
+or measured.
+
+1. Features
+-----------
+
+The part's main figures are listed below, each the worst over the five
+corners of section 4 on the extracted core unless it says otherwise.
+
+* Phase difference between the states within 0.0003 degree of 180 from
+  2 to 8 GHz, and within 0.027 degree over 300 mismatch samples at tt.
+* Chain gain of at least 2.75 dB from 2 to 8 GHz at the slow corners at
+  85 C, where the specification holds it, and 5.70 dB at tt, with under
+  0.0001 dB between the states. The tt gain is from the nominal run of
+  `make mismatch`.
+* Noise figure of 5.44 dB at most at 5 GHz at the 85 C corners, where
+  the specification holds it, and 4.22 dB at tt.
+* Differential input match of -8.05 dB or better from 2 to 8 GHz.
+* Output phase within 0.16 degree of its final value 5 ns after a state
+  edge at the slow corners, where the specification holds it.
+* 37.4 mW from 1.2 V at tt, bench current included.
+* Lattice core of 7694 um2, drawn mirror-symmetric in Magic, DRC clean and
+  LVS matched.
+* A timed real-number SystemVerilog model that agrees with the extracted
+  chain within 0.007 dB of Sdd21 at 2, 5 and 8 GHz at every corner.
+
+2. Block diagram
+----------------
+
+The chain and its control are drawn below. The lattice's four coils stay
+outside the drawn core, and phase_ctrl's bit 2 drives STATE.
+
+::
+
+                 IBIAS
+                   |
+                [bias]---VCAS,VBP---------+------------------VBS------+
+                                          |                           |
+    INP -[pad]-LG-[ lna ]=6pF=+--[ lattice ]--+=2.4pF=[ buffer ]=6pF=[pad]- OUTP
+    INN -[pad]-LG-[     ]=6pF=+   4 coils     +                   =[pad]- OUTN
+                              |   core: 8 switches, 8 Rg, 2 drivers
+                     STATE ---+
+                       ^
+    sclk, sdi, load, rst_n -->[ phase_ctrl ]--> sdo, state[2:0]
+
+3. Pins
+-------
+
+The chain's pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - INP, INN
+     - input
+     - RF input, 100 ohm differential, DC level 0 V (AC-coupled inside)
+   * - OUTP, OUTN
+     - output
+     - RF output into 100 ohm differential and 80 fF of pad per pin, DC level 0 V (AC-coupled inside)
+   * - STATE
+     - input
+     - phase state, CMOS level, 0 for state 0 and VDD for state 1
+   * - IBIAS
+     - input
+     - bias current, 100 uA into the pin
+   * - VDD
+     - supply
+     - 1.2 V nominal
+   * - VSS
+     - ground
+     - ground and substrate
+
+phase_ctrl's pins are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - sclk
+     - input
+     - serial clock, 100 MHz at most
+   * - sdi
+     - input
+     - serial data, most significant bit first, taken on the rising edge of sclk
+   * - load
+     - input
+     - high at a rising edge of sclk copies the shift register to state and holds the shift register
+   * - rst_n
+     - input
+     - asynchronous clear to state 0, active low
+   * - sdo
+     - output
+     - serial data to the next element, launched on the falling edge of sclk
+   * - state[2:0]
+     - output
+     - loaded state, bit 2 to narvik's STATE
+   * - phase_bit
+     - output
+     - state[2]
+
+4. Operating conditions
+-----------------------
+
+The part is specified at the corners below. The five locked corners are
+those of the specification, and fast_hot is a corner of the project's own
+inside the same ranges, where the first design lost gain and noise figure.
+Resistors and capacitors are taken at the named end of the kit's spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow_hot
+     - slow
+     - 1.08 V
+     - 85 C
+     - high (wcs)
+   * - slow_hot_bcs
+     - slow
+     - 1.08 V
+     - 85 C
+     - low (bcs)
+   * - slow_cold
+     - slow
+     - 1.08 V
+     - -40 C
+     - high (wcs)
+   * - fast_cold
+     - fast
+     - 1.32 V
+     - -40 C
+     - low (bcs)
+   * - fast_hot
+     - fast
+     - 1.08 V
+     - 85 C
+     - low (bcs)
+
+Every bench drives the chain from two independent antiphase 50 ohm sources
+through 80 fF pads, loads it with 50 ohm per side behind 80 fF pads, feeds
+IBIAS with 100 uA and drives STATE through 100 ohm with 50 ps edges.
+
+5. Electrical characteristics
+-----------------------------
+
+The table below gives each judged figure's least, typical (tt) and greatest
+value over the five locked corners, the value at fast_hot, the limit and
+the corner of the worst value. It is written by
+`meas/characteristics_table.tcl` from the sign-off run and, for the two
+mismatch lines, from `make mismatch`, 300 fixed-seed samples of the sparam
+bench at tt on the extracted core. The stability lines hold the LNA and the
+buffer alone on their schematics.
+
+.. characteristics-start
+
+.. Written by meas/characteristics_table.tcl from build/signoff/narvik/spec/values.csv and build/signoff/narvik.sim.sparam/spec/values.csv; do not edit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - fast_hot
+     - Unit
+     - Limit
+     - Worst corner
+     - Netlist
+   * - Phase difference less 180, 2 to 8 GHz
+     - 7e-05
+     - 0.00014
+     - 0.00019
+     - 0.00012
+     - deg
+     - at most 6
+     - slow_hot
+     - extracted core
+   * - Gain difference between states, 2 to 8 GHz
+     - 1.3e-05
+     - 2e-05
+     - 2.9e-05
+     - 2.5e-05
+     - dB
+     - at most 1
+     - slow_hot
+     - extracted core
+   * - Gain, lowest Sdd21 of either state, 2 to 8 GHz
+     - 2.752
+     -
+     - 3.899
+     - 3.561
+     - dB
+     - at least 0
+     - slow_hot_bcs
+     - extracted core
+   * - Input match, highest Sdd11 of either state, 2 to 8 GHz
+     - -11.99
+     - -10.07
+     - -8.055
+     - -10.68
+     - dB
+     - at most -7
+     - slow_hot
+     - extracted core
+   * - Phase difference less 180, 1 to 10 GHz
+     - 0.000117
+     - 0.000188
+     - 0.00022
+     - 0.000161
+     - deg
+     - at most 3 (stretch)
+     - slow_hot
+     - extracted core
+   * - Noise figure at 5 GHz, worse state
+     - 4.219
+     - 4.219
+     - 5.436
+     - 5.242
+     - dB
+     - at most 6 at slow_hot, slow_hot_bcs, fast_hot and at most 4.5 (stretch) at tt
+     - slow_hot_bcs
+     - extracted core
+   * - Phase settling error from 5 ns after a state edge
+     - 0.1331
+     -
+     - 0.1538
+     -
+     - deg
+     - at most 2
+     - slow_cold
+     - extracted core
+   * - Supply power, bench current included
+     -
+     - 37.44
+     -
+     -
+     - mW
+     - at most 40
+     - tt
+     - extracted core
+   * - Output phase step across a state edge at 5 GHz
+     - 180
+     - 180
+     - 180
+     - 180
+     - deg
+     - at least 174, at most 186
+     - slow_hot
+     - extracted core
+   * - LNA Rollett K, differential, 0.1 to 20 GHz
+     - 1.161
+     - 1.168
+     - 1.238
+     - 1.203
+     -
+     - at least 1
+     - fast_cold
+     - schematic
+   * - LNA delta, differential, 0.1 to 20 GHz
+     - 0.9074
+     - 0.9294
+     - 0.9505
+     - 0.9414
+     -
+     - at most 1
+     - fast_cold
+     - schematic
+   * - LNA Rollett K, common mode, 0.1 to 20 GHz
+     - 1.181
+     - 1.196
+     - 1.29
+     - 1.248
+     -
+     - at least 1
+     - fast_cold
+     - schematic
+   * - LNA delta, common mode, 0.1 to 20 GHz
+     - 0.8932
+     - 0.92
+     - 0.9459
+     - 0.9319
+     -
+     - at most 1
+     - fast_cold
+     - schematic
+   * - Buffer Rollett K, differential, 0.1 to 20 GHz
+     - 1.619
+     - 1.756
+     - 2.14
+     - 2.01
+     -
+     - at least 1
+     - slow_cold
+     - schematic
+   * - Buffer delta, differential, 0.1 to 20 GHz
+     - 0.57
+     - 0.6299
+     - 0.6636
+     - 0.5878
+     -
+     - at most 1
+     - slow_cold
+     - schematic
+   * - Buffer Rollett K, common mode, 0.1 to 20 GHz
+     - 3.852
+     - 4.036
+     - 4.834
+     - 4.516
+     -
+     - at least 1
+     - slow_cold
+     - schematic
+   * - Buffer delta, common mode, 0.1 to 20 GHz
+     - 0.3599
+     - 0.3961
+     - 0.4153
+     - 0.3737
+     -
+     - at most 1
+     - slow_cold
+     - schematic
+   * - Start-up time to within 2% of the operating point
+     - 1.2
+     - 1.2
+     - 1.3
+     - 1.2
+     - us
+     - at most 2
+     - slow_hot
+     - extracted core
+   * - Operating-point error after start-up
+     - 3.956e-06
+     - 1.081e-05
+     - 1.413e-05
+     - 1.068e-05
+     - %
+     - at most 1
+     - slow_hot_bcs
+     - extracted core
+   * - Bias overshoot after a 50 mV supply step
+     - 4.4
+     - 6.994
+     - 9.068
+     - 9.774
+     - %
+     - at most 25
+     - fast_hot
+     - extracted core
+   * - Model against transistors, phase difference at 5 GHz
+     - 2.565e-07
+     - 2.257e-06
+     - 1.302e-05
+     - 4.891e-06
+     - deg
+     - at most 1.5
+     - slow_hot_bcs
+     - model and extracted core
+   * - Model against transistors, Sdd21 at 2, 5 and 8 GHz
+     - 0.005533
+     - 0.006202
+     - 0.006988
+     - 0.00676
+     - dB
+     - at most 0.5
+     - fast_cold
+     - model and extracted core
+   * - Model phase difference less 180, 2 to 8 GHz
+     - 6.076e-05
+     - 0.0001352
+     - 0.0001631
+     - 9.334e-05
+     - deg
+     - at most 6
+     - slow_cold
+     - model
+   * - Phase difference less 180, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.008663, sigma 0.005473, mean + 3 sigma 0.02508)
+     - 0.00062
+     - 0.008663
+     - 0.02627
+     -
+     - deg
+     - at most 6
+     - tt sample 52
+     - extracted core
+   * - Gain difference between states, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.001118, sigma 0.0006462, mean + 3 sigma 0.003056)
+     - 0.000145
+     - 0.001118
+     - 0.003254
+     -
+     - dB
+     - at most 1
+     - tt sample 72
+     - extracted core
+
+.. characteristics-end
+
+The phase and gain differences at the corners read near the print
+resolution of the measure lines, because the drawn core is mirror-symmetric
+and every corner moves the four arms alike. Only mismatch separates them.
+doc/mismatch.rst holds the whole 300-sample record.
+
+6. Typical curves
+-----------------
+
+The curves below are drawn by the scripts named with each from the sign-off
+run and the mismatch run.
+
+.. figure:: sparam_corners.png
+
+   Sdd21 and Sdd11 of both states at the six corners, extracted core
+   (`meas/plot_sparam_corners.tcl`).
+
+.. figure:: phase_mismatch.png
+
+   Phase difference less 180 degrees with its spread over 300 mismatch
+   samples at tt, extracted core (`meas/plot_phase_mismatch.tcl`).
+
+.. figure:: noise_shares.png
+
+   Shares of the output noise by source, worse state at 5 GHz, extracted
+   core (`meas/plot_noise_shares.tcl`).
+
+.. figure:: switch.png
+
+   5 GHz output phase across two state edges at tt and slow_cold, whole
+   chain transient, extracted core (`meas/plot_switch.tcl`).
+
+7. Control interface
+--------------------
+
+phase_ctrl shifts a 3-bit state in on the rising edge of sclk while load is
+low, most significant bit first. A rising edge of sclk with load high copies
+the shift register to state and holds the shift register, so every element
+of an array switches on the same edge and a daisy chain keeps its alignment.
+rst_n clears the shift register, state and sdo at once. sdo is launched from
+a flop on the falling edge of sclk, so the next element of a chain, which
+takes sdi on the rising edge, keeps half a period of hold margin against
+sclk skew between elements. An array of N elements takes 3N sclk edges to
+shift and one more to load.
+
+The chain follows STATE one latency later. The model bench measures that
+latency at each corner on the lattice block from its extraction (section 8),
+from the STATE pin's mid-swing to the instant when the output passes through
+zero gain on its way to the other sign. It lies between 0.94 and 1.17 ns
+(table of section 8), and the output phase settles within 0.16 degree of its
+final value 5 ns after the edge (section 5).
+
+phase_ctrl was taken through the kit's stock OpenROAD flow by
+`flow/flow.tcl` at the slow and fast Liberty corners with a 5% derate, in
+the sign-off run's flow bench. The constraints in `flow/constraint.sdc` give
+the port budgets in the table below, against a 100 MHz sclk with 0.2 ns of
+setup and 0.05 ns of hold uncertainty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - latest
+     - earliest
+     - reference
+   * - sdi
+     - 3.5 ns
+     - -1.0 ns
+     - falling edge of sclk
+   * - load, rst_n
+     - 4.0 ns
+     - 0.3 ns
+     - rising edge of sclk
+   * - sdo
+     - 3.0 ns
+     - -1.5 ns
+     - rising edge of sclk
+   * - state[2:0], phase_bit
+     - 5.0 ns
+     - 0.0 ns
+     - rising edge of sclk
+
+The routed block's figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow corner
+     - fast corner
+   * - worst setup slack
+     - 0.673 ns
+     - 0.758 ns
+   * - worst hold slack
+     - 0.431 ns
+     - 0.150 ns
+
+The block has 27 cells in a 140 um by 140 um die, with no routing, antenna
+or kit DRC violation. The worst setup path is the release of rst_n at the
+sdo flop, a half-period recovery check, and the worst hold path runs from
+the shift register's bit 2 to state[2] at the fast corner. The kit's
+density rules were not run on the block, since it has no fill, and the
+flow's LVS step was not run.
+
+Three benches in Icarus check the register with the model, in the sign-off
+run's logic bench. The state bench loads 15 patterns at each of 2, 5 and
+8 GHz and checks 225 times that the register holds the loaded pattern and
+that the model's output turns by 180 degrees one latency after bit 2 changes
+and stays where it is when only bits 0 and 1 change. The chain bench shifts
+every 6-bit pattern through two elements with sclk 1 ns late at the second,
+with no skew, and with sclk 1 ns late at the first, 1152 bits in all. The
+reset bench checks 152 times that every output is known and at state 0 from
+rst_n on. All three pass with no failure and no unknown output. They use the
+model's ideal-lattice parameters, whose latency is 2.0 ns.
+
+8. Behavioural model
+--------------------
+
+`model/narvik_model.sv` is a timed real-number SystemVerilog model of the
+chain. For a state and a frequency it solves the chain's nodal equations
+with the 50 ohm sources and pads, the LNA's four-port admittance, each of
+the four lattice arms (switch, island, coil, island, switch, with each
+switch and island its own admittance in each state), the lattice port
+capacitance, the buffer's four-port admittance and the loads. The coil is
+evaluated by the ladder of `models/coil.sp`. After an edge of STATE the
+model moves to the new state one latency later.
+
+Its parameters are written at each corner by the model bench
+(`meas/model_bench.tcl`) from block runs through the corner's models and
+the configured netlists. The core alone gives every switch, island and port
+admittance in both states. The lattice block with its coils gives each
+arm's transfer admittance, to which that arm's coil and extra island
+capacitance are fitted. The LNA and the buffer, each with its own bias
+cell, give their four-port admittances from 1 to 10 GHz, and the lattice
+block's transient gives the latency. The same bench runs the whole chain on
+transistors at 2, 5 and 8 GHz. No parameter is typed in.
+
+The model's agreement at each corner is given in the table below, written
+by `meas/model_table.tcl` from the sign-off run. The first two columns
+compare the model with the extracted chain, the next two are the model's
+own figures, and the last three are the latencies and one fitted coil that
+the model read.
+
+.. model-start
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Phase difference against transistors at 5 GHz (deg)
+     - Sdd21 against transistors, 2, 5, 8 GHz (dB)
+     - Model phase difference less 180, 2 to 8 GHz (deg)
+     - Model lowest Sdd21, 2 to 8 GHz (dB)
+     - Latency, STATE rising (ns)
+     - Latency, STATE falling (ns)
+     - Fitted coil, first cross arm (nH)
+   * - tt
+     - 2.3e-06
+     - 0.0062
+     - 0.00014
+     - 5.69
+     - 1.048
+     - 1.039
+     - 1.8028
+   * - slow_hot
+     - 9.1e-06
+     - 0.0055
+     - 0.00016
+     - 3.89
+     - 1.168
+     - 1.157
+     - 1.8028
+   * - slow_hot_bcs
+     - 1.3e-05
+     - 0.0067
+     - 6.1e-05
+     - 2.75
+     - 1.034
+     - 1.035
+     - 1.8033
+   * - slow_cold
+     - 5.1e-06
+     - 0.0060
+     - 0.00016
+     - 5.20
+     - 1.161
+     - 1.146
+     - 1.8027
+   * - fast_cold
+     - 2.6e-07
+     - 0.0070
+     - 7.7e-05
+     - 6.21
+     - 0.948
+     - 0.940
+     - 1.8029
+   * - fast_hot
+     - 4.9e-06
+     - 0.0068
+     - 9.3e-05
+     - 3.55
+     - 0.971
+     - 0.968
+     - 1.8030
+
+.. model-end
+
+A known-answer test gives the model an ideal lattice between 50 ohm
+terminations (`tests/model.test`), which returns 180.000 degrees and
+0.000 dB at every frequency, and the switched lattice between 80 ohm
+terminations agrees with `meas/lattice_equations.tcl` within 1e-6 of Sdd21.
+A slip of one cross arm's coil from 1.8 to 2.5 nH in ip/lattice.sp moves
+the model's own phase difference to 8.10 to 9.79 degrees over the six
+corners and the transistors' to 8.10 to 9.80 degrees (section 10).
+
+9. Drawn core
+-------------
+
+The lattice core (eight switches with their MIMs, gate and island
+resistors, and the two gate drivers) is drawn by `layout/lattice_core.tcl`
+in Magic. One arm is drawn once and placed four times, mirrored about both
+axes of the core, with the drivers on the axis between the arms. The core
+measures 140.4 um by 54.8 um (7694 um2). `signoff run
+signoff/lattice_core.toml` finds it DRC clean and LVS matched and signs it
+off alone at tt, slow_hot and fast_cold. The coils, LNA, bias and buffer are
+not drawn, so no area of the whole chain is given.
+
+.. figure:: layout.png
+
+   Drawn lattice core (`layout/plot.py`).
+
+10. Verification
+----------------
+
+`signoff run signoff/narvik.toml` judges 34 items at the six corners, every
+locked row of the specification and the rows of the project's own, and
+ends in SIGNOFF PASS. Four planted faults, each a patch applied to a copy,
+show that the checks catch a designer's slip. They are listed in the table
+below with what caught each in the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - caught by
+   * - buffer_cross_same_side
+     - each buffer sink driven from its own side's source
+     - chain_gain, -1.97 dB at slow_hot_bcs
+   * - lattice_coil_slip (two entries)
+     - one cross arm's coil written 2.5 nH for 1.8 nH
+     - model_phase_difference (model) and phase_difference (transistors), 9.79 and 9.80 degrees at slow_cold
+   * - lattice_core_arm
+     - one arm of the drawn core placed unmirrored
+     - LVS of signoff/lattice_core.toml
+   * - phase_ctrl_sdo_rising
+     - sdo launched on the rising edge of sclk
+     - logic_bench, 190 failures
+
+11. Comparison with published work
+----------------------------------
+
+The table below sets narvik beside the two published designs behind it.
+The first is the passive lattice of Design of Wideband 180° Digital Phase
+Shifter in CMOS Process (section 4, simulated with its coils from 3D EM
+runs), and the second the measured vector-sum shifter of Integrated S-band
+6-bit Vector-Sum Phase Shifter with Decreased Phase Error (its Table 1,
+after calibration). narvik's figures are simulated, on the extracted core,
+worst over the five corners. Its lattice alone is given too, from the
+lattice bench between 80 ohm terminations at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - narvik chain
+     - narvik lattice alone
+     - wideband 180-degree lattice
+     - S-band 6-bit vector-sum
+   * - kind
+     - one 180-degree bit with LNA and buffer
+     - one 180-degree bit, passive
+     - one 180-degree bit, passive
+     - six bits, active
+   * - technology
+     - IHP SG13G2 (0.13 um), 1.2 V
+     - IHP SG13G2 (0.13 um)
+     - 0.18 um CMOS
+     - 0.18 um CMOS, 1.8 V
+   * - band
+     - 2 to 8 GHz
+     - 2 to 8 GHz
+     - 0 to 10 GHz
+     - 2.8 to 3.2 GHz
+   * - phase error
+     - 0.0003 degree at the corners, 0.027 degree over 300 mismatch samples
+     - 6e-05 degree
+     - under 1 degree
+     - 1.5 degrees absolute, 1 degree RMS
+   * - gain
+     - 2.75 dB at least
+     - -0.92 to -1.52 dB
+     - -0.9 dB at low frequency, -2.45 dB at 10 GHz
+     - 1.7 dB at least
+   * - gain between states
+     - under 0.0001 dB
+     - under 0.0001 dB
+     - not given
+     - 0.4 dB
+   * - input match
+     - -8.05 dB or better
+     - -13.6 dB or better
+     - under -10 dB to 7.5 GHz, -5 dB at 10 GHz
+     - not given
+   * - noise figure
+     - 5.44 dB at most at 5 GHz
+     - not run
+     - not given
+     - not given
+   * - power
+     - 37.4 mW at tt
+     - none
+     - none
+     - 99 mW
+   * - area
+     - 7694 um2 of lattice core, the rest not drawn
+     - 7694 um2 of core, coils not drawn
+     - not given
+     - 5.3 mm2 with ESD ring
+   * - state
+     - simulated
+     - simulated
+     - simulated
+     - measured
+
+narvik's lattice between 80 ohm terminations loses 0.92 dB at 2 GHz and
+1.52 dB at 8 GHz, close to the 0.9 to 2.45 dB of the 0.18 um lattice over
+its wider band, and its phase error is set by the symmetry of the drawn core
+rather than by element values. The vector-sum design reaches its phase error
+by calibrating each state after manufacture, which a lattice bit does not
+need. narvik adds an LNA and a buffer, so its chain has gain where both
+published circuits have loss or small gain, at the cost of 37.4 mW. The
+comparison is of simulations with simulations and with a measurement, and
+narvik has not been made.
+
+12. What was not run
+--------------------
+
+The following were not run, and nothing in this datasheet stands for them.
+
+* No part was made or measured.
+* The coils are lumped models (Q of 12 at 5 GHz, skin-effect ladder), not
+  drawn or simulated with an EM solver, and Magic extracts no inductance.
+* The LNA, bias and buffer are not drawn, and their wiring is estimated in
+  the schematics.
+* No linearity figure (compression or intercept point) was run, and the
+  model is linear.
+* The noise figure comes from .noise at 5 GHz only, and no device makes
+  noise in the transients.
+* Mismatch was run at tt alone, 30 samples in CI and 300 by `make mismatch`.
+* The model's latency is taken from the lattice block between 80 ohm
+  terminations, not from the whole chain.
+* phase_ctrl was not simulated at gate level, its layout was not checked
+  against its netlist (the flow's LVS step fails as installed), and the
+  kit's density rules were not run on it.
+* The corner crossings of README section 2 were run by `make crossings`
+  outside CI, on the circuit of this release.

@@ -9,7 +9,10 @@ C, cross L) in state 1. Swapping the arm types of a symmetric lattice is the
 same as crossing its output wires, so the two states differ by exactly 180
 degrees at every frequency as long as the four arms and the two switch drivers
 are equal. The chain is differential from a 100 ohm differential source and is
-biased from a 100 uA bench current.
+biased from a 100 uA bench current. A serial state register, phase_ctrl,
+holds each element's state, and a timed real-number SystemVerilog model
+stands for the chain in the array's logic benches. doc/datasheet.rst is the
+part's datasheet.
 
 ## 1. Block diagram
 
@@ -62,6 +65,12 @@ the 30 mismatch samples at tt show a spread.
 | function_corners | at least 174, at most 186 | deg | 180 | 180 | 180 | 180 | 180 | 180 | met | extracted core |
 | lna_stability_k | at least 1 |  | 1.168 | 1.206 | 1.238 | 1.182 | 1.161 | 1.203 | met | schematic |
 | lna_stability_delta | at most 1 |  | 0.9294 | 0.9074 | 0.9363 | 0.9102 | 0.9505 | 0.9414 | met | schematic |
+| model_agreement | at most 1.5 | deg | 2.257e-06 | 9.136e-06 | 1.302e-05 | 5.072e-06 | 2.565e-07 | 4.891e-06 | met | model and extracted core |
+| logic_bench | at most 0 |  | 0 |  |  |  |  |  | met | RTL in Icarus, with the model |
+| logic_reset | at most 0 |  | 0 |  |  |  |  |  | met | RTL in Icarus, with the model |
+| flow_violations | at most 0 |  | 0 |  |  |  |  |  | met | routed phase_ctrl |
+| flow_setup_slack | at least 0 | ns | 0.6732 |  |  |  |  |  | met | routed phase_ctrl |
+| flow_hold_slack | at least 0 | ns | 0.15 |  |  |  |  |  | met | routed phase_ctrl |
 | phase_difference_wide | at most 3 | deg | 0.000188 | 0.00022 | 0.000117 | 0.000203 | 0.000191 | 0.000161 | met (stretch) | extracted core |
 | noise_figure_typical | at most 4.5 | dB | 4.219 |  |  |  |  |  | met (stretch) | extracted core |
 | lna_stability_k_cm | at least 1 |  | 1.196 | 1.254 | 1.29 | 1.21 | 1.181 | 1.248 | met | schematic |
@@ -78,17 +87,16 @@ the 30 mismatch samples at tt show a spread.
 | startup_time | at most 2 | us | 1.2 | 1.3 | 1.2 | 1.3 | 1.2 | 1.2 | met | extracted core |
 | startup_point | at most 1 | % | 1.081e-05 | 1.244e-05 | 1.413e-05 | 6.727e-06 | 3.956e-06 | 1.068e-05 | met | extracted core |
 | bias_loop_overshoot | at most 25 | % | 6.994 | 4.756 | 9.068 | 4.4 | 8.842 | 9.774 | met | extracted core |
-| model_agreement | | | | | | | | | not built yet | |
-| logic_bench | | | | | | | | | not built yet | |
-| logic_reset | | | | | | | | | not built yet | |
-| flow_violations | | | | | | | | | not built yet | |
-| flow_setup_slack | | | | | | | | | not built yet | |
-| flow_hold_slack | | | | | | | | | not built yet | |
+| model_gain_agreement | at most 0.5 | dB | 0.006202 | 0.005533 | 0.006735 | 0.005951 | 0.006988 | 0.00676 | met | model and extracted core |
+| model_phase_difference | at most 6 | deg | 0.0001352 | 0.0001576 | 6.076e-05 | 0.0001631 | 7.731e-05 | 9.334e-05 | met | model |
 <!-- results end -->
 
 The rows named lna_stability_k_cm and after are the project's own. Every
-binding row is met, and `signoff/pending` holds what is not built yet (the
-model, the state register with its flow, and their faults).
+row is met, and `signoff/pending` holds nothing. The model rows compare
+`model/narvik_model.sv`, with parameters from block runs at the same corner,
+against the chain on transistors, and model_phase_difference is the model's
+own phase difference. The logic rows come from Icarus and the flow rows from
+the routed phase_ctrl (section 5).
 
 The output noise at 5 GHz, worse state, is shared between the blocks as the
 table below gives, from the noise bench of the same sign-off run. Each group
@@ -130,9 +138,11 @@ corner only.
 
 The curves below are from the same sign-off run. The upper one shows Sdd21 and
 Sdd11 of both states and the phase difference of mismatch sample 1. The lower
-one shows the 5 GHz output phase of the switch transient at tt in
-one-nanosecond windows, across a rising state edge at 10 ns and a falling one
-at 25 ns.
+one shows the 5 GHz output phase of the switch transient at tt and at
+slow_cold in one-nanosecond windows, across a rising state edge at 10 ns and
+a falling one at 25 ns, with the phase less its final value below. The
+datasheet has the curves at every corner, the mismatch spread and the noise
+shares.
 
 ![S-parameters of both states](doc/sparam.png)
 
@@ -142,7 +152,9 @@ at 25 ns.
 
 Two commands do all the set-up on a machine with ngspice 45, Magic, the IHP
 SG13G2 kit under PDK_ROOT, a Python with KLayout's klayout module
-(PYTHON_EXE, or python3), tclsh with tcllib, and the signoff command.
+(PYTHON_EXE, or python3), tclsh with tcllib, Icarus Verilog, the
+OpenROAD flow under FLOW_HOME (/opt/orfs/flow) with OpenROAD, Yosys and
+KLayout, and the signoff command.
 
 | command | what it runs |
 |---|---|
@@ -154,10 +166,13 @@ the five locked corners, `make crossings` runs them at fast_hot and at the
 corner crossings of `bench/crossings.toml` (each process against the opposite
 passives), `make mismatch` runs 300 fixed-seed mismatch samples of the sparam
 bench at tt and writes doc/mismatch.rst, `make layout` draws the lattice core
-into build/layout, `make layout-plot` draws doc/layout.png with KLayout, and
-`make plots` writes the curves and the results and noise tables from the last
-sign-off run. `make plots` needs gnuplot (Debian's gnuplot-nox). CI runs
-`.ci/run`, which installs the Debian packages it uses and calls `make test`.
+into build/layout, `make layout-plot` draws doc/layout.png with KLayout, `make logic` runs
+phase_ctrl's benches in Icarus, `make flow` takes phase_ctrl through the
+stock OpenROAD flow into build/flow, and `make plots` writes the curves, the
+results and noise tables and the datasheet's tables from the last sign-off
+run and the last `make mismatch`. `make plots` needs gnuplot (Debian's
+gnuplot-nox). CI runs `.ci/run`, which installs the Debian packages it uses
+and calls `make test`.
 
 ## 4. Sign-off
 
@@ -165,11 +180,14 @@ signoff is a tool that the project needs: its `signoff run` judges the chain
 on transistors against the locked limits in `signoff/narvik.limits.toml`, an
 equal copy of the specification's limits file.
 Only a last line of SIGNOFF PASS is signed off.
-At this commit the run of signoff/narvik.toml ends in SIGNOFF OPEN, because
-every row that fails stands in `signoff/pending` with its reason: the model and
-the state register with its flow are not built yet, nor the two planted faults
-that come with them. The run of signoff/lattice_core.toml, the drawn core
-alone, ends in SIGNOFF PASS.
+At this commit the run of signoff/narvik.toml ends in SIGNOFF PASS, with
+`signoff/pending` empty, and so does the run of signoff/lattice_core.toml, the
+drawn core alone. Four planted faults in tests/faults/ are caught, each a
+patch that signoff applies to a copy: the buffer's cross drive taken from the
+same side (chain_gain), one cross arm's coil written 2.5 nH for 1.8 nH (both
+the model's phase row and the transistors' phase_difference), one arm of the
+drawn core placed unmirrored (LVS of the core), and phase_ctrl's sdo launched
+on the rising edge of sclk (logic_bench).
 
 signoff labels the chain's figures "on the schematic" while the LNA, bias and
 buffer are schematics, even though the lattice core in the same run is its
@@ -193,7 +211,8 @@ The table lists one subcircuit a file. The leaf blocks are the cells of
 | bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current with a Widlar leg, replica loop for the PMOS reference, VCAS replica, VBS diode |
 | buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 2.4 pF coupling MIM, 140 um NMOS follower, 100 ohm rppd sink and 180 um NMOS sink driven through 2.4 pF from the other side's source, 6 pF output MIM |
 | coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz and 14.9 at 8 GHz, skin-effect ladder and oxide C |
-| phase_ctrl | rtl/phase_ctrl.sv | sclk sdi sdo load rst_n state[2:0] | not built yet |
+| phase_ctrl | rtl/phase_ctrl.sv | sclk rst_n sdi load sdo state[2:0] phase_bit | 3-bit shift register, output register, falling-edge sdo flop |
+| narvik_model | model/narvik_model.sv | state frequency_hz applied_state gain_db phase_deg | timed real-number model of the chain, parameters from +narvik_params=FILE |
 
 lattice_core is drawn. `make layout` runs layout/lattice_core.tcl in Magic,
 which draws one arm (two switches, their MIMs, gate and island rppd) once and
@@ -215,11 +234,29 @@ below.
 
 ![Drawn lattice core](doc/layout.png)
 
-phase_ctrl will shift a 3-bit state in on the rising edge of sclk and copy it
-to the output register on load, and rst_n clears it to state 0. Its sdo is
-launched from a flop on the falling edge of sclk, so that the next element of
-a daisy chain, which samples sdi on the rising edge, keeps half a period of
-hold margin against clock skew between elements.
+phase_ctrl shifts a 3-bit state in on the rising edge of sclk while load is
+low. A rising edge with load high copies it to the output register and holds
+the shift register, and rst_n clears both to state 0. Its sdo is launched
+from a flop on the falling edge of sclk, so that the next element of a daisy
+chain, which samples sdi on the rising edge, keeps half a period of hold
+margin against clock skew between elements. `flow/flow.tcl` takes it through
+the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5%
+derate, with the constraints of `flow/constraint.sdc` (100 MHz sclk, budgets
+for the array's control bus, and the sdo flop's inverted clock made once the
+clock tree is built), and then runs the kit's KLayout DRC on the GDS and a
+slack check at each corner. Section 7 of doc/datasheet.rst gives the budgets
+and the results.
+
+model/narvik_model.sv solves the chain's nodal equations for a state and a
+frequency: the sources and pads, the LNA's four-port admittance, each lattice
+arm as switch, island, coil, island and switch with its own elements, the
+port capacitance, the buffer's four-port admittance and the loads. The coil
+is the ladder of models/coil.sp. It moves to a new state one latency after
+the edge. `meas/model_bench.tcl` writes its parameters at each corner from
+block runs of the core, the lattice block, the LNA and the buffer with their
+bias, and a lattice transient for the latency, fitting each arm's coil to
+its own transfer admittance, and compares the model with the whole chain on
+transistors at 2, 5 and 8 GHz.
 
 ## 6. Operating conditions
 
@@ -238,8 +275,8 @@ supply from the corner's vdd.
 
 ## 7. Benches
 
-Every bench is a plain ngspice deck in bench/, and a Tcl script in meas/ reads
-its measure lines and prints the figures. Each expected measure must appear
+Every bench but the three commands is a plain ngspice deck in bench/, and a
+Tcl script in meas/ reads its measure lines and prints the figures. Each expected measure must appear
 exactly once, and a failed, missing, repeated or unparsed measure fails the
 script.
 
@@ -252,6 +289,9 @@ script.
 | lattice | .ac of the lattice between 80 ohm terminations, against meas/lattice_equations.tcl | lattice_s21_diff_db, lattice_phase_diff_deg, phase_err_deg |
 | elements | .ac of lattice_core alone at 5 GHz, every terminal held and one driven at a time (signoff/lattice_core.toml) | ron_ohm, cacross_off_ff, cport_ff, cisland_off_ff, cisland_on_ff |
 | startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
+| model | command `meas/model_bench.tcl`: the decks of bench/model/ at the corner (core and lattice admittances, LNA and buffer four-ports, lattice transient, chain at 2, 5 and 8 GHz), the model's parameters, the model in Icarus | dphi_err_deg, gain_err_db, phase_err_deg, s21_min_db, latency_rise_ns, latency_fall_ns, and the fitted coils |
+| logic | command `tb/logic.tcl`, no corners: phase_ctrl with the model (tb/state_tb.sv), three two-element daisy chains (tb/chain_tb.sv) and a reset test (tb/reset_tb.sv) in Icarus | failures, unknown_outputs |
+| flow | command `flow/flow.tcl`, no corners: phase_ctrl through the stock OpenROAD flow, the kit's KLayout DRC and a slack check at the slow and fast corners | violations, setup_slack_ns, hold_slack_ns |
 
 The noise figure is F = 1 + Sin / (4 k 290 K x 100 ohm), where Sin is the
 input-referred noise density across the 100 ohm differential source. The
@@ -262,10 +302,14 @@ total, and the script fails if the devices do not add up to the total.
 
 ## 8. Folders
 
-ip/ holds the subcircuits, models/ the coil, bench/ the decks and the crossing
-configuration, meas/ the measurement scripts and the lattice equation script,
+ip/ holds the subcircuits, models/ the coil, bench/ the decks, the model
+bench's decks in bench/model/ and the crossing configuration, meas/ the
+measurement scripts, the model bench and the lattice equation script, rtl/
+phase_ctrl, model/ the real-number model, tb/ the Icarus benches and their
+runner, flow/ the OpenROAD flow script, its constraints and its slack check,
 tests/ the tcltest suite with its cases in tests/cases/ and its planted faults
 in tests/faults/, layout/ the Magic script of the core with its EXTBlock and
 plot steps, signoff/ the configurations, the copy of the locked limits and the
-pending list, and doc/ the design review, the failure notes, the curves and
-the layout picture. Generated files go to build/.
+pending list, and doc/ the datasheet, the design review, the failure notes,
+the mismatch record, the curves and the layout picture. Generated files go to
+build/.
