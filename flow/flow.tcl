@@ -6,6 +6,7 @@
 # with exit 1 and no figures.
 
 package require json
+source [file join [file dirname [info script]] .. meas tables.tcl]
 
 namespace eval flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -16,19 +17,9 @@ namespace eval flow {
 # Readers
 # ----------------------------------------------------------------------------
 
-proc flow::read_text {path} {
-    if {![file exists $path]} {
-        error "missing file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # One metric of a stage's JSON, a number.
 proc flow::metric {path key} {
-    set metrics [json::json2dict [read_text $path]]
+    set metrics [json::json2dict [tables::read_file $path]]
     if {![dict exists $metrics $key]} {
         error "no $key in $path"
     }
@@ -50,7 +41,7 @@ proc flow::metric_count {path key} {
 
 # Markers of a KLayout report database, counted inside its items section.
 proc flow::marker_count {path} {
-    set text [read_text $path]
+    set text [tables::read_file $path]
     if {![regexp {</report-database>\s*$} $text]} {
         error "report database cut short: $path"
     }
@@ -107,7 +98,7 @@ proc flow::make {work arguments targets log} {
         DESIGN_CONFIG=[file join $root flow config.mk] \
         WORK_HOME=$work NUM_CORES=2 OR_SEED=$seed {*}$arguments {*}$targets]
     if {[catch {exec {*}$command >& $log}]} {
-        set lines [split [string trimright [read_text $log]] \n]
+        set lines [split [string trimright [tables::read_file $log]] \n]
         puts stderr [join [lrange $lines end-30 end] \n]
         error "make $targets failed, see $log"
     }
@@ -118,7 +109,7 @@ proc flow::variables {work arguments names} {
     set log [file join $work variables.log]
     make $work $arguments [lmap name $names {string cat print- $name}] $log
     set values [dict create]
-    foreach line [split [read_text $log] \n] {
+    foreach line [split [tables::read_file $log] \n] {
         if {[regexp {^([A-Z_]+): (.*)$} $line -> name value]} {
             dict set values $name [string trim $value]
         }
@@ -167,10 +158,10 @@ proc flow::slack {work results liberty corner} {
     set ::env(SLACK_REPORT)  [file join $work timing_$corner.rpt]
     set log [file join $work slack_$corner.log]
     if {[catch {exec openroad -exit -no_init -no_splash [file join $root flow slack.tcl] >& $log}]} {
-        puts stderr [read_text $log]
+        puts stderr [tables::read_file $log]
         error "slack check failed at $corner"
     }
-    return [slack_figures [read_text $log]]
+    return [slack_figures [tables::read_file $log]]
 }
 
 # ----------------------------------------------------------------------------

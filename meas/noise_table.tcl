@@ -16,20 +16,8 @@ if {$target eq ""} {
 set folder  build/signoff/narvik/spec/noise
 set corners {tt slow_hot slow_hot_bcs fast_hot}
 
-# Groups in the order of the chain, with their words
-set groups {
-    lna_lg        {LNA input coils}
-    lna_m1        {LNA input NMOS}
-    lna_m2        {LNA cascodes}
-    lna_mb        {LNA drain bleed}
-    lna_mbc       {LNA cascode-source bleed}
-    lna_rf        {LNA feedback rppd}
-    lattice       {lattice}
-    buffer_term   {buffer termination}
-    buffer_follow {buffer followers}
-    buffer_sink   {buffer cross-driven sinks}
-    buffer_load   {buffer resistive sinks}
-}
+# groups in the order of the chain, with their words
+set groups $tables::noise_groups
 
 # shares and noise figure of each corner
 set shares [dict create]

@@ -3,24 +3,13 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] plotlib.tcl]
+source [file join [file dirname [info script]] tables.tcl]
 
 namespace eval noise_shares {
     variable corners {tt slow_hot slow_hot_bcs fast_hot}
 
     # groups in the order of the chain, worded as in the README's noise table
-    variable groups {
-        lna_lg        {LNA input coils}
-        lna_m1        {LNA input NMOS}
-        lna_m2        {LNA cascodes}
-        lna_mb        {LNA drain bleed}
-        lna_mbc       {LNA cascode-source bleed}
-        lna_rf        {LNA feedback rppd}
-        lattice       {lattice}
-        buffer_term   {buffer termination}
-        buffer_follow {buffer followers}
-        buffer_sink   {buffer cross-driven sinks}
-        buffer_load   {buffer resistive sinks}
-    }
+    variable groups $tables::noise_groups
 }
 
 # Shares and noise figure of one noise post log

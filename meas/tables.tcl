@@ -4,7 +4,23 @@
 
 package require csv
 
-namespace eval tables {}
+namespace eval tables {
+
+    # noise groups in the order of the chain, with their words
+    variable noise_groups {
+        lna_lg        {LNA input coils}
+        lna_m1        {LNA input NMOS}
+        lna_m2        {LNA cascodes}
+        lna_mb        {LNA drain bleed}
+        lna_mbc       {LNA cascode-source bleed}
+        lna_rf        {LNA feedback rppd}
+        lattice       {lattice}
+        buffer_term   {buffer termination}
+        buffer_follow {buffer followers}
+        buffer_sink   {buffer cross-driven sinks}
+        buffer_load   {buffer resistive sinks}
+    }
+}
 
 # Whole text of a file that must exist
 proc tables::read_file {path} {

@@ -73,7 +73,7 @@ test metric-4 {area is no count} -body {
 
 test metric-5 {missing file fails} -body {
     flow::metric_count [file join [temporaryDirectory] none.json] detailedroute__route__drc_errors
-} -returnCodes error -match glob -result {missing file: *}
+} -returnCodes error -match glob -result {* is missing}
 
 test metric-6 {garbled JSON fails} -body {
     flow::metric_count [write_case garbled.json "\{\"detailedroute__route__drc_errors\": "] detailedroute__route__drc_errors
