@@ -2,7 +2,7 @@
 # slack.tcl    Worst setup and hold slack of the routed block
 # ============================================================================
 
-# One corner is loaded in each session, because with several a generated
+# One corner is loaded in each run of the timer, because with several a generated
 # clock's latency mixes them (slow data against a fast strobe).
 
 # routed block and its parasitics
