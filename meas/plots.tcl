@@ -8,6 +8,7 @@
 
 source [file join [file dirname [info script]] plotlib.tcl]
 source [file join [file dirname [info script]] sparam.tcl]
+source [file join [file dirname [info script]] plot_sparam_corners.tcl]
 
 lassign $argv sparam_log output label
 if {$label eq ""} {
@@ -18,16 +19,12 @@ set work [file join build plots]
 
 if {[catch {
 
-    # curves of both states
-    set values   [measlib::read_log $sparam_log]
-    set figures  [sparam::figures $values]
-    set measures [measlib::require $values [sparam::expected]]
+    # curves of both states, with the phase difference
+    lassign [sparam_corners::curves $sparam_log] curves figures
+    set values [measlib::read_log $sparam_log]
     set rows {}
-    foreach mhz [sparam::grid] {
-        lappend rows [list [format %.3f [expr {$mhz / 1000.0}]] \
-            [dict get $measures s21_db_s0_f$mhz] [dict get $measures s21_db_s1_f$mhz] \
-            [dict get $measures s11_db_s0_f$mhz] [dict get $measures s11_db_s1_f$mhz] \
-            [format %.6f [sparam::phase_error_at $values $mhz]]]
+    foreach row $curves mhz [sparam::grid] {
+        lappend rows [concat $row [list [format %.6f [sparam::phase_error_at $values $mhz]]]]
     }
     set data [plotlib::write_data [file join $work sparam.dat] $rows]
 

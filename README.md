@@ -36,11 +36,13 @@ chain is judged on its extraction.
 
 ## 2. Results
 
-Every figure in the table below comes from transistors. The netlist column
+The netlist column of the table below says what each figure comes from. It
 says extracted core where the bench holds the lattice core extracted from its
 layout, with the LNA, bias and buffer on the schematic, and schematic for the
-stability rows, whose bench holds the LNA and the buffer alone. The table is
-written by
+stability rows, whose bench holds the LNA and the buffer alone. The model
+rows compare the model with the extracted chain (model and extracted core),
+or give the model's own figure (model). The logic rows come from the RTL in
+Icarus, and the flow rows from the routed phase_ctrl. The table is written by
 `meas/datasheet_table.tcl` from the sign-off run
 `signoff run signoff/narvik.toml` of this commit, which is the run that CI
 makes. Each row is held at the corners that the specification or the project
