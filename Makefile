@@ -61,14 +61,19 @@ mismatch: layout
 table:
 	tclsh meas/results_table.tcl build/results_$(CORNER).md $(CORNER)
 
-# drawn core: Magic's GDS, then the resistors' EXTBlock
-layout:
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lattice_core.tcl > build/layout/magic.log 2>&1 \
-	    || { cat build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/lattice_core_magic.gds build/layout/lattice_core.gds lattice_core
+# drawn blocks: Magic's GDS, then the resistors' EXTBlock
+# One script a block in layout/, each built on its own by `make layout-BLOCK`.
+BLOCKS := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
-# picture of the drawn core for the datasheet
+layout: $(addprefix layout-,$(BLOCKS))
+
+layout-%:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.magic.log 2>&1 \
+	    || { cat build/layout/$*.magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/$*_magic.gds build/layout/$*.gds $*
+
+# pictures of the drawn blocks for the datasheet
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/lattice_core.gds -rd png=doc/layout.png
 

@@ -6,6 +6,7 @@ narvik noise bench: input-referred noise of both states at 5 GHz
 .include ../ip/narvik.sp
 .include ../ip/lattice.sp
 .include ../ip/lna.sp
+.include ../ip/lna_core.sp
 .include ../ip/lattice_core.sp
 .include ../ip/driver.sp
 .include ../ip/bias.sp

@@ -6,6 +6,7 @@ narvik sparam bench: Sdd21 and Sdd11 of both states, 1 to 10 GHz
 .include ../ip/narvik.sp
 .include ../ip/lattice.sp
 .include ../ip/lna.sp
+.include ../ip/lna_core.sp
 .include ../ip/lattice_core.sp
 .include ../ip/driver.sp
 .include ../ip/bias.sp

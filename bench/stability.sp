@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../ip/lna.sp
+.include ../ip/lna_core.sp
 .include ../ip/bias.sp
 .include ../ip/buffer.sp
 

@@ -6,6 +6,7 @@ narvik startup bench: supply and bench current ramp from zero, then a supply ste
 .include ../ip/narvik.sp
 .include ../ip/lattice.sp
 .include ../ip/lna.sp
+.include ../ip/lna_core.sp
 .include ../ip/lattice_core.sp
 .include ../ip/driver.sp
 .include ../ip/bias.sp

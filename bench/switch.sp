@@ -6,6 +6,7 @@ narvik switch bench: 5 GHz tone through the chain across two state edges
 .include ../ip/narvik.sp
 .include ../ip/lattice.sp
 .include ../ip/lna.sp
+.include ../ip/lna_core.sp
 .include ../ip/lattice_core.sp
 .include ../ip/driver.sp
 .include ../ip/bias.sp

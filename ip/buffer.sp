@@ -65,15 +65,11 @@ XOUTCAPBP  SOURCEP  VSS               cparasitic    c=35f
 XOUTCAPBN  SOURCEN  VSS               cparasitic    c=35f
 
 * wire loads
-XWIREINP   INP      VSS               cparasitic    c=5f
-XWIREINN   INN      VSS               cparasitic    c=5f
 XWIREGP    GATEP    VSS               cparasitic    c=5f
 XWIREGN    GATEN    VSS               cparasitic    c=5f
 XWIRESP    SOURCEP  VSS               cparasitic    c=5f
 XWIRESN    SOURCEN  VSS               cparasitic    c=5f
 XWIREKP    SINKGATEP VSS              cparasitic    c=8f
 XWIREKN    SINKGATEN VSS              cparasitic    c=8f
-XWIREOP    OUTP     VSS               cparasitic    c=5f
-XWIREON    OUTN     VSS               cparasitic    c=5f
 
 .ends buffer

@@ -9,6 +9,7 @@ narvik model bench: chain Sdd21 and Sdd11 at 2, 5 and 8 GHz, both states
 .include ../../ip/narvik.sp
 .include ../../ip/lattice.sp
 .include ../../ip/lna.sp
+.include ../../ip/lna_core.sp
 .include ../../ip/lattice_core.sp
 .include ../../ip/driver.sp
 .include ../../ip/bias.sp

@@ -9,6 +9,7 @@ narvik model bench: LNA port admittances with its bias
 * mode that an unequal lattice arm returns to the LNA.
 
 .include ../../ip/lna.sp
+.include ../../ip/lna_core.sp
 .include ../../ip/bias.sp
 
 * supply and bench current
