@@ -1,4 +1,4 @@
-narvik noise bench: input-referred noise of both states at 5 GHz
+narvik noise bench: input-referred noise of both states from 2 to 8 GHz
 * ============================================================================
 * noise.sp    Chain noise figure of both states
 * ============================================================================
@@ -45,20 +45,34 @@ RLOADN    PAD_OUTN     0             50            noisy=0
 .control
 let state_index = 0
 
-* one point a state
+* band sweep and two one-point runs a state
 * The gain from one source of the antiphase pair to the differential output
 * equals the gain per volt of differential EMF, so the input-referred noise
-* is referred to the 100 ohm differential source.
+* is referred to the 100 ohm differential source. A sweep leaves its
+* integrated plot current, so its spectrum is one plot back.
 while state_index < 2
   alterparam state_sel = $&state_index
   reset
   set tag = s$&state_index
-  noise v(pad_outp, pad_outn) vsourcep lin 1 5e9 5e9 1
 
-  * every device's output noise density, ahead of the state's own figure
+  * worst point of the band, 250 MHz steps
+  noise v(pad_outp, pad_outn) vsourcep lin 25 2e9 8e9
+  setplot previous
+  let band_v2_{$tag} = vecmax(inoise_spectrum * inoise_spectrum)
+  print band_v2_{$tag}
+  wrdata noise_band_{$tag}.txt inoise_spectrum
+
+  * every device's density at 5 GHz, ahead of the state's own figure
+  noise v(pad_outp, pad_outn) vsourcep lin 1 5e9 5e9 1
   print all
   let inoise_v2_{$tag} = inoise_spectrum * inoise_spectrum
   print inoise_v2_{$tag}
+
+  * and at the band edge
+  noise v(pad_outp, pad_outn) vsourcep lin 1 8e9 8e9 1
+  print all
+  let edge_v2_{$tag} = inoise_spectrum * inoise_spectrum
+  print edge_v2_{$tag}
   let state_index = state_index + 1
 end
 .endc

@@ -8,7 +8,8 @@ narvik design failures
 Each note below is a failure met while the circuit was designed, with its
 cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to 31
 from the second cut and the drawn core, notes 32 and 33 from the state
-register's benches and flow, and notes 34 to 36 from the model. The circuit
+register's benches and flow, notes 34 to 36 from the model, and notes 37 to
+39 from the third cut aimed at the noise figure across the band. The circuit
 notes' figures are from schematic runs at the corner named, most of them
 scratch copies of the project's benches or runs of one block in a bench that
 the project does not keep. The figures in README.md come from the project's
@@ -406,3 +407,47 @@ state edges, took 37 s at slow_hot on the extracted core with a 2 ps largest
 step over 19 ns. With the edges at 2 and 8 ns, 14 ns in all and a 5 ps
 largest step, it takes 12 s, and the rising edge's latency at slow_hot moved
 from 1.1674 ns (2 ps step) to 1.1676 ns.
+
+37. Band-edge noise and the LNA's coils
+---------------------------------------
+
+The noise bench's sweep gave a worst noise figure of 6.93 dB at 8 GHz and
+slow_hot_bcs (6.65 dB at slow_hot, 6.84 dB at fast_hot) against the 6.0 dB
+of noise_figure_band and the third cut's aim of 5.7 dB. At 8 GHz the added
+noise factor is 3.93, and the buffer (34.7%), the drain bleed (20.5%), the
+feedback rppd (13.0%), the cascode-source bleed (5.9%) and the lattice
+(2.5%) make 77% of it, all referred to the input through the LNA's gain,
+which falls toward 8 GHz. By hand, reaching 5.7 dB needs that 77% cut by
+40%, which is about 2.2 dB more LNA gain at 8 GHz with the input devices'
+own share unchanged. Retuning the coils was tried first, in scratch copies
+of the noise and sparam decks at slow_hot_bcs and slow_hot. The output coil
+from 1.2 to 1.65 nH moved the band figure by under 0.02 dB. An input coil of
+1.0 nH gave 6.81 dB but Sdd11 of -7.58 dB at slow_hot, 1.1 nH gave 6.85 dB
+and -7.83 dB, and 1.4 nH gave 7.19 dB. With 1.0 nH, a feedback rppd of
+2.8 um (about 400 ohm) gave 6.68 dB but -6.97 dB of Sdd11, and 2.3 um gave
+6.95 dB. The coils stay at 1.2 and 1.36 nH and the feedback at 2.54 um.
+
+38. Band-edge noise and the LNA's current split
+-----------------------------------------------
+
+Moving current between the drain bleed and the cascode-source bleed, with
+the finger geometry kept, was tried next at slow_hot_bcs. Drain and source
+fingers of 30 and 40 gave 6.95 dB, 20 and 50 gave 7.18 dB, and 45 and 25
+gave 6.96 dB with -7.97 dB of Sdd11 at slow_hot. A narrower cascode, to cut
+the capacitance of its source node, gave 7.13 dB at 200 um and 7.48 dB at
+150 um, since its Vdsat then eats the stack's headroom. The split stays at
+40 and 30 fingers and the cascode at 300 um.
+
+39. Band-edge noise and the chain's current
+-------------------------------------------
+
+Every block's current follows the bench current through the bias, so the
+bench current was raised in the same scratch decks to see what current alone
+buys. 115 uA gave 6.76 dB and 130 uA gave 6.66 dB at slow_hot_bcs, with
+Sdd11 of -8.35 and -8.56 dB at slow_hot. By hand, 15% more current adds about
+5.6 mW to the 37.44 mW at tt, over the 40 mW budget, and even 30% leaves the
+row 0.66 dB short. The figure is set by the chain's bandwidth and by the
+buffer and termination noise behind it rather than by current, so no third
+cut was built. noise_figure_band stays on the pending list at its best
+figure, 6.93 dB at slow_hot_bcs on the schematic blocks, after these three
+recorded attempts.
