@@ -140,13 +140,30 @@ test measlib-missing-1 {a missing log fails} -body {
 # Added input noise of a matched pad of loss L at temperature T is 4 k T (L - 1) 100 ohm.
 proc pad_values {loss kelvin} {
     set density [expr {4.0 * 1.380649e-23 * $kelvin * ($loss - 1.0) * 100.0}]
-    return [values_of_text [format "inoise_v2_s0 = %.9e\ninoise_v2_s1 = %.9e\n" $density $density]]
+    set text ""
+    foreach kind {inoise edge band} {
+        append text [format "%s_v2_s0 = %.9e\n%s_v2_s1 = %.9e\n" $kind $density $kind $density]
+    }
+    return [values_of_text $text]
+}
+
+# Measure text of both states at 5 GHz, 8 GHz and the band's worst point,
+# each given as a noise factor
+proc factor_text {five_zero five_one edge_zero edge_one band_zero band_one} {
+    set unit [expr {4.0 * 1.380649e-23 * 290.0 * 100.0}]
+    set text ""
+    foreach name {inoise_v2_s0 inoise_v2_s1 edge_v2_s0 edge_v2_s1 band_v2_s0 band_v2_s1} \
+            factor [list $five_zero $five_one $edge_zero $edge_one $band_zero $band_one] {
+        append text [format "%s = %.12e\n" $name [expr {($factor - 1.0) * $unit}]]
+    }
+    return $text
 }
 
 test noise-pad-1 {pad of loss 2 reads F = 2 at 290 K} -body {
-    set figure [figure [noise::figures [pad_values 2.0 290.0]] nf_db]
-    expr {abs(pow(10.0, $figure / 10.0) - 2.0) < 1e-6}
-} -result 1
+    set figures [noise::figures [pad_values 2.0 290.0]]
+    list [expr {abs(pow(10.0, [figure $figures nf_db] / 10.0) - 2.0) < 1e-6}] \
+         [expr {abs(pow(10.0, [figure $figures nf_band_db] / 10.0) - 2.0) < 1e-6}]
+} -result {1 1}
 
 test noise-pad-2 {pad of loss 4 reads 1 + 3 x 358 / 290 at 85 C} -body {
     set figure [figure [noise::figures [pad_values 4.0 358.0]] nf_db]
@@ -154,32 +171,62 @@ test noise-pad-2 {pad of loss 4 reads 1 + 3 x 358 / 290 at 85 C} -body {
 } -result 1
 
 test noise-worst-1 {worse state in both orders} -body {
-    set low  [expr {4.0 * 1.380649e-23 * 290.0 * 100.0}]
-    set high [expr {3.0 * $low}]
-    set first  [noise::figures [values_of_text "inoise_v2_s0 = $low\ninoise_v2_s1 = $high\n"]]
-    set second [noise::figures [values_of_text "inoise_v2_s0 = $high\ninoise_v2_s1 = $low\n"]]
+    set first  [noise::figures [values_of_text [factor_text 2 4 2 4 2 4]]]
+    set second [noise::figures [values_of_text [factor_text 4 2 4 2 4 2]]]
     list [format %.6f [figure $first nf_db]] [format %.6f [figure $second nf_db]]
 } -result {6.020600 6.020600}
+
+test noise-band-1 {band, edge and 5 GHz figures kept apart} -body {
+    set figures [noise::figures [values_of_text [factor_text 2 2 4 3 5 4]]]
+    list [format %.4f [figure $figures nf_db]] [format %.4f [figure $figures nf_edge_db]] \
+         [format %.4f [figure $figures nf_band_db]]
+} -result {3.0103 6.0206 6.9897}
+
+test noise-band-2 {a band figure below one of its points fails} -body {
+    noise::figures [values_of_text [factor_text 2 2 4 4 3 3]]
+} -returnCodes error -match glob -result {*below a point of the band*}
 
 test noise-missing-1 {one state missing fails} -body {
     noise::figures [values_of_text "inoise_v2_s0 = 1e-18\n"]
 } -returnCodes error -match glob -result {*missing measure inoise_v2_s1*}
 
-# Noise shares from a log of device tables
-# State 0's table has the LNA's two feedback resistors at 3 and 4 nV/sqrt(Hz)
-# and a buffer sink at 0, so the shares are exactly 36% and 64% of the
-# 5 nV/sqrt(Hz) total. A suffix entry (_body) is a part and must not count.
-proc share_log {total_zero total_one} {
+test noise-missing-2 {a missing band sweep fails} -body {
+    set text [join [lrange [split [factor_text 2 2 2 2 2 2] \n] 0 3] \n]
+    noise::figures [values_of_text $text]
+} -returnCodes error -match glob -result {*missing measure band_v2_s0*}
+
+# Noise shares from a log of device tables and its deck
+# The deck has the LNA's core with its two feedback resistors and the
+# buffer's sink, named as an extraction names them. At 5 GHz the feedback
+# resistors give 3 and 4 nV/sqrt(Hz) and the sink 0, so the shares are
+# exactly 36% and 64% of the 5 nV/sqrt(Hz) total. At 8 GHz the sink gives
+# all of it. A suffix entry (_body) is a part and must not count.
+proc share_folder {total_zero total_one} {
+    set folder [file join [temporaryDirectory] shares_[pid]]
+    file mkdir $folder
+    file copy -force [file join $::cases noise_groups.sp] [file join $folder run.sp]
+    set channel [open [file join $folder cells.spice] w]
+    puts $channel "* no cells"
+    close $channel
+
     set text ""
     foreach state {0 1} total [list $total_zero $total_one] {
-        append text "onoise_n.xnarvik.xlna.xrfp.nr1 = 3e-9\n"
-        append text "onoise_n.xnarvik.xlna.xrfp.nr1_body = 3e-9\n"
-        append text "onoise_n.xnarvik.xlna.xrfn.nr1 = 4e-9\n"
-        append text "onoise_n.xnarvik.xbuffer.xsinkp.nsg13_lv_nmos = 0\n"
+        append text "onoise_n.xnarvik.xlna.xcore.x1.nr1 = 3e-9\n"
+        append text "onoise_n.xnarvik.xlna.xcore.x1.nr1_body = 3e-9\n"
+        append text "onoise_n.xnarvik.xlna.xcore.x2.nr1 = 4e-9\n"
+        append text "onoise_n.xnarvik.xbuffer.x7.nsg13_lv_nmos = 0\n"
         append text "onoise_spectrum = $total\n"
         append text "inoise_v2_s$state = [expr {$state ? 2e-18 : 1e-18}]\n"
+        append text "onoise_n.xnarvik.xlna.xcore.x1.nr1 = 0\n"
+        append text "onoise_n.xnarvik.xlna.xcore.x2.nr1 = 0\n"
+        append text "onoise_n.xnarvik.xbuffer.x7.nsg13_lv_nmos = 5e-9\n"
+        append text "onoise_spectrum = 5e-9\n"
+        append text "edge_v2_s$state = [expr {$state ? 4e-18 : 3e-18}]\n"
     }
-    set path [file join [temporaryDirectory] shares_[pid].log]
+    foreach kind {band} {
+        append text "band_v2_s0 = 3e-18\nband_v2_s1 = 4e-18\n"
+    }
+    set path [file join $folder run.log]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -187,40 +234,81 @@ proc share_log {total_zero total_one} {
 }
 
 test noise-shares-1 {shares of the worse state add to 100% by group} -body {
-    set path [share_log 1 5e-9]
-    set figures [noise::figures_with_shares $path [measlib::read_log $path]]
-    file delete $path
+    set path [share_folder 1 5e-9]
+    try {
+        set figures [noise::figures_with_shares $path [measlib::read_log $path]]
+    } finally {
+        file delete -force [file dirname $path]
+    }
     list [format %.6f [figure $figures share_lna_rf_pct]] \
-         [format %.6f [figure $figures share_buffer_sink_pct]]
-} -result {100.000000 0.000000}
+         [format %.6f [figure $figures share_buffer_sink_pct]] \
+         [format %.6f [figure $figures edge_share_buffer_sink_pct]]
+} -result {100.000000 0.000000 100.000000}
 
 test noise-shares-2 {a device missing from the table fails} -body {
-    set path [share_log 5e-9 6e-9]
+    set path [share_folder 5e-9 6e-9]
     try {
         noise::figures_with_shares $path [measlib::read_log $path]
     } finally {
-        file delete $path
+        file delete -force [file dirname $path]
     }
 } -returnCodes error -match glob -result {*adds up to*}
 
 test noise-shares-3 {a table missing for a state fails} -body {
-    set path [file join [temporaryDirectory] shares_[pid].log]
+    set folder [file join [temporaryDirectory] shares_[pid]]
+    file mkdir $folder
+    set path [file join $folder run.log]
     set channel [open $path w]
     puts $channel "inoise_v2_s0 = 1e-18\ninoise_v2_s1 = 1e-18"
     close $channel
     try {
-        noise::figures_with_shares $path [measlib::read_log $path]
+        noise::device_tables $path
     } finally {
-        file delete $path
+        file delete -force $folder
     }
 } -returnCodes error -match glob -result {*no device noise table*}
 
+test noise-shares-4 {a missing netlist fails} -body {
+    set path [share_folder 1 5e-9]
+    file delete [file join [file dirname $path] cells.spice]
+    try {
+        noise::figures_with_shares $path [measlib::read_log $path]
+    } finally {
+        file delete -force [file dirname $path]
+    }
+} -returnCodes error -match glob -result {*no netlist*}
+
+# Groups by nets, on a schematic's names and an extraction's alike
+proc group_map {} {
+    return [noise::instance_map [list [file join $::cases noise_groups.sp]]]
+}
+
 test noise-groups-1 {both sides of a device count in one group} -body {
-    list [noise::group n.xnarvik.xbuffer.xsinkp.nsg13_lv_nmos] \
-         [noise::group n.xnarvik.xbuffer.xsinkn.nsg13_lv_nmos] \
-         [noise::group r.xnarvik.xlattice.xcoil_s1.r1] \
-         [noise::group rstate]
+    set map [group_map]
+    list [noise::group n.xnarvik.xbuffer.x7.nsg13_lv_nmos $map] \
+         [noise::group n.xnarvik.xbuffer.xsinkn.nsg13_lv_nmos $map] \
+         [noise::group r.xnarvik.xlattice.xcoil_s1.r1 $map] \
+         [noise::group rstate $map]
 } -result {buffer_sink buffer_sink lattice bench}
+
+test noise-groups-2 {LNA devices by their nets, schematic and extracted} -body {
+    set map [group_map]
+    list [noise::group n.xnarvik.xlna.xcore.x3.nsg13_lv_nmos $map] \
+         [noise::group n.xnarvik.xlna.xcore.xm1n.nsg13_lv_nmos $map] \
+         [noise::group n.xnarvik.xlna.xcore.x4.nsg13_lv_nmos $map] \
+         [noise::group n.xnarvik.xlna.xcore.x5.nsg13_lv_pmos $map] \
+         [noise::group n.xnarvik.xlna.xcore.x6.nsg13_lv_pmos $map] \
+         [noise::group n.xnarvik.xlna.xcore.x2.nr1 $map] \
+         [noise::group r.xnarvik.xlna.xlgp.r1 $map] \
+         [noise::group r.xnarvik.xlna.xlon.r1 $map]
+} -result {lna_m1 lna_m1 lna_m2 lna_mb lna_mbc lna_rf lna_lg lna_lo}
+
+test noise-groups-3 {buffer resistors by their nets} -body {
+    set map [group_map]
+    list [noise::group n.xnarvik.xbuffer.x8.nr1 $map] \
+         [noise::group n.xnarvik.xbuffer.x9.nr1 $map] \
+         [noise::group n.xnarvik.xbuffer.x10.nsg13_lv_nmos $map]
+} -result {buffer_term buffer_load buffer_follow}
 
 # The pad deck runs in ngspice, so the bench's own way of taking the noise is
 # held to the same known answer. A missing ngspice fails these cases.

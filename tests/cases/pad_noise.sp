@@ -4,7 +4,8 @@ pad noise case: matched differential pad of 3.0103 dB loss
 * ============================================================================
 
 * Each side is a T pad for 50 ohm with a power loss of exactly 2. The noise
-* figure of the pair must read 2 at 290 K and 1 + 358.15/290 at 85 C.
+* figure of the pair must read 2 at 290 K and 1 + 358.15/290 at 85 C, at
+* 5 GHz, at 8 GHz and as the band's worst.
 
 .param k_ratio = {sqrt(2)}
 .param r_series = {50 * (k_ratio - 1) / (k_ratio + 1)}
@@ -34,9 +35,16 @@ RLOADN    OUTN       0         50          noisy=0
 let state_index = 0
 while state_index < 2
   set tag = s$&state_index
+  noise v(outp, outn) vsourcep lin 25 2e9 8e9
+  setplot previous
+  let band_v2_{$tag} = vecmax(inoise_spectrum * inoise_spectrum)
+  print band_v2_{$tag}
   noise v(outp, outn) vsourcep lin 1 5e9 5e9
   let inoise_v2_{$tag} = inoise_spectrum * inoise_spectrum
   print inoise_v2_{$tag}
+  noise v(outp, outn) vsourcep lin 1 8e9 8e9
+  let edge_v2_{$tag} = inoise_spectrum * inoise_spectrum
+  print edge_v2_{$tag}
   let state_index = state_index + 1
 end
 .endc
