@@ -55,7 +55,7 @@ mismatch: layout
 	@mkdir -p build/mismatch
 	signoff sim signoff/narvik.toml sparam --corner tt --samples $(SAMPLES) > build/mismatch/sparam.txt 2>&1
 	grep '^row' build/mismatch/sparam.txt
-	tclsh meas/mismatch_stats.tcl build/signoff/narvik.sim.sparam/spec/values.csv $(SAMPLES) \
+	tclsh doc/mismatch_stats.tcl build/signoff/narvik.sim.sparam/spec/values.csv $(SAMPLES) \
 	    doc/mismatch.rst "\`\`make mismatch\`\`, the sparam bench at tt on the extracted lattice core with the other blocks on the schematic"
 
 table:
@@ -115,18 +115,18 @@ DATASHEET    ?= doc/datasheet.rst
 # (needs gnuplot); the characteristics table goes between the markers of
 # DATASHEET, and a missing run, log or marker stops the target
 plots:
-	tclsh meas/plot_sparam_corners.tcl $(RUN) doc/sparam_corners.png "$(RUN_LABEL)"
-	tclsh meas/plot_phase_mismatch.tcl $(MISMATCH_RUN) $(SAMPLES) doc/phase_mismatch.png \
+	tclsh doc/plot_sparam_corners.tcl $(RUN) doc/sparam_corners.png "$(RUN_LABEL)"
+	tclsh doc/plot_phase_mismatch.tcl $(MISMATCH_RUN) $(SAMPLES) doc/phase_mismatch.png \
 	    "make mismatch, signoff sim of sparam at tt with $(SAMPLES) samples"
-	tclsh meas/plot_noise_shares.tcl $(RUN) doc/noise_shares.png "$(RUN_LABEL)"
-	tclsh meas/plot_switch.tcl $(RUN) doc/switch.png "$(RUN_LABEL)"
-	tclsh meas/plots.tcl $(RUN)/spec/sparam/tt_sample_1/run.log doc/sparam.png \
+	tclsh doc/plot_noise_shares.tcl $(RUN) doc/noise_shares.png "$(RUN_LABEL)"
+	tclsh doc/plot_switch.tcl $(RUN) doc/switch.png "$(RUN_LABEL)"
+	tclsh doc/plots.tcl $(RUN)/spec/sparam/tt_sample_1/run.log doc/sparam.png \
 	    "tt, mismatch sample 1 of $(RUN_LABEL)"
-	tclsh meas/datasheet_table.tcl README.md
-	tclsh meas/noise_table.tcl README.md
-	tclsh meas/characteristics_table.tcl signoff/narvik.toml $(RUN)/spec/values.csv \
+	tclsh doc/datasheet_table.tcl README.md
+	tclsh doc/noise_table.tcl README.md
+	tclsh doc/characteristics_table.tcl signoff/narvik.toml $(RUN)/spec/values.csv \
 	    $(MISMATCH_RUN)/spec/values.csv $(SAMPLES) $(DATASHEET)
-	tclsh meas/model_table.tcl $(RUN) $(DATASHEET)
+	tclsh model/model_table.tcl $(RUN) $(DATASHEET)
 
 # measure-log cases of the suite
 cases:

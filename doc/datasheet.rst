@@ -182,14 +182,14 @@ IBIAS with 100 uA and drives STATE through 100 ohm with 50 ps edges.
 The table below gives each judged figure's least, typical (tt) and greatest
 value over the five locked corners, the value at fast_hot, the limit and
 the corner of the worst value. It is written by
-`meas/characteristics_table.tcl` from the sign-off run and, for the two
+`doc/characteristics_table.tcl` from the sign-off run and, for the two
 mismatch lines, from `make mismatch`, 300 fixed-seed samples of the sparam
 bench at tt on the extracted core. The stability lines hold the LNA and the
 buffer alone on their schematics.
 
 .. characteristics-start
 
-.. Written by meas/characteristics_table.tcl from build/signoff/narvik/spec/values.csv and build/signoff/narvik.sim.sparam/spec/values.csv; do not edit.
+.. Written by doc/characteristics_table.tcl from build/signoff/narvik/spec/values.csv and build/signoff/narvik.sim.sparam/spec/values.csv; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -445,22 +445,22 @@ run and the mismatch run.
 .. figure:: sparam_corners.png
 
    Sdd21 and Sdd11 of both states at the six corners, extracted core
-   (`meas/plot_sparam_corners.tcl`).
+   (`doc/plot_sparam_corners.tcl`).
 
 .. figure:: phase_mismatch.png
 
    Phase difference less 180 degrees with its spread over 300 mismatch
-   samples at tt, extracted core (`meas/plot_phase_mismatch.tcl`).
+   samples at tt, extracted core (`doc/plot_phase_mismatch.tcl`).
 
 .. figure:: noise_shares.png
 
    Shares of the output noise by source, worse state at 5 GHz, extracted
-   core (`meas/plot_noise_shares.tcl`).
+   core (`doc/plot_noise_shares.tcl`).
 
 .. figure:: switch.png
 
    5 GHz output phase across two state edges at tt and slow_cold, whole
-   chain transient, extracted core (`meas/plot_switch.tcl`).
+   chain transient, extracted core (`doc/plot_switch.tcl`).
 
 7. Control interface
 --------------------
@@ -558,7 +558,7 @@ evaluated by the ladder of `models/coil.sp`. After an edge of STATE the
 model moves to the new state one latency later.
 
 Its parameters are written at each corner by the model bench
-(`meas/model_bench.tcl`) from block runs through the corner's models and
+(`model/model_bench.tcl`) from block runs through the corner's models and
 the configured netlists. The core alone gives every switch, island and port
 admittance in both states. The lattice block with its coils gives each
 arm's transfer admittance, to which that arm's coil and extra island
@@ -568,7 +568,7 @@ block's transient gives the latency. The same bench runs the whole chain on
 transistors at 2, 5 and 8 GHz. No parameter is typed in.
 
 The model's agreement at each corner is given in the table below, written
-by `meas/model_table.tcl` from the sign-off run. The first two columns
+by `model/model_table.tcl` from the sign-off run. The first two columns
 compare the model with the extracted chain, the next two are the model's
 own figures, and the last three are the latencies and one fitted coil that
 the model read.

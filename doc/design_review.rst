@@ -148,7 +148,7 @@ the extracted lattice core with the other blocks on the schematic.
        current in an rppd load. The buffer's share at slow_hot_bcs fell from
        47% in the first cut to 31% in the sign-off run named in README.md.
      - the noise bench prints every group's share (``meas/noise.tcl``),
-       written into README.md by ``meas/noise_table.tcl``; tests
+       written into README.md by ``doc/noise_table.tcl``; tests
        ``noise-shares-*``; rows ``noise_figure``
    * - R12
      - The coil model's fixed series resistance gave Q of 19 at 8 GHz,

@@ -1,4 +1,4 @@
-.. Written by meas/mismatch_stats.tcl; do not edit.
+.. Written by doc/mismatch_stats.tcl; do not edit.
 
 narvik mismatch statistics
 ==========================

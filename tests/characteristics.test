@@ -9,7 +9,7 @@ set root  [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 set cases [file join $root tests cases]
-source [file join $root meas characteristics_table.tcl]
+source [file join $root doc characteristics_table.tcl]
 
 set config   [file join $cases characteristics.toml]
 set values   [file join $cases characteristics_values.csv]
@@ -218,7 +218,7 @@ test characteristics-write-1 {the table replaces the text between the markers} -
     }
     list [string first "Old table text." $text] \
          [regexp {The text after the table stays\.} $text] \
-         [regexp {\n\.\. characteristics-start\n\n\.\. Written by meas/characteristics_table\.tcl} $text] \
+         [regexp {\n\.\. characteristics-start\n\n\.\. Written by doc/characteristics_table\.tcl} $text] \
          [regexp {\n   \* - Parameter\n     - Min\n     - Typ \(tt\)\n     - Max\n     - fast_hot\n} $text] \
          [regexp {\n   \* - Gain, lowest Sdd21 of either state, 2 to 8 GHz\n     - 2\.75\n     -\n     - 3\.9\n} $text] \
          [regexp {\n\n\.\. characteristics-end\n} $text]

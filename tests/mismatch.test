@@ -9,7 +9,7 @@ set root  [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 set cases [file join $root tests cases]
-source [file join $root meas mismatch_stats.tcl]
+source [file join $root doc mismatch_stats.tcl]
 
 # Case file with one line changed
 proc edited_case {from to} {

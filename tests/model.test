@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root meas model_bench.tcl]
+source [file join $root model model_bench.tcl]
 
 set work [file join $root build tests model]
 file mkdir $work
@@ -253,7 +253,7 @@ test table-header {table reader stops on another header} -body {
 # Agreement table
 # ----------------------------------------------------------------------------
 
-source [file join $root meas model_table.tcl]
+source [file join $root model model_table.tcl]
 
 # A run folder with the model bench's log at each corner; the tt log has a
 # figure left out when asked.

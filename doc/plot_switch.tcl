@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] plotlib.tcl]
-source [file join [file dirname [info script]] switch.tcl]
+source [file join [file dirname [info script]] .. meas switch.tcl]
 
 namespace eval switch_plot {
     variable corners {tt slow_cold}
@@ -142,7 +142,7 @@ set ylabel \"phase less final value (deg)\"
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign $argv run output label
     if {$label eq ""} {
-        puts stderr "usage: tclsh meas/plot_switch.tcl RUN_FOLDER OUTPUT_PNG RUN_LABEL"
+        puts stderr "usage: tclsh doc/plot_switch.tcl RUN_FOLDER OUTPUT_PNG RUN_LABEL"
         exit 2
     }
     set work [file join build plots]

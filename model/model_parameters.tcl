@@ -2,7 +2,7 @@
 # model_parameters.tcl    Model parameters from the model bench's block runs
 # ============================================================================
 
-source [file join [file dirname [info script]] lattice_equations.tcl]
+source [file join [file dirname [info script]] .. meas lattice_equations.tcl]
 source [file join [file dirname [info script]] model_runs.tcl]
 
 namespace eval model_parameters {

@@ -6,11 +6,11 @@
 # `signoff run signoff/narvik.toml` and writes the shares of the output
 # noise, worse state at 5 GHz, between the noise markers of the file given.
 
-source [file join [file dirname [info script]] tables.tcl]
+source [file join [file dirname [info script]] .. meas tables.tcl]
 
 set target [lindex $argv 0]
 if {$target eq ""} {
-    puts stderr "usage: tclsh meas/noise_table.tcl FILE"
+    puts stderr "usage: tclsh doc/noise_table.tcl FILE"
     exit 2
 }
 set folder  build/signoff/narvik/spec/noise
@@ -70,6 +70,6 @@ foreach corner $corners {
 lappend table $row
 
 # into the file between the markers
-tables::replace_between $target "<!-- noise begin: written by meas/noise_table.tcl -->" \
+tables::replace_between $target "<!-- noise begin: written by doc/noise_table.tcl -->" \
     "<!-- noise end -->" $table
 puts "noise_table: [llength $corners] corners into $target"

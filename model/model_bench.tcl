@@ -2,7 +2,7 @@
 # model_bench.tcl    Model parameters, model run and agreement figures
 # ============================================================================
 
-# Usage: tclsh meas/model_bench.tcl, as signoff's command bench, from the
+# Usage: tclsh model/model_bench.tcl, as signoff's command bench, from the
 # project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
 # SIGNOFF_CORNER and SIGNOFF_VDD set.
 #
@@ -12,7 +12,7 @@
 # 8 GHz, and prints the figures. Any failed step exits non-zero.
 
 source [file join [file dirname [info script]] model_parameters.tcl]
-source [file join [file dirname [info script]] measlib.tcl]
+source [file join [file dirname [info script]] .. meas measlib.tcl]
 
 namespace eval model_bench {
     variable band_mhz   {2000 8000}
@@ -266,7 +266,7 @@ proc model_bench::main {} {
     set parameters [file join $folder narvik_model.params]
     model_parameters::write $parameters [list \
         "narvik model parameters at corner $corner" \
-        "Written by meas/model_bench.tcl from the model bench's block runs in this folder." \
+        "Written by model/model_bench.tcl from the model bench's block runs in this folder." \
         "Coils and extra island capacitance are fitted to the lattice block, arm by arm."] $lines
 
     # model and agreement

@@ -2,17 +2,17 @@
 # plots.tcl    S-parameters and phase difference of one run
 # ============================================================================
 
-# Usage: tclsh meas/plots.tcl SPARAM_LOG OUTPUT_PNG RUN_LABEL
+# Usage: tclsh doc/plots.tcl SPARAM_LOG OUTPUT_PNG RUN_LABEL
 # Writes the picture of Sdd21 and Sdd11 of both states and of the phase
 # difference less 180 of one sparam run. The label names the run.
 
 source [file join [file dirname [info script]] plotlib.tcl]
-source [file join [file dirname [info script]] sparam.tcl]
+source [file join [file dirname [info script]] .. meas sparam.tcl]
 source [file join [file dirname [info script]] plot_sparam_corners.tcl]
 
 lassign $argv sparam_log output label
 if {$label eq ""} {
-    puts stderr "usage: tclsh meas/plots.tcl SPARAM_LOG OUTPUT_PNG RUN_LABEL"
+    puts stderr "usage: tclsh doc/plots.tcl SPARAM_LOG OUTPUT_PNG RUN_LABEL"
     exit 2
 }
 set work [file join build plots]

@@ -2,13 +2,13 @@
 # model_table.tcl    Writes the model's agreement table of a sign-off run
 # ============================================================================
 
-# Usage: tclsh meas/model_table.tcl RUN FILE
+# Usage: tclsh model/model_table.tcl RUN FILE
 # RUN is the folder of a whole `signoff run signoff/narvik.toml`. The model
 # bench's printed figures at each corner replace the lines between the model
 # markers of FILE as an RST list-table.
 
-source [file join [file dirname [info script]] tables.tcl]
-source [file join [file dirname [info script]] measlib.tcl]
+source [file join [file dirname [info script]] .. meas tables.tcl]
+source [file join [file dirname [info script]] .. meas measlib.tcl]
 
 namespace eval model_table {
     variable corners {tt slow_hot slow_hot_bcs slow_cold fast_cold fast_hot}
@@ -64,7 +64,7 @@ proc model_table::main {arguments} {
     variable end
     lassign $arguments run target
     if {$target eq ""} {
-        error "usage: tclsh meas/model_table.tcl RUN FILE"
+        error "usage: tclsh model/model_table.tcl RUN FILE"
     }
     tables::replace_between $target $begin $end [concat [list ""] [lines $run] [list ""]]
     puts "model_table: $target"

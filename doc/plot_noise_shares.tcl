@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] plotlib.tcl]
-source [file join [file dirname [info script]] tables.tcl]
+source [file join [file dirname [info script]] .. meas tables.tcl]
 
 namespace eval noise_shares {
     variable corners {tt slow_hot slow_hot_bcs fast_hot}
@@ -122,7 +122,7 @@ set key top right samplen 2 spacing 1.1
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign $argv run output label
     if {$label eq ""} {
-        puts stderr "usage: tclsh meas/plot_noise_shares.tcl RUN_FOLDER OUTPUT_PNG RUN_LABEL"
+        puts stderr "usage: tclsh doc/plot_noise_shares.tcl RUN_FOLDER OUTPUT_PNG RUN_LABEL"
         exit 2
     }
     set work [file join build plots]

@@ -2,13 +2,13 @@
 # characteristics_table.tcl    Electrical-characteristics table of the datasheet
 # ============================================================================
 
-# Usage: tclsh meas/characteristics_table.tcl CONFIG VALUES_CSV MISMATCH_CSV SAMPLES FILE
+# Usage: tclsh doc/characteristics_table.tcl CONFIG VALUES_CSV MISMATCH_CSV SAMPLES FILE
 # CONFIG is the sign-off configuration, VALUES_CSV the spec/values.csv of a
 # whole `signoff run` of it, and MISMATCH_CSV the values.csv of the mismatch
 # run with SAMPLES samples. The list-table replaces the lines between the
 # characteristics markers of FILE.
 
-source [file join [file dirname [info script]] tables.tcl]
+source [file join [file dirname [info script]] .. meas tables.tcl]
 source [file join [file dirname [info script]] mismatch_stats.tcl]
 
 namespace eval characteristics {
@@ -35,6 +35,7 @@ namespace eval characteristics {
         sparam.s11_max_db               {Input match, highest Sdd11 of either state, 2 to 8 GHz}
         sparam.phase_err_wide_deg       {Phase difference less 180, 1 to 10 GHz}
         noise.nf_db                     {Noise figure at 5 GHz, worse state}
+        noise.nf_band_db                {Noise figure, worst from 2 to 8 GHz, worse state}
         switch.settle_err_deg           {Phase settling error from 5 ns after a state edge}
         switch.power_mw                 {Supply power, bench current included}
         switch.flip_deg                 {Output phase step across a state edge at 5 GHz}
@@ -436,7 +437,7 @@ proc characteristics::rst {entries sources} {
     set header [list Parameter Min "Typ (tt)" Max {*}$own Unit Limit "Worst corner" Netlist]
     set lines {}
     lappend lines ""
-    lappend lines ".. Written by meas/characteristics_table.tcl from $sources; do not edit."
+    lappend lines ".. Written by doc/characteristics_table.tcl from $sources; do not edit."
     lappend lines ""
     lappend lines ".. list-table::"
     lappend lines "   :header-rows: 1"
@@ -486,7 +487,7 @@ proc characteristics::write {config values_csv mismatch_csv samples target {root
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign $argv config values_csv mismatch_csv samples target
     if {$target eq "" || ![string is integer -strict $samples]} {
-        puts stderr "usage: tclsh meas/characteristics_table.tcl CONFIG VALUES_CSV MISMATCH_CSV SAMPLES FILE"
+        puts stderr "usage: tclsh doc/characteristics_table.tcl CONFIG VALUES_CSV MISMATCH_CSV SAMPLES FILE"
         exit 2
     }
     if {[catch {characteristics::write $config $values_csv $mismatch_csv $samples $target} count]} {

@@ -9,11 +9,11 @@
 # markers of the file given.
 
 package require json
-source [file join [file dirname [info script]] tables.tcl]
+source [file join [file dirname [info script]] .. meas tables.tcl]
 
 set target [lindex $argv 0]
 if {$target eq ""} {
-    puts stderr "usage: tclsh meas/datasheet_table.tcl FILE"
+    puts stderr "usage: tclsh doc/datasheet_table.tcl FILE"
     exit 2
 }
 set folder  build/signoff/narvik
@@ -122,6 +122,6 @@ foreach name $open {
 }
 
 # into the file between the markers
-tables::replace_between $target "<!-- results begin: written by meas/datasheet_table.tcl -->" \
+tables::replace_between $target "<!-- results begin: written by doc/datasheet_table.tcl -->" \
     "<!-- results end -->" $table
 puts "datasheet_table: [llength $names] rows into $target"

@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] plotlib.tcl]
-source [file join [file dirname [info script]] sparam.tcl]
+source [file join [file dirname [info script]] .. meas sparam.tcl]
 
 namespace eval phase_mismatch {}
 
@@ -106,7 +106,7 @@ plot [plotlib::quoted $data] using 1:(\$2 - 3 * \$3):(\$2 + 3 * \$3) with filled
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign $argv run samples output label
     if {$label eq "" || ![string is integer -strict $samples]} {
-        puts stderr "usage: tclsh meas/plot_phase_mismatch.tcl RUN_FOLDER SAMPLES OUTPUT_PNG RUN_LABEL"
+        puts stderr "usage: tclsh doc/plot_phase_mismatch.tcl RUN_FOLDER SAMPLES OUTPUT_PNG RUN_LABEL"
         exit 2
     }
     set work [file join build plots]

@@ -7,7 +7,7 @@
 # row must hold exactly the number of samples asked for.
 
 package require textutil::adjust
-source [file join [file dirname [info script]] tables.tcl]
+source [file join [file dirname [info script]] .. meas tables.tcl]
 
 namespace eval mismatch {
     variable rows {
@@ -61,7 +61,7 @@ proc mismatch::statistics {values} {
 proc mismatch::table {found expected run} {
     variable rows
     set lines {}
-    lappend lines ".. Written by meas/mismatch_stats.tcl; do not edit."
+    lappend lines ".. Written by doc/mismatch_stats.tcl; do not edit."
     lappend lines ""
     lappend lines "narvik mismatch statistics"
     lappend lines "=========================="
@@ -109,7 +109,7 @@ proc mismatch::table {found expected run} {
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign $argv path expected output run
     if {$output eq "" || ![string is integer -strict $expected]} {
-        puts stderr "usage: tclsh meas/mismatch_stats.tcl VALUES_CSV SAMPLES OUTPUT RUN"
+        puts stderr "usage: tclsh doc/mismatch_stats.tcl VALUES_CSV SAMPLES OUTPUT RUN"
         exit 2
     }
     if {[catch {mismatch::table [mismatch::samples $path] $expected $run} text]} {

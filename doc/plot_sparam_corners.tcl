@@ -3,7 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] plotlib.tcl]
-source [file join [file dirname [info script]] sparam.tcl]
+source [file join [file dirname [info script]] .. meas sparam.tcl]
 
 namespace eval sparam_corners {
     variable corners {tt slow_hot slow_hot_bcs slow_cold fast_cold fast_hot}
@@ -103,7 +103,7 @@ set ylabel \"Sdd11 (dB)\"
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     lassign $argv run output label
     if {$label eq ""} {
-        puts stderr "usage: tclsh meas/plot_sparam_corners.tcl RUN_FOLDER OUTPUT_PNG RUN_LABEL"
+        puts stderr "usage: tclsh doc/plot_sparam_corners.tcl RUN_FOLDER OUTPUT_PNG RUN_LABEL"
         exit 2
     }
     set work [file join build plots]

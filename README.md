@@ -43,7 +43,7 @@ stability rows, whose bench holds the LNA and the buffer alone. The model
 rows compare the model with the extracted chain (model and extracted core),
 or give the model's own figure (model). The logic rows come from the RTL in
 Icarus, and the flow rows from the routed phase_ctrl. The table is written by
-`meas/datasheet_table.tcl` from the sign-off run
+`doc/datasheet_table.tcl` from the sign-off run
 `signoff run signoff/narvik.toml` of this commit, which is the run that CI
 makes. Each row is held at the corners that the specification or the project
 names for it, and a blank cell is a corner where the row is not held. The
@@ -52,7 +52,7 @@ five locked corners come first, and fast_hot is a corner of the project's own
 differences read near the print resolution of the measure lines, and only
 the 30 mismatch samples at tt show a spread.
 
-<!-- results begin: written by meas/datasheet_table.tcl -->
+<!-- results begin: written by doc/datasheet_table.tcl -->
 | row | limit | unit | tt | slow_hot | slow_hot_bcs | slow_cold | fast_cold | fast_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
 | phase_difference | at most 6 | deg | 0.00014 | 0.00019 | 7e-05 | 0.00019 | 8e-05 | 0.00012 | met | extracted core |
@@ -105,7 +105,7 @@ table below gives, from the noise bench of the same sign-off run. Each group
 holds both sides, and the other devices are the LNA's output coils, the
 coupling MIMs and the biasing parts.
 
-<!-- noise begin: written by meas/noise_table.tcl -->
+<!-- noise begin: written by doc/noise_table.tcl -->
 | source | tt | slow_hot | slow_hot_bcs | fast_hot |
 |---|---|---|---|---|
 | LNA input coils | 4.0% | 3.7% | 3.2% | 3.4% |
@@ -254,7 +254,7 @@ frequency: the sources and pads, the LNA's four-port admittance, each lattice
 arm as switch, island, coil, island and switch with its own elements, the
 port capacitance, the buffer's four-port admittance and the loads. The coil
 is the ladder of models/coil.sp. It moves to a new state one latency after
-the edge. `meas/model_bench.tcl` writes its parameters at each corner from
+the edge. `model/model_bench.tcl` writes its parameters at each corner from
 block runs of the core, the lattice block, the LNA and the buffer with their
 bias, and a lattice transient for the latency, fitting each arm's coil to
 its own transfer admittance, and compares the model with the whole chain on
@@ -291,7 +291,7 @@ script.
 | lattice | .ac of the lattice between 80 ohm terminations, against meas/lattice_equations.tcl | lattice_s21_diff_db, lattice_phase_diff_deg, phase_err_deg |
 | elements | .ac of lattice_core alone at 5 GHz, every terminal held and one driven at a time (signoff/lattice_core.toml) | ron_ohm, cacross_off_ff, cport_ff, cisland_off_ff, cisland_on_ff |
 | startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
-| model | command `meas/model_bench.tcl`: the decks of bench/model/ at the corner (core and lattice admittances, LNA and buffer four-ports, lattice transient, chain at 2, 5 and 8 GHz), the model's parameters, the model in Icarus | dphi_err_deg, gain_err_db, phase_err_deg, s21_min_db, latency_rise_ns, latency_fall_ns, and the fitted coils |
+| model | command `model/model_bench.tcl`: the decks of bench/model/ at the corner (core and lattice admittances, LNA and buffer four-ports, lattice transient, chain at 2, 5 and 8 GHz), the model's parameters, the model in Icarus | dphi_err_deg, gain_err_db, phase_err_deg, s21_min_db, latency_rise_ns, latency_fall_ns, and the fitted coils |
 | logic | command `tb/logic.tcl`, no corners: phase_ctrl with the model (tb/state_tb.sv), three two-element daisy chains (tb/chain_tb.sv) and a reset test (tb/reset_tb.sv) in Icarus | failures, unknown_outputs |
 | flow | command `flow/flow.tcl`, no corners: phase_ctrl through the stock OpenROAD flow, the kit's KLayout DRC and a slack check at the slow and fast corners | violations, setup_slack_ns, hold_slack_ns |
 
