@@ -39,21 +39,6 @@ proc flow::metric_count {path key} {
     return $value
 }
 
-# Markers of a KLayout report database, counted inside its items section.
-proc flow::marker_count {path} {
-    set text [tables::read_file $path]
-    if {![regexp {</report-database>\s*$} $text]} {
-        error "report database cut short: $path"
-    }
-    if {[regexp {<items\s*/>} $text]} {
-        return 0
-    }
-    if {![regexp {<items>(.*)</items>} $text -> items]} {
-        error "no items section in $path"
-    }
-    return [regexp -all {<item>} $items]
-}
-
 # The slack script's figures, each exactly once.
 proc flow::slack_figures {text} {
     set figures [dict create]
@@ -138,7 +123,7 @@ proc flow::kit_drc {gds folder} {
     set status [catch {exec $python $deck --path=$gds --topcell=phase_ctrl \
         --run_dir=$folder --mp=1 --no_density --antenna >& $log}]
     set report [file join $folder [file rootname [file tail $gds]]_phase_ctrl_full.lyrdb]
-    set markers [marker_count $report]
+    set markers [tables::marker_count $report]
     if {$status && $markers == 0} {
         error "run_drc.py failed with no markers, see $log"
     }

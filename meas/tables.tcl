@@ -65,3 +65,18 @@ proc tables::replace_between {path begin end lines} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# Markers of a KLayout report database, counted inside its items section.
+proc tables::marker_count {path} {
+    set text [tables::read_file $path]
+    if {![regexp {</report-database>\s*$} $text]} {
+        error "report database cut short: $path"
+    }
+    if {[regexp {<items\s*/>} $text]} {
+        return 0
+    }
+    if {![regexp {<items>(.*)</items>} $text -> items]} {
+        error "no items section in $path"
+    }
+    return [regexp -all {<item>} $items]
+}

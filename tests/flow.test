@@ -84,23 +84,23 @@ test metric-6 {garbled JSON fails} -body {
 # ----------------------------------------------------------------------------
 
 test markers-1 {categories without items count zero} -body {
-    flow::marker_count [write_case empty.lyrdb $empty_database]
+    tables::marker_count [write_case empty.lyrdb $empty_database]
 } -result 0
 
 test markers-2 {two markers} -body {
-    flow::marker_count [write_case marked.lyrdb $marked_database]
+    tables::marker_count [write_case marked.lyrdb $marked_database]
 } -result 2
 
 test markers-3 {empty items element} -body {
-    flow::marker_count [write_case short.lyrdb "<report-database>\n <items/>\n</report-database>\n"]
+    tables::marker_count [write_case short.lyrdb "<report-database>\n <items/>\n</report-database>\n"]
 } -result 0
 
 test markers-4 {database cut short fails} -body {
-    flow::marker_count [write_case cut.lyrdb [string range $marked_database 0 120]]
+    tables::marker_count [write_case cut.lyrdb [string range $marked_database 0 120]]
 } -returnCodes error -match glob -result {report database cut short: *}
 
 test markers-5 {no items section fails} -body {
-    flow::marker_count [write_case bare.lyrdb "<report-database>\n</report-database>\n"]
+    tables::marker_count [write_case bare.lyrdb "<report-database>\n</report-database>\n"]
 } -returnCodes error -match glob -result {no items section in *}
 
 # ----------------------------------------------------------------------------
