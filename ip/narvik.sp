@@ -17,11 +17,16 @@ XLATTICE  LATTICE_AP LATTICE_AN LATTICE_BP LATTICE_BN STATE VDD VSS lattice
 XBUFFER   LATTICE_BP LATTICE_BN OUTP OUTN VBS VDD VSS        buffer
 
 * wire loads of the links between blocks
-XWIRE_LNA_P     LATTICE_AP  VSS  cparasitic  c=5f
-XWIRE_LNA_N     LATTICE_AN  VSS  cparasitic  c=5f
-XWIRE_BUFFER_P  LATTICE_BP  VSS  cparasitic  c=5f
-XWIRE_BUFFER_N  LATTICE_BN  VSS  cparasitic  c=5f
-XWIRE_OUT_P     OUTP        VSS  cparasitic  c=5f
-XWIRE_OUT_N     OUTN        VSS  cparasitic  c=5f
+XLINK_LATTICE_IN   LATTICE_AP LATTICE_AN VSS   link_load
+XLINK_LATTICE_OUT  LATTICE_BP LATTICE_BN VSS   link_load
+XLINK_OUTPUT       OUTP       OUTN       VSS   link_load
 
 .ends narvik
+
+* estimated wire load of one differential link
+* The model bench's block runs place the same loads at the LNA's and the
+* buffer's ports, so every link load counts once in the model too.
+.subckt link_load P N VSS
+XWIREP  P  VSS  cparasitic  c=5f
+XWIREN  N  VSS  cparasitic  c=5f
+.ends link_load

@@ -5,10 +5,11 @@ narvik model bench: buffer port admittances with its bias
 
 * The buffer with its own bias cell and the 100 uA bench current has its two
 * inputs and two outputs held at 0 V, their DC level in the chain, and driven
-* one at a time.
+* one at a time, with the link loads of ip/narvik.sp at its ports.
 
 .include ../../ip/buffer.sp
 .include ../../ip/bias.sp
+.include ../../ip/narvik.sp
 
 * supply and bench current
 VDD    VDD  0      {vdd}
@@ -22,6 +23,10 @@ VOUTN  OUTN  0  dc 0  ac 0
 
 XBIAS    IBIAS VCAS VBP VBS VDD 0          bias
 XBUFFER  INP INN OUTP OUTN VBS VDD 0       buffer
+
+* links from the lattice and to the pads
+XLINK_IN   INP  INN  0                    link_load
+XLINK_OUT  OUTP OUTN 0                    link_load
 
 .control
 set wr_singlescale

@@ -5,12 +5,14 @@ narvik model bench: LNA port admittances with its bias
 
 * The LNA with its own bias cell and the 100 uA bench current has its two
 * inputs and two outputs held at 0 V, their DC level in the chain, and driven
-* one at a time. Both sides are kept apart, so the model sees the common
-* mode that an unequal lattice arm returns to the LNA.
+* one at a time, with the link load of ip/narvik.sp at its outputs. Both
+* sides are kept apart, so the model sees the common mode that an unequal
+* lattice arm returns to the LNA.
 
 .include ../../ip/lna.sp
 .include ../../ip/lna_core.sp
 .include ../../ip/bias.sp
+.include ../../ip/narvik.sp
 
 * supply and bench current
 VDD    VDD  0      {vdd}
@@ -24,6 +26,9 @@ VOUTN  OUTN  0  dc 0  ac 0
 
 XBIAS  IBIAS VCAS VBP VBS VDD 0            bias
 XLNA   INP INN OUTP OUTN VCAS VBP VDD 0    lna
+
+* link to the lattice
+XLINK  OUTP OUTN 0                        link_load
 
 .control
 set wr_singlescale
