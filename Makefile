@@ -75,7 +75,9 @@ layout-%:
 
 # pictures of the drawn blocks for the datasheet
 layout-plot: layout
-	klayout -zz -r layout/plot.py -rd gds=build/layout/lattice_core.gds -rd png=doc/layout.png
+	@for block in $(BLOCKS); do \
+	    klayout -zz -r layout/plot.py -rd gds=build/layout/$$block.gds -rd png=doc/layout_$$block.png || exit 1; \
+	done
 
 # phase_ctrl's benches in Icarus, with the chain model
 logic:

@@ -657,7 +657,7 @@ signoff/lattice_core.toml` finds it DRC clean and LVS matched and signs it
 off alone at tt, slow_hot and fast_cold. The coils, LNA, bias and buffer are
 not drawn, so no area of the whole chain is given.
 
-.. figure:: layout.png
+.. figure:: layout_lattice_core.png
 
    Drawn lattice core (`layout/plot.py`).
 

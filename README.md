@@ -168,7 +168,7 @@ the five locked corners, `make crossings` runs them at fast_hot and at the
 corner crossings of `bench/crossings.toml` (each process against the opposite
 passives), `make mismatch` runs 300 fixed-seed mismatch samples of the sparam
 bench at tt and writes doc/mismatch.rst, `make layout` draws the lattice core
-into build/layout, `make layout-plot` draws doc/layout.png with KLayout, `make logic` runs
+into build/layout, `make layout-plot` draws doc/layout_lattice_core.png with KLayout, `make logic` runs
 phase_ctrl's benches in Icarus, `make flow` takes phase_ctrl through the
 stock OpenROAD flow into build/flow, and `make plots` writes the curves, the
 results and noise tables and the datasheet's tables from the last sign-off
@@ -234,7 +234,7 @@ wires carry only the gate edges behind 6.2 kOhm, and the core's phase row
 reads 6e-05 degree at its three corners. `make layout-plot` draws the picture
 below.
 
-![Drawn lattice core](doc/layout.png)
+![Drawn lattice core](doc/layout_lattice_core.png)
 
 phase_ctrl shifts a 3-bit state in on the rising edge of sclk while load is
 low. A rising edge with load high copies it to the output register and holds
