@@ -8,6 +8,9 @@
 * compares PY with IBIAS, whose diode is half of the VBS diode at the same
 * current density.
 *
+* The block is drawn in layout/bias.tcl, and the capacitance of its plates
+* and wires comes from extraction.
+*
 * The Widlar leg's rppd makes the reference rise where the LNA's gm times
 * resistance falls: by 12% hot with bcs passives and 5% at slow_hot, against
 * 3% at tt, where alone the supply power is held. It falls 6% at slow_cold.
@@ -20,7 +23,6 @@ XMN0    IBIAS   IBIAS   VSS   VSS     sg13_lv_nmos  w=4u      l=0.3u   ng=1
 * Widlar leg, twice the bench diode over 0.57 kOhm, about 103 uA at tt
 XMN1    PY      IBIAS   SW    VSS     sg13_lv_nmos  w=8u      l=0.3u   ng=2
 XRW     SW      VSS     VSS   rppd    w=1u          l=2.05u
-XWSW    SW      VSS           cparasitic    c=5f
 
 * PMOS reference, one bleed finger at the Widlar current
 XMPD    PY      VBP     VDD   VDD     sg13_lv_pmos  w=3.6u    l=0.18u  ng=1
@@ -34,7 +36,6 @@ XRT     TAIL    VSS     VSS   rppd    w=0.5u        l=2.88u
 
 * loop compensation, 2 pF on VBP
 XCVBP   VBP     VDD     cap_cmim      w=36.5u       l=36.5u
-XCBVBP  VDD     VSS     cparasitic    c=14f
 
 * VCAS, cascode replica on 6 kOhm, cascode source near 0.3 V
 * 6 kOhm splits the stack's margin between the input device at slow_hot_bcs
