@@ -7,6 +7,10 @@
 * nodes and the follower's gain rises towards one. The drive is taken from the
 * source nodes and not from the lattice ports, because a sink gate on a port
 * costs about 1 fF of port capacitance for every fF of MIM.
+*
+* The block is drawn in layout/buffer.tcl. The MIMs' bottom plates and the
+* wires inside it get their capacitance from its extraction, so this
+* subcircuit carries no estimates of them.
 
 .subckt buffer INP INN OUTP OUTN VBS VDD VSS
 
@@ -17,11 +21,8 @@ XTERMN     INN      VSS      VSS      rppd          w=10u   l=2.8u   b=0
 
 * input coupling, 2.4 pF
 * About 20 times the follower's gate node, so the divider costs about 0.4 dB.
-* Bottom plates follow the kit's Metal5 rule, 7.1 aF/um2 and 27.5 aF/um.
 XCOUPLEP   GATEP    INP               cap_cmim      w=40u   l=40u
 XCOUPLEN   GATEN    INN               cap_cmim      w=40u   l=40u
-XCOUPLEBP  INP      VSS               cparasitic    c=15.8f
-XCOUPLEBN  INN      VSS               cparasitic    c=15.8f
 
 * gate bias, 20 kOhm from VDD
 XBIASP     VDD      GATEP    VSS      rppd          w=0.5u  l=40u    b=0
@@ -55,21 +56,9 @@ XSINKBIASN VBS      SINKGATEN VSS     rppd          w=0.5u  l=40u    b=0
 * Five times the sink's gate node, bottom plate on the source side.
 XCROSSP    SINKGATEP SOURCEN          cap_cmim      w=40u   l=40u
 XCROSSN    SINKGATEN SOURCEP          cap_cmim      w=40u   l=40u
-XCROSSBP   SOURCEN  VSS               cparasitic    c=15.8f
-XCROSSBN   SOURCEP  VSS               cparasitic    c=15.8f
 
 * output coupling, 6 pF, at least 5.4 pF at bcs
 XOUTCAPP   OUTP     SOURCEP           cap_cmim      w=63.2u l=63.2u
 XOUTCAPN   OUTN     SOURCEN           cap_cmim      w=63.2u l=63.2u
-XOUTCAPBP  SOURCEP  VSS               cparasitic    c=35f
-XOUTCAPBN  SOURCEN  VSS               cparasitic    c=35f
-
-* wire loads
-XWIREGP    GATEP    VSS               cparasitic    c=5f
-XWIREGN    GATEN    VSS               cparasitic    c=5f
-XWIRESP    SOURCEP  VSS               cparasitic    c=5f
-XWIRESN    SOURCEN  VSS               cparasitic    c=5f
-XWIREKP    SINKGATEP VSS              cparasitic    c=8f
-XWIREKN    SINKGATEN VSS              cparasitic    c=8f
 
 .ends buffer

@@ -4,19 +4,21 @@
 
 * RF runs from the cascode drain straight to the gate, so each input device is
 * self-biased at its own drain level and the two bleeds set the current. The
-* four coils stay outside the drawn core, in ip/lna.sp.
+* four coils stay outside the drawn core, in ip/lna.sp. The core is drawn in
+* layout/lna_core.tcl, so the plates' and wires' own capacitance comes from
+* its extraction.
 
 .subckt lna_core INP INN DRAINP DRAINN COILP COILN OUTP OUTN VCAS VBP VDD VSS
 
 * input MIM, 6 pF, bottom plate on the gate side
 XCINP   INP     GATEP   cap_cmim      w=63.2u   l=63.2u
 XCINN   INN     GATEN   cap_cmim      w=63.2u   l=63.2u
-XCBINP  GATEP   VSS     cparasitic    c=35f
-XCBINN  GATEN   VSS     cparasitic    c=35f
 
 * input devices, 300 um for 63 mS at slow_hot within the input capacitance
-XM1P    CASP    GATEP   VSS   VSS     sg13_lv_nmos  w=300u  l=0.13u  ng=70
-XM1N    CASN    GATEN   VSS   VSS     sg13_lv_nmos  w=300u  l=0.13u  ng=70
+* Drawn 300.3 um: the kit's generator centres each finger, so 300 um in 70
+* fingers (4.2857 um) moves to 4.29 um on the 10 nm grid.
+XM1P    CASP    GATEP   VSS   VSS     sg13_lv_nmos  w=300.3u  l=0.13u  ng=70
+XM1N    CASN    GATEN   VSS   VSS     sg13_lv_nmos  w=300.3u  l=0.13u  ng=70
 
 * cascodes, 300 um keeps Vdsat near 0.2 V at fast_cold
 XM2P    DRAINP  VCAS    CASP  VSS     sg13_lv_nmos  w=300u  l=0.13u  ng=48
@@ -35,25 +37,15 @@ XMBCP   CASP    VBP     VDD   VDD     sg13_lv_pmos  w=108u  l=0.18u  ng=30
 XMBCN   CASN    VBP     VDD   VDD     sg13_lv_pmos  w=108u  l=0.18u  ng=30
 
 * feedback, about 360 ohm, DC-coupled
-XRFP    DRAINP  GATEP   VSS   rppd    w=2u      l=2.54u
-XRFN    DRAINN  GATEN   VSS   rppd    w=2u      l=2.54u
+XRFP    DRAINP  GATEP   VSS   rppd    w=2u      l=2.54u   b=0
+XRFN    DRAINN  GATEN   VSS   rppd    w=2u      l=2.54u   b=0
 
 * output MIM, 6 pF, bottom plate on the coil side
 XCOUTP  OUTP    COILP   cap_cmim      w=63.2u   l=63.2u
 XCOUTN  OUTN    COILN   cap_cmim      w=63.2u   l=63.2u
-XCBOP   COILP   VSS     cparasitic    c=35f
-XCBON   COILN   VSS     cparasitic    c=35f
 
 * bias decoupling, 2 pF each
 XDCAS   VCAS    VSS     cap_cmim      w=36.5u   l=36.5u
 XDVBP   VBP     VDD     cap_cmim      w=36.5u   l=36.5u
-XCBCAS  VCAS    VSS     cparasitic    c=14f
-XCBVBP  VDD     VSS     cparasitic    c=14f
-
-* wire loads inside the core
-XWGP    GATEP   VSS     cparasitic    c=5f
-XWGN    GATEN   VSS     cparasitic    c=5f
-XWCP    CASP    VSS     cparasitic    c=5f
-XWCN    CASN    VSS     cparasitic    c=5f
 
 .ends lna_core
