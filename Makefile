@@ -51,12 +51,18 @@ crossings: layout
 	done
 
 # fixed-seed mismatch run at tt, outside CI, recorded in doc/
+# The schematic run goes first, since both runs write the same folder and
+# the plots read the extracted one.
 mismatch: layout
 	@mkdir -p build/mismatch
+	signoff sim signoff/narvik.toml sparam --corner tt --samples $(SAMPLES) --schematic > build/mismatch/schematic.txt 2>&1
+	grep '^row' build/mismatch/schematic.txt
+	cp build/signoff/narvik.sim.sparam/spec/values.csv build/mismatch/schematic_values.csv
 	signoff sim signoff/narvik.toml sparam --corner tt --samples $(SAMPLES) > build/mismatch/sparam.txt 2>&1
 	grep '^row' build/mismatch/sparam.txt
 	tclsh doc/mismatch_stats.tcl build/signoff/narvik.sim.sparam/spec/values.csv $(SAMPLES) \
-	    doc/mismatch.rst "\`\`make mismatch\`\`, the sparam bench at tt on the extracted lattice core with the other blocks on the schematic"
+	    doc/mismatch.rst "\`\`make mismatch\`\`, the sparam bench at tt with the LNA core, bias, lattice core and buffer extracted finger by finger" \
+	    build/mismatch/schematic_values.csv "the same samples with every block on its schematic (\`\`--schematic\`\`), where the drawn blocks' schematics carry no wire or plate loads"
 
 table:
 	tclsh meas/results_table.tcl build/results_$(CORNER).md $(CORNER)

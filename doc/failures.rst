@@ -9,7 +9,8 @@ Each note below is a failure met while the circuit was designed, with its
 cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to 31
 from the second cut and the drawn core, notes 32 and 33 from the state
 register's benches and flow, notes 34 to 36 from the model, and notes 37 to
-39 from the third cut aimed at the noise figure across the band. The circuit
+39 from the third cut aimed at the noise figure across the band, and notes
+40 and 41 from drawing the LNA's core and the buffer. The circuit
 notes' figures are from schematic runs at the corner named, most of them
 scratch copies of the project's benches or runs of one block in a bench that
 the project does not keep. The figures in README.md come from the project's
@@ -451,3 +452,58 @@ buffer and termination noise behind it rather than by current, so no third
 cut was built. noise_figure_band stays on the pending list at its best
 figure, 6.93 dB at slow_hot_bcs on the schematic blocks, after these three
 recorded attempts.
+
+40. Extraction cost of the LNA's core
+-------------------------------------
+
+With lna_core's layout key added to the chain, after bias's, the chain gain
+fell from 3.90 to 2.38 dB at slow_hot and from 2.75 to 1.39 dB at
+slow_hot_bcs, against a budget of 0.2 dB. Sdd11 at slow_hot moved from
+-8.05 to -7.97 dB, within its 0.5 dB, and the band's noise figure at
+slow_hot_bcs rose from 6.93 to 7.84 dB, against 0.15 dB. The block's own
+row, Sdd11 between the 100 ohm source and an R0 load with 100 fF a side,
+read -7.24 dB at slow_hot against -8 dB. The largest parasitic is the input
+device's gate node, 50.6 fF to VSS, of which 36.7 fF is the input MIM's own
+bottom plate (the schematic had estimated 35 fF and 5 fF of wire). Then
+come each drain, with 29 fF across the cascode's strips to its source and
+23 fF across the drain bleed's strips to VDD, against an 8 fF estimate, and
+each cascode source, with 35 fF to VSS against 5 fF. Taking each group out
+of the extraction in a scratch copy of the chain gave back 0.58 dB (gate),
+0.43 dB (drains) and 0.27 dB (cascode sources) of chain gain at
+slow_hot_bcs. Three ways were recorded against the block's row. The first
+layout read -6.25 dB at slow_hot. Drawing the input device and the cascode
+compact (gate contacts on one side, half-width contacts, guard ring moved
+out) brought the gate's ring and strip coupling from 42 to 16 fF and the
+row to -7.24 dB. Turning the input MIM's bottom plate to the coil side read
+-7.15 dB. A netlist with nothing but the MIMs' plates already reads
+-8.05 dB, so no drawing of these sizes meets -8 dB. In the chain, output
+coils of 1.1 and 1.6 nH, input coils of 1.0 and 1.4 nH and input MIMs of 4
+and 3 pF gained at most 0.12 dB of chain gain and each cost Sdd11 at
+slow_hot. The drawn core is kept, because every locked row holds with it,
+and the block's row stays on the pending list at -7.24 dB.
+
+41. Extraction cost of the buffer
+---------------------------------
+
+With the buffer's layout key added last, the chain gain fell from 2.38 to
+1.44 dB at slow_hot and from 1.39 to 0.50 dB at slow_hot_bcs, against a
+budget of 0.1 dB, and the band's noise figure at slow_hot_bcs rose from
+7.84 to 7.93 dB, within its 0.1 dB. The block's own row, its Sdd21 from an
+R0 source into the pads and 50 ohm loads, read -4.59 dB at slow_hot against
+a limit of -3.94 dB. The largest parasitic is each follower source, 79 fF
+to VSS (53 fF of it the output and cross-drive MIMs' plates) and 24 fF to
+VDD across the follower's strips. The follower's 70 fingers, extracted one
+device a finger, also carry 159 fF of gate capacitance against 104 fF for
+the schematic's one 70-finger device at the same bias. Taking each group
+out of the extraction in a scratch copy of the chain gave back 0.50 dB
+(sources), 0.30 dB (follower gates), 0.21 dB (inputs) and 0.15 dB (sink
+gates) at slow_hot_bcs. Three ways were recorded. The first layout read
+-5.37 dB. Metal2 taken off the transistor strips, one gate strap, guard
+rings moved away from the gates, half the sink's contacts and shorter
+crossing wires brought it to -4.59 dB. Moving the cross-drive MIMs' plates
+to the sink gates and the output MIMs' plates to the output side, tried by
+moving their capacitance in a scratch copy of the extracted chain, changed
+the chain gain by +0.03 and -0.02 dB. With no wiring at all the extracted
+buffer would read about -3.95 dB, so no drawing of these sizes meets the
+row. The buffer is kept, because every locked row holds with it, and its
+row stays on the pending list at -4.59 dB.

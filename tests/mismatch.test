@@ -32,13 +32,31 @@ test mismatch-statistics-2 {the worst is the same in both orders} -body {
          [lindex [mismatch::statistics {0.3 0.1 0.5}] 3]
 } -result {0.5 0.5}
 
-test mismatch-samples-1 {only sample lines of the two rows are read} -body {
+test mismatch-statistics-3 {the lowest of a least row in both orders} -body {
+    list [mismatch::statistics {5.0 3.0 4.0} lowest] \
+         [lindex [mismatch::statistics {3.0 4.0 5.0} lowest] 3]
+} -result {{3 4.0 1.0 3.0} 3.0}
+
+test mismatch-samples-1 {only sample lines of the three rows are read} -body {
     set found [mismatch::samples [file join $cases mismatch_values.csv]]
-    list [dict get $found phase_difference_mismatch] [dict get $found gain_difference_mismatch]
-} -result {{1.0 3.0 2.0} {0.5 0.1 0.3}}
+    list [dict get $found phase_difference_mismatch] [dict get $found gain_difference_mismatch] \
+         [dict get $found chain_gain_mismatch]
+} -result {{1.0 3.0 2.0} {0.5 0.1 0.3} {5.0 3.0 4.0}}
+
+test mismatch-table-1 {the gain's bound lies below its mean} -body {
+    set text [mismatch::table [list [file join $cases mismatch_values.csv] case] 3]
+    list [regexp {chain gain, lowest Sdd21 \(dB\)\n     - 3\n     - 4\n     - 1\n     - 1\n     - 3\n} $text] \
+         [regexp {phase difference less 180 \(deg\)\n     - 3\n     - 2\n     - 1\n     - 5\n     - 3\n} $text]
+} -result {1 1}
+
+test mismatch-table-2 {a second run gets a table of its own} -body {
+    set path [file join $cases mismatch_values.csv]
+    set text [mismatch::table [list $path first $path second] 3]
+    list [regexp -all {list-table} $text] [regexp {same figures from second} $text]
+} -result {2 1}
 
 test mismatch-count-1 {a sample count other than the one asked for fails} -body {
-    mismatch::table [mismatch::samples [file join $cases mismatch_values.csv]] 30 case
+    mismatch::table [list [file join $cases mismatch_values.csv] case] 30
 } -returnCodes error -match glob -result {*3 samples, not 30*}
 
 test mismatch-garbled-1 {a garbled value fails} -body {
@@ -53,7 +71,7 @@ test mismatch-garbled-1 {a garbled value fails} -body {
 test mismatch-missing-1 {a row with no samples fails} -body {
     set path [edited_case "gain_difference_mismatch" "gain_difference_other"]
     try {
-        mismatch::table [mismatch::samples $path] 3 case
+        mismatch::table [list $path case] 3
     } finally {
         file delete $path
     }
