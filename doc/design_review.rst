@@ -226,7 +226,124 @@ the extracted lattice core with the other blocks on the schematic.
      - The model bench runs the chain at 2, 5 and 8 GHz.
      - row ``model_gain_agreement``
 
-3. Budgets of the second cut
+3. Review of the signed-off chain
+---------------------------------
+
+The signed-off chain, with its lattice core extracted and the LNA, bias and
+buffer on their schematics, was reviewed again from runs of its own benches,
+a scratch noise sweep from 2 to 8 GHz and a scratch transient with a tone
+stepped in level, and the extended plan was reviewed by hand calculation.
+The table below keeps those findings. R25, R27, R29, R32 and R34 belong to
+the standby mode and the linearity figures, which are not built yet, and
+each stands on the pending list until the row, test or run named covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The noise figure was held at 5 GHz only, and it rises to 6.93 dB at
+       8 GHz at slow_hot_bcs, where the chain's gain is lowest.
+     - serious
+     - The noise bench sweeps 2 to 8 GHz and prints each group's share at 5
+       and 8 GHz, and noise_figure_band holds 6.0 dB at slow_hot,
+       slow_hot_bcs and fast_hot. Three ways of a third cut were budgeted
+       and tried and each lost (``doc/failures.rst``, notes 37 to 39), so
+       the row is unmet and pending at its best figure.
+     - row ``noise_figure_band``, pending; the bench's ``edge_share_*``
+       figures
+   * - R23
+     - Only the lattice core was drawn, while the thinnest margins belong to
+       the LNA, bias and buffer.
+     - serious
+     - lna_core, bias and buffer are drawn with their matching, each with a
+       configuration and a row of its own, and every chain row simulates
+       their extraction. The LNA and the buffer spent more than their
+       extraction budgets, which notes 40 and 41 record with their largest
+       parasitics, and their own rows are pending.
+     - ``signoff/lna_core.toml``, ``signoff/bias.toml``,
+       ``signoff/buffer.toml``; every row of ``signoff/narvik.toml`` on the
+       extracted blocks
+   * - R24
+     - The kit draws its absolute length and width mismatch once for a whole
+       multi-finger schematic device, which overstates the spread of a wide
+       device.
+     - minor
+     - Mismatch figures are taken with every block extracted finger by
+       finger, beside a schematic run of the same samples.
+     - ``make mismatch``, recorded in ``doc/mismatch.rst``; row
+       ``chain_gain_mismatch``
+   * - R25
+     - No linearity figure was run, and a scratch transient put the input
+       compression point near -12 dBm at tt.
+     - minor
+     - Compression and intercept rows of the project's own, on the extracted
+       chain.
+     - not built yet; pending as ``linearity``
+   * - R26
+     - signoff checks no antenna rules on an analog block, and the LNA's input
+       MIM puts a large plate on the input device's gate.
+     - minor
+     - The kit's antenna deck runs on every drawn block in a command bench,
+       with zero violations held by a row. No block needed a diode.
+     - bench ``antenna``, row ``antenna_violations``; ``tests/antenna.test``
+   * - R27
+     - In standby the bench current still flows into IBIAS, so the replica
+       amplifier would draw 40 to 70 uA from VDD.
+     - serious
+     - The mirror is stopped in standby by an NMOS that pulls IBIAS to VSS.
+     - not built yet; pending as ``standby``
+   * - R28
+     - Once the buffer is drawn, a patch to ``ip/buffer.sp`` reaches no chain
+       simulation, so the cross-drive fault would pass its row.
+     - serious
+     - Planted circuit slips go into files still simulated. The cross-drive
+       fault is replaced by an LNA input coil written 12 nH for 1.2 nH in
+       ``ip/lna.sp``.
+     - fault ``lna_input_coil_slip`` on row ``chain_gain``
+   * - R29
+     - A wake-up band of 1% has zero width on nodes that sit at 0 V when
+       active.
+     - serious
+     - The judged nodes are named, and 0 V nodes are left to a tone check.
+     - not built yet; pending as ``standby``
+   * - R30
+     - The band-edge aim left 0.3 dB for drawing, and about half of the 8 GHz
+       noise comes from behind the LNA.
+     - minor
+     - The extraction budget is stated at 8 GHz and slow_hot_bcs and
+       recorded one layout key at a time.
+     - the extraction record in ``doc/datasheet.rst``, section 9
+   * - R31
+     - The drawn LNA and buffer lengthen every transient, so a linearity
+       bench of two minutes a corner cannot hold.
+     - minor
+     - One switch run on the fully extracted chain was timed, and CI was
+       recounted.
+     - the times in ``doc/datasheet.rst``, section 10
+   * - R32
+     - STANDBY on bit 1 would take a bit of the phase word.
+     - minor
+     - A 4-bit word with STANDBY on bit 3.
+     - not built yet; pending as ``standby``
+   * - R33
+     - An unmirrored half that keeps its connections passes DRC and LVS.
+     - minor
+     - Planted layout faults are size slips, which LVS compares within 1%.
+     - fault ``lna_core_size`` on LVS of ``signoff/lna_core.toml``
+   * - R34
+     - A tone restart from saved node values with uic leaves the other pieces
+       of an extracted net at 0 V.
+     - minor
+     - The restart uses .ic without uic.
+     - not built yet; pending as ``standby``
+
+4. Budgets of the second cut
 ----------------------------
 
 Each way was budgeted by hand at slow_hot_bcs on the first cut's operating
