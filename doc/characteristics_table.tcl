@@ -18,13 +18,10 @@ namespace eval characteristics {
     variable begin   ".. characteristics-start"
     variable end     ".. characteristics-end"
 
-    # benches that hold the LNA and the buffer alone, on the schematic
-    variable schematic_benches {stability}
-
     # figures of the model, alone or against the chain with the drawn core
     variable model_figures {
-        model.dphi_err_deg   {model and extracted core}
-        model.gain_err_db    {model and extracted core}
+        model.dphi_err_deg   {model and extracted blocks}
+        model.gain_err_db    {model and extracted blocks}
         model.phase_err_deg  {model}
     }
 
@@ -242,7 +239,6 @@ proc characteristics::corner_entry {figure rows values corners} {
     variable locked
     variable own
     variable words
-    variable schematic_benches
     variable model_figures
 
     set held [dict create]
@@ -336,8 +332,7 @@ proc characteristics::corner_entry {figure rows values corners} {
         }] " and "]
     }
 
-    set bench [lindex [split $figure .] 0]
-    set netlist [expr {$bench in $schematic_benches ? "schematic" : "extracted core"}]
+    set netlist "extracted blocks"
     if {[dict exists $model_figures $figure]} {
         set netlist [dict get $model_figures $figure]
     }
@@ -372,7 +367,8 @@ proc characteristics::mismatch_entry {figure row records samples} {
     if {[llength $values] != $samples} {
         error "characteristics: the mismatch run has [llength $values] samples of $name, not $samples"
     }
-    lassign [mismatch::statistics $values] count mean sigma
+    set sense [expr {[dict exists $row min] && ![dict exists $row max] ? "lowest" : "largest"}]
+    lassign [mismatch::statistics $values $sense] count mean sigma
 
     set worst ""
     foreach value $values where $places {
@@ -382,14 +378,18 @@ proc characteristics::mismatch_entry {figure row records samples} {
             set worst_badness $badness
         }
     }
+    if {$sense eq "lowest"} {
+        set bound "mean - 3 sigma [characteristics::number [expr {$mean - 3.0 * $sigma}]]"
+    } else {
+        set bound "mean + 3 sigma [characteristics::number [expr {$mean + 3.0 * $sigma}]]"
+    }
     set text "[dict get $words $figure], mismatch at tt, $samples samples\
-        (mean [characteristics::number $mean], sigma [characteristics::number $sigma],\
-        mean + 3 sigma [characteristics::number [expr {$mean + 3.0 * $sigma}]])"
+        (mean [characteristics::number $mean], sigma [characteristics::number $sigma], $bound)"
     return [list $text \
         [characteristics::number [tcl::mathfunc::min {*}$values]] \
         [characteristics::number $mean] \
         [characteristics::number [tcl::mathfunc::max {*}$values]] \
-        {*}[lmap corner $own {list}] $unit [characteristics::limit $row] $worst extracted\ core]
+        {*}[lmap corner $own {list}] $unit [characteristics::limit $row] $worst extracted\ blocks]
 }
 
 # Every corner of the table named by the configuration

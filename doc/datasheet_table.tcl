@@ -44,11 +44,9 @@ if {[llength $lines] != [llength $names]} {
 }
 
 # bench of each row, from the configuration and its limits
-# signoff names every figure of a run with a schematic block "on the
-# schematic". The lattice core is drawn and extracted in every bench but the
-# stability bench, which holds the LNA and the buffer alone, so the netlist
-# column is the project's own. The model, logic and flow benches judge other
-# views, which the column names.
+# Every drawn block is simulated from its extraction, the LNA's coils and
+# the lattice's coils from their lumped model. The model, logic and flow
+# benches judge other views, which the column names.
 set benches [dict create]
 foreach path {signoff/narvik.limits.toml signoff/narvik.toml} {
     set name ""
@@ -68,17 +66,16 @@ proc netlist_of {name} {
         exit 1
     }
     switch -- [dict get $::benches $name] {
-        stability { return "schematic" }
         logic     { return "RTL in Icarus, with the model" }
         flow      { return "routed phase_ctrl" }
         model {
             if {$name eq "model_phase_difference"} {
                 return "model"
             }
-            return "model and extracted core"
+            return "model and extracted blocks"
         }
     }
-    return "extracted core"
+    return "extracted blocks"
 }
 
 # rows with no figure yet
@@ -105,10 +102,15 @@ foreach name $names line $lines {
         if {[dict exists $figures $name $corner]} {
             set value [dict get $figures $name $corner]
         } elseif {$corner eq "tt"} {
-            # a mismatch row reports samples, not corners
+            # a mismatch row reports samples, not corners, and a row with a
+            # least figure reports its lowest sample
             set samples [dict filter [dict get $figures $name] key "tt sample*"]
             if {[dict size $samples] > 0} {
-                set worst [tcl::mathfunc::max {*}[lmap value [dict values $samples] {expr {abs($value)}}]]
+                if {[string match "at least*" $limit]} {
+                    set worst [tcl::mathfunc::min {*}[dict values $samples]]
+                } else {
+                    set worst [tcl::mathfunc::max {*}[lmap value [dict values $samples] {expr {abs($value)}}]]
+                }
                 set value "[format %.4g $worst], worst of [dict size $samples] samples"
             }
         }

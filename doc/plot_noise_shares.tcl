@@ -93,7 +93,7 @@ proc noise_shares::script {found data output label} {
     set text [plotlib::terminal $output]
     append text "
 set termoption noenhanced
-set title [plotlib::quoted "narvik output noise at 5 GHz by source, worse state, extracted core,\n$label"]
+set title [plotlib::quoted "narvik output noise at 5 GHz by source, worse state, extracted blocks,\n$label"]
 set style data histograms
 set style histogram clustered gap 1
 set style fill solid 0.85 border -1

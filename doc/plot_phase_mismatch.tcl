@@ -85,7 +85,7 @@ proc phase_mismatch::script {data output label samples} {
     set text [plotlib::terminal $output]
     append text "
 set termoption noenhanced
-set title [plotlib::quoted "narvik phase difference less 180 over $samples mismatch samples at tt, extracted core,\n$label"]
+set title [plotlib::quoted "narvik phase difference less 180 over $samples mismatch samples at tt, extracted blocks,\n$label"]
 set grid
 set xrange \[1:10\]
 set xlabel \"frequency (GHz)\"

@@ -52,7 +52,7 @@ proc sparam_corners::script {data output label difference} {
     set text [plotlib::terminal $output]
     append text "
 set termoption noenhanced
-set multiplot title [plotlib::quoted "narvik Sdd21 and Sdd11 of both states, extracted core, $label"]
+set multiplot title [plotlib::quoted "narvik Sdd21 and Sdd11 of both states, extracted blocks, $label"]
 set grid
 set xrange \[1:10\]
 set lmargin at screen 0.09

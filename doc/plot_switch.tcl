@@ -76,7 +76,7 @@ proc switch_plot::script {traces files output label} {
     set text [plotlib::terminal $output]
     append text "
 set termoption noenhanced
-set multiplot title [plotlib::quoted "narvik 5 GHz output phase across two state edges, extracted core, $label"]
+set multiplot title [plotlib::quoted "narvik 5 GHz output phase across two state edges, extracted blocks, $label"]
 set grid
 set xrange \[0:[dict get $first end_ns]\]
 set lmargin at screen 0.10

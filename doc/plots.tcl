@@ -31,7 +31,7 @@ if {[catch {
     # gnuplot
     set text [plotlib::terminal $output]
     append text [string map [list @DATA@ [plotlib::quoted $data] \
-        @TITLE@ [plotlib::quoted "narvik chain, extracted core, $label"]] {
+        @TITLE@ [plotlib::quoted "narvik chain, extracted blocks, $label"]] {
 set termoption noenhanced
 set multiplot layout 2,1 title @TITLE@
 set grid

@@ -84,29 +84,29 @@ test characteristics-order-1 {figures in bench order, mismatch lines last} -body
 
 test characteristics-model-1 {a model figure is labelled with both its sides} -body {
     lrange [entry_of [case_entries $config $values] "Model against transistors, phase difference at 5 GHz"] 1 end
-} -result {0.01 0.02 0.05 0.06 deg {at most 1.5} fast_hot {model and extracted core}}
+} -result {0.01 0.02 0.05 0.06 deg {at most 1.5} fast_hot {model and extracted blocks}}
 
 test characteristics-max-1 {a row held at every corner: five locked, fast_hot apart} -body {
     lrange [entry_of [case_entries $config $values] "Phase difference less 180, 2 to 8 GHz"] 1 end
-} -result {0.1 0.2 0.5 0.7 deg {at most 6} fast_hot {extracted core}}
+} -result {0.1 0.2 0.5 0.7 deg {at most 6} fast_hot {extracted blocks}}
 
 test characteristics-min-1 {a row at two corners and its fast_hot row} -body {
     lrange [entry_of [case_entries $config $values] "Gain, lowest"] 1 end
-} -result {2.75 {} 3.9 3.56 dB {at least 0} slow_hot_bcs {extracted core}}
+} -result {2.75 {} 3.9 3.56 dB {at least 0} slow_hot_bcs {extracted blocks}}
 
 test characteristics-both-1 {a row with both limits is worst farthest from its middle} -body {
     lrange [entry_of [case_entries $config $values] "Output phase step"] 1 end
-} -result {179 180 181.5 180.4 deg {at least 174, at most 186} slow_hot_bcs {extracted core}}
+} -result {179 180 181.5 180.4 deg {at least 174, at most 186} slow_hot_bcs {extracted blocks}}
 
 test characteristics-stretch-1 {a stretch row at tt beside a binding row} -body {
     lrange [entry_of [case_entries $config $values] "Noise figure"] 1 end
-} -result {4.2 4.2 5 5.2 dB {at most 4.5 (stretch) at tt and at most 6 at slow_hot, fast_hot} fast_hot {extracted core}}
+} -result {4.2 4.2 5 5.2 dB {at most 4.5 (stretch) at tt and at most 6 at slow_hot, fast_hot} fast_hot {extracted blocks}}
 
 test characteristics-mismatch-1 {mismatch lines from the mismatch run, worst sample named} -body {
     set entries [case_entries $config $values]
     list [lrange [entry_of $entries "Phase difference less 180, 2 to 8 GHz, mismatch"] 1 end] \
          [lrange [entry_of $entries "Gain difference between states, 2 to 8 GHz, mismatch"] 1 end]
-} -result {{1 2 3 {} deg {at most 6} {tt sample 2} {extracted core}} {0.1 0.3 0.5 {} dB {at most 1} {tt sample 1} {extracted core}}}
+} -result {{1 2 3 {} deg {at most 6} {tt sample 2} {extracted blocks}} {0.1 0.3 0.5 {} dB {at most 1} {tt sample 1} {extracted blocks}}}
 
 test characteristics-reversed-1 {the same table from the values in reverse order} -body {
     set lines [split [string trim [tables::read_file $values]] \n]
