@@ -68,8 +68,9 @@ table:
 	tclsh meas/results_table.tcl build/results_$(CORNER).md $(CORNER)
 
 # drawn blocks: Magic's GDS, then the resistors' EXTBlock
-# One script a block in layout/, each built on its own by `make layout-BLOCK`.
-BLOCKS := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+# One script a block in layout/, each built on its own by `make layout-BLOCK`,
+# and layout/draw.tcl with the procedures that they share.
+BLOCKS := $(filter-out draw,$(sort $(basename $(notdir $(wildcard layout/*.tcl)))))
 
 layout: $(addprefix layout-,$(BLOCKS))
 

@@ -13,9 +13,7 @@
 # Both rows end well short of the MIM's width on the right, which leaves room
 # for standby switches on every bias net.
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-drc off
+source [file join [file dirname [info script]] draw.tcl]
 
 # ----------------------------------------------------------------------------
 # Device sizes
@@ -50,35 +48,9 @@ set mim_side 36.5
 # Drawing helpers, in microns
 # ----------------------------------------------------------------------------
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc place {cell x y {orient 0}} {
-    return [getcell $cell $orient child 0 0 parent ${x}um ${y}um]
-}
-
-proc start {name} {
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-}
-
-# Label a port on its metal in the top cell.
-proc port {name layer x y {half 0.15}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
 # Vias of 0.2 um centred on (x, y), each metal 0.05 um past the cut on every
 # side as the end-cap rules (V*.c1) want. Metal3 and Metal4 pads are grown to
 # 0.4 um, since a lone 0.3 um pad is under the 0.144 um2 area rule (M3.d).
-array set metals {
-    via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
-    via4 {metal4 metal5}
-}
 proc stack {types x y} {
     global metals
     foreach type $types {
@@ -99,12 +71,6 @@ proc hwire {layer x1 x2 y} {
 }
 proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
-}
-
-# The kit's rppd ends carry 0.13 um2 of Metal2, under the 0.144 um2 rule
-# (M2.d), so each end gets a larger pad.
-proc resistor_end {x y} {
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
 }
 
 # ----------------------------------------------------------------------------

@@ -9,9 +9,7 @@
 # build/layout/lna_core_magic.gds, and layout/extblock.py adds the
 # resistors' EXTBlock to it.
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-drc off
+source [file join [file dirname [info script]] draw.tcl]
 
 # ----------------------------------------------------------------------------
 # Device sizes
@@ -36,46 +34,6 @@ set decoupling_side   36.5
 # ----------------------------------------------------------------------------
 # Drawing helpers, in microns
 # ----------------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc place {cell x y {orient 0}} {
-    return [getcell $cell $orient child 0 0 parent ${x}um ${y}um]
-}
-
-proc start {name} {
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-}
-
-# Vias with their metals 0.05 um past the cut area on every side, as the
-# end-cap rules (V*.c1) want.
-array set metals {
-    via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
-    via4 {metal4 metal5} via5 {metal5 metal6}
-}
-proc via {types x1 y1 x2 y2} {
-    global metals
-    foreach type $types {
-        foreach metal $metals($type) {
-            rect $metal [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-        }
-    }
-    foreach type $types {
-        rect $type $x1 $y1 $x2 $y2
-    }
-}
-
-# Label a port on its metal in the top cell.
-proc port {name layer x y {half 0.15}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
 
 # Stack from Metal2 up to TopMetal1 on a 1.8 um square, one TopVia1 cut
 proc stack {x y} {

@@ -8,11 +8,14 @@ namespace eval antenna {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Drawn blocks, one Magic script each in layout/
+# Drawn blocks, one Magic script each in layout/ beside the shared draw.tcl
 proc antenna::blocks {root} {
     set blocks {}
     foreach script [lsort [glob -nocomplain -directory [file join $root layout] *.tcl]] {
-        lappend blocks [file rootname [file tail $script]]
+        set block [file rootname [file tail $script]]
+        if {$block ne "draw"} {
+            lappend blocks $block
+        }
     }
     if {[llength $blocks] == 0} {
         error "antenna: no layout scripts in [file join $root layout]"
