@@ -37,18 +37,20 @@ corners:
 	    tclsh meas/results_table.tcl build/results_$$corner.md $$corner; \
 	done
 
-# corner crossings inside the specification's ranges, outside CI
+# corner crossings inside the specification's ranges, outside CI, every
+# bench at every crossing in one run, whose build/crossings/run/spec/values.csv
+# holds each row at each crossing; a missed row is a result, and a bench
+# that cannot run stops the target
+comma := ,
+empty :=
+space := $(empty) $(empty)
 crossings: layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	    for bench in $(BENCHES); do \
-	        log=build/crossings/$$bench.$$corner.txt; \
-	        signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1; \
-	        status=$$?; \
-	        grep '^row' $$log; \
-	        if [ $$status -gt 1 ] || grep -q 'not measured' $$log; then cat $$log; exit 1; fi; \
-	    done; \
-	done
+	@signoff sim bench/crossings.toml $(BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    --samples 0 --out build/crossings/run > build/crossings/sim.txt 2>&1; \
+	status=$$?; \
+	grep '^row' build/crossings/sim.txt; \
+	if [ $$status -gt 1 ] || grep -q 'not measured' build/crossings/sim.txt; then cat build/crossings/sim.txt; exit 1; fi
 
 # fixed-seed mismatch run at tt, outside CI, recorded in doc/
 # The schematic run goes first, since both runs write the same folder and
@@ -62,7 +64,7 @@ mismatch: layout
 	grep '^row' build/mismatch/sparam.txt
 	tclsh doc/mismatch_stats.tcl build/signoff/narvik.sim.sparam/spec/values.csv $(SAMPLES) \
 	    doc/mismatch.rst "\`\`make mismatch\`\`, the sparam bench at tt with the LNA core, bias, lattice core and buffer extracted finger by finger" \
-	    build/mismatch/schematic_values.csv "the same samples with every block on its schematic (\`\`--schematic\`\`), where the drawn blocks' schematics carry no wire or plate loads"
+	    build/mismatch/schematic_values.csv "300 samples of the same seeds with every block on its schematic (\`\`--schematic\`\`), where the drawn blocks' schematics carry no wire or plate loads"
 
 table:
 	tclsh meas/results_table.tcl build/results_$(CORNER).md $(CORNER)

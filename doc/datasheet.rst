@@ -19,38 +19,42 @@ one element of the array.
 Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted layout. Unless a figure says
 otherwise, it comes from `signoff run signoff/narvik.toml` of this release,
-the run that CI makes, with the lattice core simulated from its extraction
-and the LNA, bias and buffer from their schematics. No part has been made
-or measured.
+the run that CI makes, with the LNA's core, the bias, the lattice core and
+the buffer simulated from their extractions and the eight coils from their
+lumped model. No part has been made or measured.
 
 1. Features
 -----------
 
 The part's main figures are listed below, each the worst over the five
-corners of section 4 on the extracted core unless it says otherwise.
+corners of section 4 with every drawn block extracted unless it says
+otherwise.
 
 * Phase difference between the states within 0.0003 degree of 180 from
-  2 to 8 GHz, and within 0.027 degree over 300 mismatch samples at tt.
-* Chain gain of at least 2.75 dB from 2 to 8 GHz at the slow corners at
-  85 C, where the specification holds it, and 5.70 dB at tt, with under
+  2 to 8 GHz, and within 0.029 degree over 300 mismatch samples at tt.
+* Chain gain of at least 0.50 dB from 2 to 8 GHz at the slow corners at
+  85 C, where the specification holds it, and 3.48 dB at tt, with under
   0.0001 dB between the states. The tt gain is from the nominal run of
   `make mismatch`.
-* Noise figure of 5.44 dB at most at 5 GHz at the 85 C corners, where
-  the specification holds it, and 4.22 dB at tt.
-* Differential input match of -8.05 dB or better from 2 to 8 GHz.
-* Output phase within 0.16 degree of its final value 5 ns after a state
+* Noise figure of 5.67 dB at most at 5 GHz at the 85 C corners, where
+  the specification holds it, and 4.40 dB at tt. Toward 8 GHz it rises to
+  7.93 dB at slow_hot_bcs, which misses the project's own 6.0 dB row.
+* Differential input match of -7.85 dB or better from 2 to 8 GHz.
+* Output phase within 0.18 degree of its final value 5 ns after a state
   edge at the slow corners, where the specification holds it.
 * 37.4 mW from 1.2 V at tt, bench current included.
-* Lattice core of 7694 um2, drawn mirror-symmetric in Magic, DRC clean and
-  LVS matched.
+* LNA core, bias, lattice core and buffer drawn in Magic, 71134 um2 in all
+  without the coils, each DRC clean, LVS matched and free of antenna
+  markers.
 * A timed real-number SystemVerilog model that agrees with the extracted
   chain within 0.007 dB of Sdd21 at 2, 5 and 8 GHz at every corner.
 
 2. Block diagram
 ----------------
 
-The chain and its control are drawn below. The lattice's four coils stay
-outside the drawn core, and phase_ctrl's bit 2 drives STATE.
+The chain and its control are drawn below. The four coils of the LNA and
+the four of the lattice stay outside the drawn blocks, and phase_ctrl's
+bit 2 drives STATE.
 
 ::
 
@@ -184,8 +188,8 @@ value over the five locked corners, the value at fast_hot, the limit and
 the corner of the worst value. It is written by
 `doc/characteristics_table.tcl` from the sign-off run and, for the two
 mismatch lines, from `make mismatch`, 300 fixed-seed samples of the sparam
-bench at tt on the extracted core. The stability lines hold the LNA and the
-buffer alone on their schematics.
+bench at tt with every drawn block extracted. The stability lines hold the
+LNA and the buffer alone, extracted too.
 
 .. characteristics-start
 
@@ -432,9 +436,52 @@ buffer alone on their schematics.
 .. characteristics-end
 
 The phase and gain differences at the corners read near the print
-resolution of the measure lines, because the drawn core is mirror-symmetric
-and every corner moves the four arms alike. Only mismatch separates them.
-doc/mismatch.rst holds the whole 300-sample record.
+resolution of the measure lines, because the drawn blocks are
+mirror-symmetric and every corner moves the four arms alike. Only mismatch
+separates them. doc/mismatch.rst holds the whole 300-sample record, beside
+300 samples of the same seeds on the schematics, where the phase difference
+spreads 5.5 times as far (0.18 degree worst) because a schematic's
+multi-finger device takes one mismatch draw for all its fingers. Over the
+extracted samples the chain gain at tt spreads with a sigma of 0.26 dB about
+3.45 dB, down to 2.64 dB, while the difference between the states stays
+within 0.004 dB. The schematics give a sigma of 0.21 dB, so the gain's
+spread does not come from the multi-finger devices.
+
+The noise figure rises toward 8 GHz, where the chain's gain is lowest. The
+table below gives the noise bench's figures at 5 GHz, at 8 GHz and as the
+worst of the 2 to 8 GHz sweep, worse state, at the corners where the
+noise rows are held. The band row, noise_figure_band, holds 6.0 dB at the
+three hot corners. It is missed and stands on the pending list after three
+recorded attempts (doc/failures.rst, notes 37 to 39).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 5 GHz
+     - 8 GHz
+     - worst, 2 to 8 GHz
+   * - tt
+     - 4.40 dB
+     - 6.44 dB
+     - 6.44 dB
+   * - slow_hot
+     - 5.25 dB
+     - 7.63 dB
+     - 7.63 dB
+   * - slow_hot_bcs
+     - 5.67 dB
+     - 7.93 dB
+     - 7.93 dB
+   * - fast_hot
+     - 5.45 dB
+     - 7.73 dB
+     - 7.73 dB
+
+At 8 GHz and slow_hot_bcs the drain bleed makes 19.6% of the output noise,
+the buffer's termination 14.3% and its followers 13.9%, the input devices
+11.4% and the feedback 9.9%, against 18.1%, 8.5%, 12.0%, 16.6% and 16.1% at
+5 GHz. The noise bench prints every group's share at both frequencies.
 
 6. Typical curves
 -----------------
@@ -444,23 +491,23 @@ run and the mismatch run.
 
 .. figure:: sparam_corners.png
 
-   Sdd21 and Sdd11 of both states at the six corners, extracted core
+   Sdd21 and Sdd11 of both states at the six corners, extracted blocks
    (`doc/plot_sparam_corners.tcl`).
 
 .. figure:: phase_mismatch.png
 
    Phase difference less 180 degrees with its spread over 300 mismatch
-   samples at tt, extracted core (`doc/plot_phase_mismatch.tcl`).
+   samples at tt, extracted blocks (`doc/plot_phase_mismatch.tcl`).
 
 .. figure:: noise_shares.png
 
    Shares of the output noise by source, worse state at 5 GHz, extracted
-   core (`doc/plot_noise_shares.tcl`).
+   blocks (`doc/plot_noise_shares.tcl`).
 
 .. figure:: switch.png
 
    5 GHz output phase across two state edges at tt and slow_cold, whole
-   chain transient, extracted core (`doc/plot_switch.tcl`).
+   chain transient, extracted blocks (`doc/plot_switch.tcl`).
 
 7. Control interface
 --------------------
@@ -645,30 +692,165 @@ A slip of one cross arm's coil from 1.8 to 2.5 nH in ip/lattice.sp moves
 the model's own phase difference to 8.10 to 9.79 degrees over the six
 corners and the transistors' to 8.10 to 9.80 degrees (section 10).
 
-9. Drawn core
--------------
+9. Drawn blocks
+---------------
 
-The lattice core (eight switches with their MIMs, gate and island
-resistors, and the two gate drivers) is drawn by `layout/lattice_core.tcl`
-in Magic. One arm is drawn once and placed four times, mirrored about both
-axes of the core, with the drivers on the axis between the arms. The core
-measures 140.4 um by 54.8 um (7694 um2). `signoff run
-signoff/lattice_core.toml` finds it DRC clean and LVS matched and signs it
-off alone at tt, slow_hot and fast_cold. The coils, LNA, bias and buffer are
-not drawn, so no area of the whole chain is given.
+Four blocks are drawn in Magic, each by a short script in layout/ with the
+matching that it needs: the LNA's core (everything of the LNA but its four
+coils), the bias, the lattice core (eight switches with their MIMs, gate and
+island resistors, and the two gate drivers) and the buffer. The coils stay
+lumped models. Each block's own configuration in signoff/ finds it DRC clean
+and LVS matched at tt, slow_hot and fast_cold, and the kit's antenna deck
+finds no marker on it (bench antenna of signoff/narvik.toml). Their sizes,
+from those sign-off runs, are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - area
+     - matching
+   * - lna_core
+     - 252.5 um by 130.8 um
+     - 33024 um2
+     - one half drawn once and mirrored, each input device in its own guard
+       ring, equal straight feedback resistors, bleed fingers of the bias
+       reference's geometry and orientation
+   * - bias
+     - 37.7 um by 60.0 um
+     - 2261 um2
+     - replica pair side by side, reference and copies on the bleed's finger
+   * - lattice_core
+     - 140.4 um by 54.8 um
+     - 7694 um2
+     - one arm drawn once and placed four times, mirrored about both axes
+   * - buffer
+     - 238.2 um by 118.2 um
+     - 28155 um2
+     - one half drawn once and mirrored, the two cross-drive wires alike
+
+The drawn blocks come to 71134 um2. The coils are not drawn, so the chain's
+whole footprint is not given here.
+
+Each block is held alone to one row of its own, from a bench that its
+drawing can move, at the limit given below. The figures are from the
+blocks' sign-off runs on their extractions. The rows of the LNA's core and
+the buffer are missed, since drawing cost more than their extraction
+budgets (doc/failures.rst, notes 40 and 41), and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - row
+     - limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - lattice_core
+     - phase difference between 80 ohm terminations (deg)
+     - at most 1
+     - 6e-05
+     - 6e-05
+     - 5e-05
+   * - lna_core
+     - Sdd11 with its coils into R0 and 100 fF a side (dB)
+     - at most -8
+     - -7.81
+     - -7.24
+     - -8.01
+   * - bias
+     - current of one bleed finger on VBP (uA)
+     - 96.8 to 101.7
+     - 100.48
+     - 100.53
+     - 97.98
+   * - buffer
+     - Sdd21 from an R0 source into the pads (dB)
+     - at least -3.94
+     - -3.88
+     - -4.59
+     - -3.68
+
+The layout keys of signoff/narvik.toml were added one block at a time, and
+after each the sparam and noise benches were run at slow_hot and
+slow_hot_bcs, one bench at one corner at a time, on scratch copies of this
+release that are not kept. The table below gives the lowest Sdd21, the
+worst Sdd11 and the worst noise figure from 2 to 8 GHz after each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - blocks extracted
+     - Sdd21, slow_hot
+     - Sdd11, slow_hot
+     - Sdd21, slow_hot_bcs
+     - NF band, slow_hot
+     - NF band, slow_hot_bcs
+   * - lattice core
+     - 3.90 dB
+     - -8.05 dB
+     - 2.75 dB
+     - 6.65 dB
+     - 6.93 dB
+   * - and bias
+     - 3.90 dB
+     - -8.05 dB
+     - 2.75 dB
+     - 6.65 dB
+     - 6.93 dB
+   * - and lna_core
+     - 2.38 dB
+     - -7.97 dB
+     - 1.39 dB
+     - 7.55 dB
+     - 7.84 dB
+   * - and buffer
+     - 1.44 dB
+     - -7.85 dB
+     - 0.50 dB
+     - 7.63 dB
+     - 7.93 dB
+
+The bias cost nothing, since its nodes are held by their decoupling. The
+LNA's core cost 1.52 dB of chain gain at slow_hot and 1.36 dB at
+slow_hot_bcs against a budget of 0.2 dB, 0.08 dB of Sdd11 against 0.5 dB,
+and 0.91 dB of the band's noise figure against 0.15 dB. The buffer cost
+0.94 and 0.89 dB of chain gain against the 0.1 dB that it shares with the
+bias, and 0.09 dB of the band's noise figure against 0.1 dB. The link loads
+moved to the levels above unchanged. Every row of the specification still
+holds on the extracted blocks.
+
+.. figure:: layout_lna_core.png
+
+   Drawn LNA core (`layout/plot.py`).
+
+.. figure:: layout_bias.png
+
+   Drawn bias (`layout/plot.py`).
 
 .. figure:: layout_lattice_core.png
 
    Drawn lattice core (`layout/plot.py`).
 
+.. figure:: layout_buffer.png
+
+   Drawn buffer (`layout/plot.py`).
+
 10. Verification
 ----------------
 
-`signoff run signoff/narvik.toml` judges 34 items at the six corners, every
+`signoff run signoff/narvik.toml` judges 37 rows at the six corners, every
 locked row of the specification and the rows of the project's own, and
-ends in SIGNOFF PASS. Four planted faults, each a patch applied to a copy,
-show that the checks catch a designer's slip. They are listed in the table
-below with what caught each in the sign-off run.
+every drawn block is simulated from its extraction. Every row of the
+specification is met. The run ends in SIGNOFF OPEN, not signed off, because
+noise_figure_band, a row of the project's own, is missed and stands on the
+pending list. The blocks' own configurations end in SIGNOFF PASS for the
+lattice core and the bias, and in SIGNOFF OPEN for the LNA's core and the
+buffer, whose rows are missed (section 9). Six planted faults, each a patch
+applied to a copy, show that the checks catch a designer's slip. They are
+listed in the table below with what caught each in the sign-off runs.
 
 .. list-table::
    :header-rows: 1
@@ -676,18 +858,32 @@ below with what caught each in the sign-off run.
    * - fault
      - slip
      - caught by
-   * - buffer_cross_same_side
-     - each buffer sink driven from its own side's source
-     - chain_gain, -1.97 dB at slow_hot_bcs
+   * - lna_input_coil_slip
+     - one LNA input coil written 12 nH for 1.2 nH in ip/lna.sp
+     - chain_gain, -5.28 dB at slow_hot_bcs
    * - lattice_coil_slip (two entries)
      - one cross arm's coil written 2.5 nH for 1.8 nH
-     - model_phase_difference (model) and phase_difference (transistors), 9.79 and 9.80 degrees at slow_cold
+     - model_phase_difference (model) and phase_difference (transistors), 9.43 degrees at slow_cold
    * - lattice_core_arm
      - one arm of the drawn core placed unmirrored
      - LVS of signoff/lattice_core.toml
+   * - lna_core_size
+     - one input device of the drawn LNA core with 4.09 um fingers for 4.29 um
+     - LVS of signoff/lna_core.toml
    * - phase_ctrl_sdo_rising
      - sdo launched on the rising edge of sclk
      - logic_bench, 190 failures
+
+The circuit slips sit in ip/lna.sp and ip/lattice.sp, which the chain still
+simulates, because a slip in a drawn block's netlist reaches only that
+block's LVS.
+
+The switch bench, the whole chain's transient, is the longest. With every
+block extracted it took 709 s at tt in the sign-off run, against about 90 s
+with the lattice core alone extracted, and 747 s when run alone at tt with
+`signoff sim` beside a mismatch run. The whole sign-off of
+signoff/narvik.toml took 15 min 54 s of wall time on 8 cores, its faults
+included.
 
 11. Comparison with published work
 ----------------------------------
@@ -697,8 +893,8 @@ The first is the passive lattice of Design of Wideband 180° Digital Phase
 Shifter in CMOS Process (section 4, simulated with its coils from 3D EM
 runs), and the second the measured vector-sum shifter of Integrated S-band
 6-bit Vector-Sum Phase Shifter with Decreased Phase Error (its Table 1,
-after calibration). narvik's figures are simulated, on the extracted core,
-worst over the five corners. Its lattice alone is given too, from the
+after calibration). narvik's figures are simulated, with every drawn block
+extracted, worst over the five corners. Its lattice alone is given too, from the
 lattice bench between 80 ohm terminations at tt.
 
 .. list-table::
@@ -725,12 +921,12 @@ lattice bench between 80 ohm terminations at tt.
      - 0 to 10 GHz
      - 2.8 to 3.2 GHz
    * - phase error
-     - 0.0003 degree at the corners, 0.027 degree over 300 mismatch samples
+     - 0.0003 degree at the corners, 0.029 degree over 300 mismatch samples
      - 6e-05 degree
      - under 1 degree
      - 1.5 degrees absolute, 1 degree RMS
    * - gain
-     - 2.75 dB at least
+     - 0.50 dB at least
      - -0.92 to -1.52 dB
      - -0.9 dB at low frequency, -2.45 dB at 10 GHz
      - 1.7 dB at least
@@ -740,12 +936,12 @@ lattice bench between 80 ohm terminations at tt.
      - not given
      - 0.4 dB
    * - input match
-     - -8.05 dB or better
+     - -7.85 dB or better
      - -13.6 dB or better
      - under -10 dB to 7.5 GHz, -5 dB at 10 GHz
      - not given
    * - noise figure
-     - 5.44 dB at most at 5 GHz
+     - 5.67 dB at most at 5 GHz, 7.93 dB at 8 GHz
      - not run
      - not given
      - not given
@@ -755,7 +951,7 @@ lattice bench between 80 ohm terminations at tt.
      - none
      - 99 mW
    * - area
-     - 7694 um2 of lattice core, the rest not drawn
+     - 71134 um2 of drawn blocks, coils not drawn
      - 7694 um2 of core, coils not drawn
      - not given
      - 5.3 mm2 with ESD ring
@@ -783,12 +979,14 @@ The following were not run, and nothing in this datasheet stands for them.
 * No part was made or measured.
 * The coils are lumped models (Q of 12 at 5 GHz, skin-effect ladder), not
   drawn or simulated with an EM solver, and Magic extracts no inductance.
-* The LNA, bias and buffer are not drawn, and their wiring is estimated in
-  the schematics.
 * No linearity figure (compression or intercept point) was run, and the
   model is linear.
-* The noise figure comes from .noise at 5 GHz only, and no device makes
-  noise in the transients.
+* The noise figure comes from .noise, and no device makes noise in the
+  transients.
+* narvik has no standby mode, so no standby current, isolation or wake-up
+  time is given.
+* The antenna deck ran on each drawn block alone, not on a chain drawn
+  whole, and no block was checked for density.
 * Mismatch was run at tt alone, 30 samples in CI and 300 by `make mismatch`.
 * The model's latency is taken from the lattice block between 80 ohm
   terminations, not from the whole chain.

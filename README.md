@@ -31,24 +31,26 @@ The LNA's bleed is split between the cascode drain and the cascode source, so
 the input device carries more current than the drain is loaded with. Each of
 the buffer's two sinks is driven through a MIM from the other side's follower
 source, which cancels part of the source conductance and brings the follower's
-gain closer to one. lattice_core is drawn and extracted, and every row of the
-chain is judged on its extraction.
+gain closer to one. The LNA's core, the bias, the lattice core and the buffer
+are drawn and extracted, and every row of the chain is judged on their
+extraction. Only the eight coils stay lumped models.
 
 ## 2. Results
 
 The netlist column of the table below says what each figure comes from. It
-says extracted core where the bench holds the lattice core extracted from its
-layout, with the LNA, bias and buffer on the schematic, and schematic for the
-stability rows, whose bench holds the LNA and the buffer alone. The model
-rows compare the model with the extracted chain (model and extracted core),
-or give the model's own figure (model). The logic rows come from the RTL in
+says extracted blocks where the bench holds every drawn block (the LNA's
+core, the bias, the lattice core and the buffer) extracted from its layout,
+with the coils as lumped models. The stability rows hold the LNA and the
+buffer alone, extracted too. The model rows compare the model with the
+extracted chain (model and extracted blocks), or give the model's own figure
+(model). The logic rows come from the RTL in
 Icarus, and the flow rows from the routed phase_ctrl. The table is written by
 `doc/datasheet_table.tcl` from the sign-off run
 `signoff run signoff/narvik.toml` of this commit, which is the run that CI
 makes. Each row is held at the corners that the specification or the project
 names for it, and a blank cell is a corner where the row is not held. The
 five locked corners come first, and fast_hot is a corner of the project's own
-(section 6). The drawn core is mirror-symmetric, so the phase and gain
+(section 6). The drawn blocks are mirror-symmetric, so the phase and gain
 differences read near the print resolution of the measure lines, and only
 the 30 mismatch samples at tt show a spread.
 
@@ -94,7 +96,10 @@ the 30 mismatch samples at tt show a spread.
 <!-- results end -->
 
 The rows named lna_stability_k_cm and after are the project's own. Every
-row is met, and `signoff/pending` holds nothing. The model rows compare
+row of the specification is met on the extracted blocks. One row of the
+project's own is not: noise_figure_band, the worst noise figure from 2 to
+8 GHz, misses its 6.0 dB at 8 GHz at the three hot corners after three
+recorded attempts, and stands in `signoff/pending` with its figure. The model rows compare
 `model/narvik_model.sv`, with parameters from block runs at the same corner,
 against the chain on transistors, and model_phase_difference is the model's
 own phase difference. The logic rows come from Icarus and the flow rows from
@@ -103,7 +108,11 @@ the routed phase_ctrl (section 5).
 The output noise at 5 GHz, worse state, is shared between the blocks as the
 table below gives, from the noise bench of the same sign-off run. Each group
 holds both sides, and the other devices are the LNA's output coils, the
-coupling MIMs and the biasing parts.
+coupling MIMs and the biasing parts. The noise script groups each device by
+its parent block and the nets that it connects, which read the same on a
+schematic and on an extraction. The bench prints the same shares at 8 GHz
+(edge_share_*), where the buffer, the drain bleed and the feedback make
+most of the noise.
 
 <!-- noise begin: written by doc/noise_table.tcl -->
 | source | tt | slow_hot | slow_hot_bcs | fast_hot |
@@ -124,12 +133,10 @@ coupling MIMs and the biasing parts.
 <!-- noise end -->
 
 A 300-sample mismatch run at tt (`make mismatch`, outside CI) is recorded in
-doc/mismatch.rst. The corner crossings inside the specification's ranges were
-run once with `make crossings`, outside CI, on the extracted core. The table
-below gives their main figures. Every binding row holds at each of them. The
-supply power reaches 40.1 mW at fast_cold_wcs (1.32 V), where the
-specification does not hold it, since it holds 40 mW at 1.2 V and the typical
-corner only.
+doc/mismatch.rst, with every block extracted and beside the same samples on
+the schematics. The corner crossings inside the specification's ranges were
+run once with `make crossings`, outside CI, on the extracted blocks. The
+table below gives their main figures.
 
 | crossing | process, vdd, temperature, passives | chain gain | NF at 5 GHz | worst Sdd11 | settling | power |
 |---|---|---|---|---|---|---|
@@ -160,15 +167,17 @@ KLayout, and the signoff command.
 
 | command | what it runs |
 |---|---|
-| `make` | the main job: the drawn core into build/layout, every bench at the typical corner through `signoff sim`, then a results table in build/results_tt.md |
-| `make test` | the tcltest suite (`tclsh tests/all.tcl`), then the drawn core and `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
+| `make` | the main job: the drawn blocks into build/layout, every bench at the typical corner through `signoff sim`, then a results table in build/results_tt.md |
+| `make test` | the tcltest suite (`tclsh tests/all.tcl`), then the drawn blocks and `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
 
 Other targets are for designing. `make corners` runs every bench at each of
 the five locked corners, `make crossings` runs them at fast_hot and at the
 corner crossings of `bench/crossings.toml` (each process against the opposite
 passives), `make mismatch` runs 300 fixed-seed mismatch samples of the sparam
-bench at tt and writes doc/mismatch.rst, `make layout` draws the lattice core
-into build/layout, `make layout-plot` draws doc/layout_lattice_core.png with KLayout, `make logic` runs
+bench at tt, on the schematics and then extracted, and writes
+doc/mismatch.rst, `make layout` draws every block of layout/ into
+build/layout (`make layout-BLOCK` draws one), `make layout-plot` draws
+doc/layout_BLOCK.png of each with KLayout, `make logic` runs
 phase_ctrl's benches in Icarus, `make flow` takes phase_ctrl through the
 stock OpenROAD flow into build/flow, and `make plots` writes the curves, the
 results and noise tables and the datasheet's tables from the last sign-off
@@ -182,21 +191,26 @@ signoff is a tool that the project needs: its `signoff run` judges the chain
 on transistors against the locked limits in `signoff/narvik.limits.toml`, an
 equal copy of the specification's limits file.
 Only a last line of SIGNOFF PASS is signed off.
-At this commit the run of signoff/narvik.toml ends in SIGNOFF PASS, with
-`signoff/pending` empty, and so does the run of signoff/lattice_core.toml, the
-drawn core alone. Four planted faults in tests/faults/ are caught, each a
-patch that signoff applies to a copy: the buffer's cross drive taken from the
-same side (chain_gain), one cross arm's coil written 2.5 nH for 1.8 nH (both
-the model's phase row and the transistors' phase_difference), one arm of the
-drawn core placed unmirrored (LVS of the core), and phase_ctrl's sdo launched
-on the rising edge of sclk (logic_bench).
+At this commit the run of signoff/narvik.toml ends in SIGNOFF OPEN, not
+signed off, because noise_figure_band, a row of the project's own, misses
+its limit and stands in `signoff/pending`. Every row of the specification in
+it is met. signoff/lattice_core.toml and signoff/bias.toml end in SIGNOFF
+PASS. signoff/lna_core.toml and signoff/buffer.toml end in SIGNOFF OPEN,
+because each block's own row, set at its schematic figure less its
+extraction budget, is missed by the drawn block and stands in
+`signoff/pending` with its figure (doc/failures.rst, notes 40 and 41). The
+pending list also holds the standby mode and the linearity figures, which
+are not built yet.
 
-signoff labels the chain's figures "on the schematic" while the LNA, bias and
-buffer are schematics, even though the lattice core in the same run is its
-extraction. The core's extraction is what the runs simulate (the lattice
-equation rows moved from 0.13 to 11.8 degrees when it came in, until the
-equation script took the drawn core's element values), so this project tags
-those figures extracted.
+Five planted faults in tests/faults/ are caught, each a patch that signoff
+applies to a copy: one LNA input coil written 12 nH for 1.2 nH in ip/lna.sp
+(chain_gain), one cross arm's coil written 2.5 nH for 1.8 nH in
+ip/lattice.sp (both the model's phase row and the transistors'
+phase_difference), one arm of the drawn core placed unmirrored (LVS of the
+core), one input device of the drawn LNA core drawn with narrower fingers
+(LVS of lna_core), and phase_ctrl's sdo launched on the rising edge of sclk
+(logic_bench). The circuit slips sit in files that the chain still
+simulates, since a slip in a drawn block's netlist reaches only its LVS.
 
 ## 5. Blocks and ports
 
@@ -205,34 +219,49 @@ The table lists one subcircuit a file. The leaf blocks are the cells of
 
 | block | file | ports | contents |
 |---|---|---|---|
-| narvik | ip/narvik.sp | INP INN OUTP OUTN STATE IBIAS VDD VSS | top level, no devices of its own |
-| lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | 1.2 nH series input coil, 6 pF input MIM, 300 um CS NMOS and cascode, 40-finger PMOS bleed at the drain and 30-finger bleed at the cascode source, DC-coupled rppd feedback, 1.36 nH series output coil, 6 pF output MIM |
+| narvik | ip/narvik.sp | INP INN OUTP OUTN STATE IBIAS VDD VSS | top level, the wire loads of the links between blocks |
+| lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | lna_core, 1.2 nH series input coils, 1.36 nH series output coils and the wire loads of the links to them |
+| lna_core | ip/lna_core.sp | INP INN DRAINP DRAINN COILP COILN OUTP OUTN VCAS VBP VDD VSS | 6 pF input MIM, 300 um CS NMOS and cascode, 40-finger PMOS bleed at the drain and 30-finger bleed at the cascode source, DC-coupled rppd feedback, 6 pF output MIM, bias decoupling; drawn in layout/lna_core.tcl |
 | lattice | ip/lattice.sp | AP AN BP BN STATE VDD VSS | lattice_core, four 1.8 nH coils and the wire loads outside the core |
 | lattice_core | ip/lattice_core.sp | AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS | eight 130 um switches with 20 fF MIMs, eight 6.2 kOhm gate rppd, eight 20 kOhm island rppd, two drivers; drawn in layout/lattice_core.tcl |
 | driver | ip/driver.sp | IN OUT VDD VSS | two-inverter chain |
-| bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current with a Widlar leg, replica loop for the PMOS reference, VCAS replica, VBS diode |
-| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 2.4 pF coupling MIM, 140 um NMOS follower, 100 ohm rppd sink and 180 um NMOS sink driven through 2.4 pF from the other side's source, 6 pF output MIM |
+| bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current with a Widlar leg, replica loop for the PMOS reference, VCAS replica, VBS diode; drawn in layout/bias.tcl |
+| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 2.4 pF coupling MIM, 140 um NMOS follower, 100 ohm rppd sink and 180 um NMOS sink driven through 2.4 pF from the other side's source, 6 pF output MIM; drawn in layout/buffer.tcl |
 | coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz and 14.9 at 8 GHz, skin-effect ladder and oxide C |
 | phase_ctrl | rtl/phase_ctrl.sv | sclk rst_n sdi load sdo state[2:0] phase_bit | 3-bit shift register, output register, falling-edge sdo flop |
 | narvik_model | model/narvik_model.sv | state frequency_hz applied_state gain_db phase_deg | timed real-number model of the chain, parameters from +narvik_params=FILE |
 
-lattice_core is drawn. `make layout` runs layout/lattice_core.tcl in Magic,
-which draws one arm (two switches, their MIMs, gate and island rppd) once and
-places it four times, mirrored about both axes of the core, with the two
-drivers on the axis between the arms. layout/extblock.py then adds the
-EXTBlock layer that Magic leaves out of its GDS. The core measures 140.4 um by
-54.8 um (7694 um2), passes the kit's DRC and matches ip/lattice_core.sp, and
-every bench simulates its extraction. signoff/lattice_core.toml signs it off
-alone at tt, slow_hot and fast_cold, with one row of its own, the phase
-difference of the lattice bench held to 1 degree (the drawn-asymmetry
-budget), and an element bench that measures Ron and the core's capacitances
-at 5 GHz for meas/lattice_equations.tcl. The eight gate resistors are drawn
-alike, but the wires from the two drivers to them are not of equal length
-(the series wires run at 34 um from the axis and the cross wires at 37 um, on
-other layers), and the state input enters from the left edge only. Those
-wires carry only the gate edges behind 6.2 kOhm, and the core's phase row
-reads 6e-05 degree at its three corners. `make layout-plot` draws the picture
-below.
+Four blocks are drawn, each by a short Magic script in layout/ that uses the
+kit's device generators and the drawing procedures of layout/draw.tcl.
+`make layout` runs them, and layout/extblock.py then adds the EXTBlock layer
+that Magic leaves out of its GDS. Each block passes the kit's DRC and its
+antenna deck with no marker and matches its schematic, and every bench of
+the chain simulates its extraction. The table below gives each block's
+size, from its sign-off run, and the matching that it is drawn with. The
+four coils of the LNA and the four of the lattice are not drawn.
+
+| block | size | area | matching |
+|---|---|---|---|
+| lna_core | 252.5 um by 130.8 um | 33024 um2 | one half drawn once and mirrored about the axis, each input device in its own guard ring, the feedback rppd pair straight and equal, the bleed fingers of the bias reference's geometry (3.6 by 0.18 um) and orientation |
+| bias | 37.7 um by 60.0 um | 2261 um2 | the replica amplifier's pair side by side, the PMOS reference and its copies on the bleed's finger |
+| lattice_core | 140.4 um by 54.8 um | 7694 um2 | one arm drawn once and placed four times, mirrored about both axes, the drivers on the axis |
+| buffer | 238.2 um by 118.2 um | 28155 um2 | one half drawn once and mirrored, the two cross-drive wires with the same metals, length and vias |
+
+The drawn blocks come to 71134 um2. Each has a configuration of kind analog
+in signoff/ at tt, slow_hot and fast_cold, with one row of its own from a
+bench that its drawing can move: the lattice bench's phase difference for
+lattice_core (at most 1 degree), the LNA's Sdd11 with its coils into an R0
+load with the lattice's port capacitance for lna_core (at most -8 dB), the
+buffer's Sdd21 from an R0 source into the pads for buffer (at least
+-3.94 dB), and the current that VBP sets in one bleed finger for bias. The
+lattice core's configuration adds an element bench that measures Ron and
+the core's capacitances at 5 GHz for meas/lattice_equations.tcl. In the
+lattice core the eight gate resistors are drawn alike, but the wires from
+the two drivers to them are not of equal length (the series wires run at
+34 um from the axis and the cross wires at 37 um, on other layers), and the
+state input enters from the left edge only. Those wires carry only the gate
+edges behind 6.2 kOhm. `make layout-plot` draws the pictures in doc/, of
+which the lattice core's is below.
 
 ![Drawn lattice core](doc/layout_lattice_core.png)
 
@@ -277,7 +306,7 @@ supply from the corner's vdd.
 
 ## 7. Benches
 
-Every bench but the three commands is a plain ngspice deck in bench/, and a
+Every bench but the four commands is a plain ngspice deck in bench/, and a
 Tcl script in meas/ reads its measure lines and prints the figures. Each expected measure must appear
 exactly once, and a failed, missing, repeated or unparsed measure fails the
 script.
@@ -285,15 +314,19 @@ script.
 | bench | analysis | figures |
 |---|---|---|
 | sparam | .ac of both states, 1 to 10 GHz in 100 MHz steps, two independent antiphase 50 ohm sources, 80 fF pads, 50 ohm loads | phase_err_deg, gain_diff_db, s21_min_db, s11_max_db, phase_err_wide_deg |
-| noise | one-point .noise at 5 GHz of each state, noiseless source and load resistors | nf_db, and share_*_pct for each group of devices |
+| noise | .noise of each state from 2 to 8 GHz in 250 MHz steps, and one-point runs at 5 and 8 GHz with every device's density, noiseless source and load resistors | nf_db (5 GHz), nf_edge_db (8 GHz), nf_band_db (worst of the sweep), and share_*_pct and edge_share_*_pct for each group of devices at 5 and 8 GHz |
 | switch | .tran of the whole chain, 5 GHz tone, state edges of 50 ps through 100 ohm at 10 and 25 ns | flip_deg, settle_err_deg, power_mw |
 | stability | .ac of the LNA and of the buffer with their bias, 0.1 to 20 GHz, differential and common mode | k_min, delta_max, k_cm_min, delta_cm_max, and the same with buffer_ for the buffer |
 | lattice | .ac of the lattice between 80 ohm terminations, against meas/lattice_equations.tcl | lattice_s21_diff_db, lattice_phase_diff_deg, phase_err_deg |
 | elements | .ac of lattice_core alone at 5 GHz, every terminal held and one driven at a time (signoff/lattice_core.toml) | ron_ohm, cacross_off_ff, cport_ff, cisland_off_ff, cisland_on_ff |
+| lna_match | .ac of the LNA with its coils and bias, 100 ohm source with pads, 80 ohm and 100 fF a side as its load (signoff/lna_core.toml) | s11_max_db, s21_min_db |
+| gain | .ac of the buffer with its bias from 80 ohm a side into the pads and 50 ohm loads (signoff/buffer.toml) | buffer_s21_min_db |
+| current | operating point of the bias, one bleed finger on VBP and one sink finger on VBS held at the chain's levels (signoff/bias.toml) | bleed_ua, sink_ua |
 | startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
 | model | command `model/model_bench.tcl`: the decks of bench/model/ at the corner (core and lattice admittances, LNA and buffer four-ports, lattice transient, chain at 2, 5 and 8 GHz), the model's parameters, the model in Icarus | dphi_err_deg, gain_err_db, phase_err_deg, s21_min_db, latency_rise_ns, latency_fall_ns, and the fitted coils |
 | logic | command `tb/logic.tcl`, no corners: phase_ctrl with the model (tb/state_tb.sv), three two-element daisy chains (tb/chain_tb.sv) and a reset test (tb/reset_tb.sv) in Icarus | failures, unknown_outputs |
 | flow | command `flow/flow.tcl`, no corners: phase_ctrl through the stock OpenROAD flow, the kit's KLayout DRC and a slack check at the slow and fast corners | violations, setup_slack_ns, hold_slack_ns |
+| antenna | command `meas/antenna.tcl`, no corners: the kit's KLayout antenna deck on each drawn block | antenna_violations, and one count a block |
 
 The noise figure is F = 1 + Sin / (4 k 290 K x 100 ohm), where Sin is the
 input-referred noise density across the 100 ohm differential source. The
@@ -306,12 +339,15 @@ total, and the script fails if the devices do not add up to the total.
 
 ip/ holds the subcircuits, models/ the coil, bench/ the decks, the model
 bench's decks in bench/model/ and the crossing configuration, meas/ the
-measurement scripts, the model bench and the lattice equation script, rtl/
-phase_ctrl, model/ the real-number model, tb/ the Icarus benches and their
-runner, flow/ the OpenROAD flow script, its constraints and its slack check,
-tests/ the tcltest suite with its cases in tests/cases/ and its planted faults
-in tests/faults/, layout/ the Magic script of the core with its EXTBlock and
-plot steps, signoff/ the configurations, the copy of the locked limits and the
-pending list, and doc/ the datasheet, the design review, the failure notes,
-the mismatch record, the curves and the layout picture. Generated files go to
-build/.
+scripts that turn a bench's output into figures, the antenna bench and the
+lattice equation script, model/ the real-number model with the scripts that
+make its parameters, run it and tabulate it, rtl/ phase_ctrl, tb/ the
+Icarus benches and their runner, flow/ the OpenROAD flow script, its
+constraints and its slack check, tests/ the tcltest suite with its cases in
+tests/cases/ and its planted faults in tests/faults/, layout/ the Magic
+scripts of the drawn blocks with their shared drawing procedures, the
+EXTBlock step and the picture step, signoff/ the configurations, the copy of
+the locked limits and the pending list, and doc/ the datasheet, the design
+review, the failure notes, the mismatch record, the curves, the layout
+pictures and the scripts that write the datasheet's tables and curves.
+Generated files go to build/.
