@@ -208,68 +208,77 @@ LNA and the buffer alone, extracted too.
      - Worst corner
      - Netlist
    * - Phase difference less 180, 2 to 8 GHz
-     - 7e-05
-     - 0.00014
      - 0.00019
-     - 0.00012
+     - 0.00026
+     - 0.000281
+     - 0.00023
      - deg
      - at most 6
-     - slow_hot
-     - extracted core
+     - slow_cold
+     - extracted blocks
    * - Gain difference between states, 2 to 8 GHz
-     - 1.3e-05
-     - 2e-05
-     - 2.9e-05
-     - 2.5e-05
+     - 2.7e-05
+     - 3.8e-05
+     - 4.8e-05
+     - 3.8e-05
      - dB
      - at most 1
      - slow_hot
-     - extracted core
+     - extracted blocks
    * - Gain, lowest Sdd21 of either state, 2 to 8 GHz
-     - 2.752
+     - 0.4992
      -
-     - 3.899
-     - 3.561
+     - 1.444
+     - 1.472
      - dB
      - at least 0
      - slow_hot_bcs
-     - extracted core
+     - extracted blocks
    * - Input match, highest Sdd11 of either state, 2 to 8 GHz
-     - -11.99
-     - -10.07
-     - -8.055
-     - -10.68
+     - -9.574
+     - -9.02
+     - -7.849
+     - -9.008
      - dB
      - at most -7
      - slow_hot
-     - extracted core
+     - extracted blocks
    * - Phase difference less 180, 1 to 10 GHz
-     - 0.000117
-     - 0.000188
-     - 0.00022
-     - 0.000161
+     - 0.00019
+     - 0.00026
+     - 0.0002928
+     - 0.00023
      - deg
      - at most 3 (stretch)
-     - slow_hot
-     - extracted core
+     - slow_cold
+     - extracted blocks
    * - Noise figure at 5 GHz, worse state
-     - 4.219
-     - 4.219
-     - 5.436
-     - 5.242
+     - 4.401
+     - 4.401
+     - 5.675
+     - 5.455
      - dB
      - at most 6 at slow_hot, slow_hot_bcs, fast_hot and at most 4.5 (stretch) at tt
      - slow_hot_bcs
-     - extracted core
-   * - Phase settling error from 5 ns after a state edge
-     - 0.1331
+     - extracted blocks
+   * - Noise figure, worst from 2 to 8 GHz, worse state
+     - 7.63
      -
-     - 0.1538
+     - 7.929
+     - 7.73
+     - dB
+     - at most 6
+     - slow_hot_bcs
+     - extracted blocks
+   * - Phase settling error from 5 ns after a state edge
+     - 0.149
+     -
+     - 0.1745
      -
      - deg
      - at most 2
      - slow_cold
-     - extracted core
+     - extracted blocks
    * - Supply power, bench current included
      -
      - 37.44
@@ -278,7 +287,7 @@ LNA and the buffer alone, extracted too.
      - mW
      - at most 40
      - tt
-     - extracted core
+     - extracted blocks
    * - Output phase step across a state edge at 5 GHz
      - 180
      - 180
@@ -287,79 +296,79 @@ LNA and the buffer alone, extracted too.
      - deg
      - at least 174, at most 186
      - slow_hot
-     - extracted core
+     - extracted blocks
    * - LNA Rollett K, differential, 0.1 to 20 GHz
-     - 1.161
-     - 1.168
-     - 1.238
-     - 1.203
+     - 1.158
+     - 1.165
+     - 1.234
+     - 1.2
      -
      - at least 1
      - fast_cold
-     - schematic
+     - extracted blocks
    * - LNA delta, differential, 0.1 to 20 GHz
-     - 0.9074
-     - 0.9294
-     - 0.9505
-     - 0.9414
+     - 0.9199
+     - 0.9291
+     - 0.9503
+     - 0.9412
      -
      - at most 1
      - fast_cold
-     - schematic
+     - extracted blocks
    * - LNA Rollett K, common mode, 0.1 to 20 GHz
-     - 1.181
-     - 1.196
-     - 1.29
-     - 1.248
+     - 1.179
+     - 1.195
+     - 1.289
+     - 1.246
      -
      - at least 1
      - fast_cold
-     - schematic
+     - extracted blocks
    * - LNA delta, common mode, 0.1 to 20 GHz
-     - 0.8932
-     - 0.92
-     - 0.9459
-     - 0.9319
+     - 0.9094
+     - 0.9189
+     - 0.9454
+     - 0.9312
      -
      - at most 1
      - fast_cold
-     - schematic
+     - extracted blocks
    * - Buffer Rollett K, differential, 0.1 to 20 GHz
-     - 1.619
-     - 1.756
-     - 2.14
-     - 2.01
+     - 1.675
+     - 1.825
+     - 2.207
+     - 2.095
      -
      - at least 1
      - slow_cold
-     - schematic
+     - extracted blocks
    * - Buffer delta, differential, 0.1 to 20 GHz
-     - 0.57
-     - 0.6299
-     - 0.6636
-     - 0.5878
+     - 0.6177
+     - 0.6634
+     - 0.6913
+     - 0.6283
      -
      - at most 1
      - slow_cold
-     - schematic
+     - extracted blocks
    * - Buffer Rollett K, common mode, 0.1 to 20 GHz
-     - 3.852
-     - 4.036
-     - 4.834
-     - 4.516
+     - 3.896
+     - 4.11
+     - 4.872
+     - 4.618
      -
      - at least 1
      - slow_cold
-     - schematic
+     - extracted blocks
    * - Buffer delta, common mode, 0.1 to 20 GHz
-     - 0.3599
-     - 0.3961
-     - 0.4153
-     - 0.3737
+     - 0.4154
+     - 0.4417
+     - 0.4577
+     - 0.4235
      -
      - at most 1
      - slow_cold
-     - schematic
+     - extracted blocks
    * - Start-up time to within 2% of the operating point
      - 1.2
      - 1.2
@@ -368,70 +377,79 @@ LNA and the buffer alone, extracted too.
      - us
      - at most 2
      - slow_hot
-     - extracted core
+     - extracted blocks
    * - Operating-point error after start-up
-     - 3.956e-06
-     - 1.081e-05
-     - 1.413e-05
-     - 1.068e-05
+     - 5.586e-06
+     - 5.708e-06
+     - 1.387e-05
+     - 1.181e-05
      - %
      - at most 1
      - slow_hot_bcs
-     - extracted core
+     - extracted blocks
    * - Bias overshoot after a 50 mV supply step
-     - 4.4
-     - 6.994
-     - 9.068
-     - 9.774
+     - 4.352
+     - 6.924
+     - 8.99
+     - 9.698
      - %
      - at most 25
      - fast_hot
-     - extracted core
+     - extracted blocks
    * - Model against transistors, phase difference at 5 GHz
-     - 2.565e-07
-     - 2.257e-06
-     - 1.302e-05
-     - 4.891e-06
+     - 5.695e-07
+     - 1.753e-06
+     - 1.104e-05
+     - 4.193e-06
      - deg
      - at most 1.5
      - slow_hot_bcs
-     - model and extracted core
+     - model and extracted blocks
    * - Model against transistors, Sdd21 at 2, 5 and 8 GHz
-     - 0.005533
-     - 0.006202
-     - 0.006988
-     - 0.00676
+     - 0.005434
+     - 0.005918
+     - 0.006675
+     - 0.006604
      - dB
      - at most 0.5
-     - fast_cold
-     - model and extracted core
+     - slow_hot_bcs
+     - model and extracted blocks
    * - Model phase difference less 180, 2 to 8 GHz
-     - 6.076e-05
-     - 0.0001352
-     - 0.0001631
-     - 9.334e-05
+     - 0.000142
+     - 0.0002317
+     - 0.0002423
+     - 0.0001728
      - deg
      - at most 6
      - slow_cold
      - model
-   * - Phase difference less 180, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.008663, sigma 0.005473, mean + 3 sigma 0.02508)
-     - 0.00062
-     - 0.008663
-     - 0.02627
+   * - Phase difference less 180, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.008523, sigma 0.005176, mean + 3 sigma 0.02405)
+     - 0.000863
+     - 0.008523
+     - 0.02896
      -
      - deg
      - at most 6
-     - tt sample 52
-     - extracted core
-   * - Gain difference between states, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.001118, sigma 0.0006462, mean + 3 sigma 0.003056)
-     - 0.000145
-     - 0.001118
-     - 0.003254
+     - tt sample 165
+     - extracted blocks
+   * - Gain difference between states, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.001211, sigma 0.0007305, mean + 3 sigma 0.003402)
+     - 7.1e-05
+     - 0.001211
+     - 0.003571
      -
      - dB
      - at most 1
-     - tt sample 72
-     - extracted core
+     - tt sample 127
+     - extracted blocks
+   * - Gain, lowest Sdd21 of either state, 2 to 8 GHz, mismatch at tt, 300 samples (mean 3.452, sigma 0.2639, mean - 3 sigma 2.66)
+     - 2.645
+     - 3.452
+     - 4.175
+     -
+     - dB
+     - at least 0
+     - tt sample 256
+     - extracted blocks
 
 .. characteristics-end
 
@@ -634,50 +652,50 @@ the model read.
      - Latency, STATE falling (ns)
      - Fitted coil, first cross arm (nH)
    * - tt
-     - 2.3e-06
-     - 0.0062
-     - 0.00014
-     - 5.69
+     - 1.8e-06
+     - 0.0059
+     - 0.00023
+     - 3.48
      - 1.048
      - 1.039
      - 1.8028
    * - slow_hot
-     - 9.1e-06
+     - 8.3e-06
      - 0.0055
-     - 0.00016
-     - 3.89
+     - 0.00022
+     - 1.44
      - 1.168
      - 1.157
      - 1.8028
    * - slow_hot_bcs
-     - 1.3e-05
+     - 1.1e-05
      - 0.0067
-     - 6.1e-05
-     - 2.75
+     - 0.00014
+     - 0.49
      - 1.034
      - 1.035
      - 1.8033
    * - slow_cold
-     - 5.1e-06
-     - 0.0060
-     - 0.00016
-     - 5.20
+     - 4.4e-06
+     - 0.0054
+     - 0.00024
+     - 2.88
      - 1.161
      - 1.146
      - 1.8027
    * - fast_cold
-     - 2.6e-07
-     - 0.0070
-     - 7.7e-05
-     - 6.21
+     - 5.7e-07
+     - 0.0065
+     - 0.0002
+     - 4.30
      - 0.948
      - 0.940
      - 1.8029
    * - fast_hot
-     - 4.9e-06
-     - 0.0068
-     - 9.3e-05
-     - 3.55
+     - 4.2e-06
+     - 0.0066
+     - 0.00017
+     - 1.47
      - 0.971
      - 0.968
      - 1.8030

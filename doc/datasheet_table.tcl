@@ -68,6 +68,7 @@ proc netlist_of {name} {
     switch -- [dict get $::benches $name] {
         logic     { return "RTL in Icarus, with the model" }
         flow      { return "routed phase_ctrl" }
+        antenna   { return "GDS of the drawn blocks" }
         model {
             if {$name eq "model_phase_difference"} {
                 return "model"

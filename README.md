@@ -57,42 +57,45 @@ the 30 mismatch samples at tt show a spread.
 <!-- results begin: written by doc/datasheet_table.tcl -->
 | row | limit | unit | tt | slow_hot | slow_hot_bcs | slow_cold | fast_cold | fast_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| phase_difference | at most 6 | deg | 0.00014 | 0.00019 | 7e-05 | 0.00019 | 8e-05 | 0.00012 | met | extracted core |
-| phase_difference_mismatch | at most 6 | deg | 0.02303, worst of 30 samples |  |  |  |  |  | met | extracted core |
-| gain_difference | at most 1 | dB | 2e-05 | 2.9e-05 | 2.5e-05 | 2.3e-05 | 1.3e-05 | 2.5e-05 | met | extracted core |
-| chain_gain | at least 0 | dB |  | 3.899 | 2.752 |  |  |  | met | extracted core |
-| input_match | at most -7 | dB | -10.07 | -8.055 | -10.12 | -8.864 | -11.99 | -10.68 | met | extracted core |
-| noise_figure | at most 6 | dB |  | 5.001 | 5.436 |  |  |  | met | extracted core |
-| settling | at most 2 | deg |  | 0.1331 |  | 0.1538 |  |  | met | extracted core |
-| supply_power | at most 40 | mW | 37.44 |  |  |  |  |  | met | extracted core |
-| function_typical | at least 174, at most 186 | deg | 180 |  |  |  |  |  | met | extracted core |
-| function_corners | at least 174, at most 186 | deg | 180 | 180 | 180 | 180 | 180 | 180 | met | extracted core |
-| lna_stability_k | at least 1 |  | 1.168 | 1.206 | 1.238 | 1.182 | 1.161 | 1.203 | met | schematic |
-| lna_stability_delta | at most 1 |  | 0.9294 | 0.9074 | 0.9363 | 0.9102 | 0.9505 | 0.9414 | met | schematic |
-| model_agreement | at most 1.5 | deg | 2.257e-06 | 9.136e-06 | 1.302e-05 | 5.072e-06 | 2.565e-07 | 4.891e-06 | met | model and extracted core |
+| phase_difference | at most 6 | deg | 0.00026 | 0.00028 | 0.00019 | 0.000281 | 0.00025 | 0.00023 | met | extracted blocks |
+| phase_difference_mismatch | at most 6 | deg | 0.02466, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
+| gain_difference | at most 1 | dB | 3.8e-05 | 4.8e-05 | 3.63e-05 | 4.3e-05 | 2.7e-05 | 3.8e-05 | met | extracted blocks |
+| chain_gain | at least 0 | dB |  | 1.444 | 0.4992 |  |  |  | met | extracted blocks |
+| input_match | at most -7 | dB | -9.02 | -7.849 | -8.822 | -8.073 | -9.574 | -9.008 | met | extracted blocks |
+| noise_figure | at most 6 | dB |  | 5.249 | 5.675 |  |  |  | met | extracted blocks |
+| settling | at most 2 | deg |  | 0.149 |  | 0.1745 |  |  | met | extracted blocks |
+| supply_power | at most 40 | mW | 37.44 |  |  |  |  |  | met | extracted blocks |
+| function_typical | at least 174, at most 186 | deg | 180 |  |  |  |  |  | met | extracted blocks |
+| function_corners | at least 174, at most 186 | deg | 180 | 180 | 180 | 180 | 180 | 180 | met | extracted blocks |
+| lna_stability_k | at least 1 |  | 1.165 | 1.203 | 1.234 | 1.179 | 1.158 | 1.2 | met | extracted blocks |
+| lna_stability_delta | at most 1 |  | 0.9291 | 0.9199 | 0.9361 | 0.9221 | 0.9503 | 0.9412 | met | extracted blocks |
+| model_agreement | at most 1.5 | deg | 1.753e-06 | 8.343e-06 | 1.104e-05 | 4.41e-06 | 5.695e-07 | 4.193e-06 | met | model and extracted blocks |
 | logic_bench | at most 0 |  | 0 |  |  |  |  |  | met | RTL in Icarus, with the model |
 | logic_reset | at most 0 |  | 0 |  |  |  |  |  | met | RTL in Icarus, with the model |
 | flow_violations | at most 0 |  | 0 |  |  |  |  |  | met | routed phase_ctrl |
 | flow_setup_slack | at least 0 | ns | 0.6732 |  |  |  |  |  | met | routed phase_ctrl |
 | flow_hold_slack | at least 0 | ns | 0.15 |  |  |  |  |  | met | routed phase_ctrl |
-| phase_difference_wide | at most 3 | deg | 0.000188 | 0.00022 | 0.000117 | 0.000203 | 0.000191 | 0.000161 | met (stretch) | extracted core |
-| noise_figure_typical | at most 4.5 | dB | 4.219 |  |  |  |  |  | met (stretch) | extracted core |
-| lna_stability_k_cm | at least 1 |  | 1.196 | 1.254 | 1.29 | 1.21 | 1.181 | 1.248 | met | schematic |
-| lna_stability_delta_cm | at most 1 |  | 0.92 | 0.8932 | 0.9263 | 0.8945 | 0.9459 | 0.9319 | met | schematic |
-| buffer_stability_k | at least 1 |  | 1.756 | 1.699 | 2.14 | 1.619 | 1.867 | 2.01 | met | schematic |
-| buffer_stability_delta | at most 1 |  | 0.6299 | 0.6533 | 0.57 | 0.6636 | 0.5983 | 0.5878 | met | schematic |
-| buffer_stability_k_cm | at least 1 |  | 4.036 | 4.014 | 4.834 | 3.852 | 4.051 | 4.516 | met | schematic |
-| buffer_stability_delta_cm | at most 1 |  | 0.3961 | 0.4132 | 0.3599 | 0.4153 | 0.3798 | 0.3737 | met | schematic |
-| chain_gain_fast_hot | at least 0 | dB |  |  |  |  |  | 3.561 | met | extracted core |
-| noise_figure_fast_hot | at most 6 | dB |  |  |  |  |  | 5.242 | met | extracted core |
-| gain_difference_mismatch | at most 1 | dB | 0.002564, worst of 30 samples |  |  |  |  |  | met | extracted core |
-| lattice_equation_phase | at most 0.5 | deg | 0.3272 |  |  |  |  |  | met | extracted core |
-| lattice_equation_gain | at most 0.3 | dB | 0.1643 |  |  |  |  |  | met | extracted core |
-| startup_time | at most 2 | us | 1.2 | 1.3 | 1.2 | 1.3 | 1.2 | 1.2 | met | extracted core |
-| startup_point | at most 1 | % | 1.081e-05 | 1.244e-05 | 1.413e-05 | 6.727e-06 | 3.956e-06 | 1.068e-05 | met | extracted core |
-| bias_loop_overshoot | at most 25 | % | 6.994 | 4.756 | 9.068 | 4.4 | 8.842 | 9.774 | met | extracted core |
-| model_gain_agreement | at most 0.5 | dB | 0.006202 | 0.005533 | 0.006735 | 0.005951 | 0.006988 | 0.00676 | met | model and extracted core |
-| model_phase_difference | at most 6 | deg | 0.0001352 | 0.0001576 | 6.076e-05 | 0.0001631 | 7.731e-05 | 9.334e-05 | met | model |
+| phase_difference_wide | at most 3 | deg | 0.00026 | 0.00028 | 0.00019 | 0.0002928 | 0.000276 | 0.00023 | met (stretch) | extracted blocks |
+| noise_figure_typical | at most 4.5 | dB | 4.401 |  |  |  |  |  | met (stretch) | extracted blocks |
+| lna_stability_k_cm | at least 1 |  | 1.195 | 1.254 | 1.289 | 1.209 | 1.179 | 1.246 | met | extracted blocks |
+| lna_stability_delta_cm | at most 1 |  | 0.9189 | 0.9094 | 0.9254 | 0.9105 | 0.9454 | 0.9312 | met | extracted blocks |
+| buffer_stability_k | at least 1 |  | 1.825 | 1.743 | 2.207 | 1.675 | 1.972 | 2.095 | met | extracted blocks |
+| buffer_stability_delta | at most 1 |  | 0.6634 | 0.6852 | 0.6177 | 0.6913 | 0.634 | 0.6283 | met | extracted blocks |
+| buffer_stability_k_cm | at least 1 |  | 4.11 | 4.019 | 4.872 | 3.896 | 4.208 | 4.618 | met | extracted blocks |
+| buffer_stability_delta_cm | at most 1 |  | 0.4417 | 0.457 | 0.4154 | 0.4577 | 0.427 | 0.4235 | met | extracted blocks |
+| chain_gain_fast_hot | at least 0 | dB |  |  |  |  |  | 1.472 | met | extracted blocks |
+| noise_figure_fast_hot | at most 6 | dB |  |  |  |  |  | 5.455 | met | extracted blocks |
+| antenna_violations | at most 0 |  | 0 | 0 | 0 | 0 | 0 | 0 | met | GDS of the drawn blocks |
+| noise_figure_band | at most 6 | dB |  | 7.63 | 7.929 |  |  | 7.73 | missed | extracted blocks |
+| gain_difference_mismatch | at most 1 | dB | 0.002807, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
+| chain_gain_mismatch | at least 0 | dB | 2.646, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
+| lattice_equation_phase | at most 0.5 | deg | 0.3272 |  |  |  |  |  | met | extracted blocks |
+| lattice_equation_gain | at most 0.3 | dB | 0.1643 |  |  |  |  |  | met | extracted blocks |
+| startup_time | at most 2 | us | 1.2 | 1.3 | 1.2 | 1.3 | 1.2 | 1.2 | met | extracted blocks |
+| startup_point | at most 1 | % | 5.708e-06 | 1.349e-05 | 1.387e-05 | 5.586e-06 | 7.161e-06 | 1.181e-05 | met | extracted blocks |
+| bias_loop_overshoot | at most 25 | % | 6.924 | 4.698 | 8.99 | 4.352 | 8.788 | 9.698 | met | extracted blocks |
+| model_gain_agreement | at most 0.5 | dB | 0.005918 | 0.005481 | 0.006675 | 0.005434 | 0.0065 | 0.006604 | met | model and extracted blocks |
+| model_phase_difference | at most 6 | deg | 0.0002317 | 0.0002191 | 0.000142 | 0.0002423 | 0.0002045 | 0.0001728 | met | model |
 <!-- results end -->
 
 The rows named lna_stability_k_cm and after are the project's own. Every
@@ -117,19 +120,19 @@ most of the noise.
 <!-- noise begin: written by doc/noise_table.tcl -->
 | source | tt | slow_hot | slow_hot_bcs | fast_hot |
 |---|---|---|---|---|
-| LNA input coils | 4.0% | 3.7% | 3.2% | 3.4% |
-| LNA input NMOS | 19.6% | 19.0% | 17.4% | 18.2% |
-| LNA cascodes | 4.1% | 4.2% | 3.6% | 3.8% |
-| LNA drain bleed | 19.6% | 19.1% | 17.2% | 18.3% |
-| LNA cascode-source bleed | 8.8% | 8.2% | 7.4% | 8.0% |
-| LNA feedback rppd | 19.6% | 16.7% | 17.3% | 18.3% |
-| lattice | 1.8% | 2.3% | 2.1% | 2.1% |
-| buffer termination | 6.9% | 6.7% | 9.2% | 9.0% |
-| buffer followers | 8.2% | 10.2% | 11.4% | 9.8% |
-| buffer cross-driven sinks | 5.2% | 7.1% | 7.8% | 6.5% |
-| buffer resistive sinks | 1.8% | 2.3% | 3.0% | 2.3% |
-| other devices | 0.4% | 0.4% | 0.5% | 0.5% |
-| noise figure | 4.22 dB | 5.00 dB | 5.44 dB | 5.24 dB |
+| LNA input coils | 3.8% | 3.4% | 2.9% | 3.1% |
+| LNA input NMOS | 18.8% | 17.9% | 16.6% | 17.4% |
+| LNA cascodes | 5.1% | 5.2% | 4.5% | 4.6% |
+| LNA drain bleed | 20.6% | 20.0% | 18.1% | 19.1% |
+| LNA cascode-source bleed | 8.4% | 7.7% | 7.0% | 7.6% |
+| LNA feedback rppd | 18.4% | 15.5% | 16.1% | 17.1% |
+| lattice | 2.1% | 2.8% | 2.5% | 2.5% |
+| buffer termination | 6.4% | 6.5% | 8.5% | 8.5% |
+| buffer followers | 8.6% | 10.7% | 12.0% | 10.4% |
+| buffer cross-driven sinks | 5.5% | 7.5% | 8.2% | 6.8% |
+| buffer resistive sinks | 1.8% | 2.4% | 3.1% | 2.4% |
+| other devices | 0.5% | 0.5% | 0.5% | 0.5% |
+| noise figure | 4.40 dB | 5.25 dB | 5.67 dB | 5.45 dB |
 <!-- noise end -->
 
 A 300-sample mismatch run at tt (`make mismatch`, outside CI) is recorded in
