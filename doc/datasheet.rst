@@ -897,11 +897,12 @@ simulates, because a slip in a drawn block's netlist reaches only that
 block's LVS.
 
 The switch bench, the whole chain's transient, is the longest. With every
-block extracted it took 709 s at tt in the sign-off run, against about 90 s
-with the lattice core alone extracted, and 747 s when run alone at tt with
-`signoff sim` beside a mismatch run. The whole sign-off of
-signoff/narvik.toml took 15 min 54 s of wall time on 8 cores, its faults
-included.
+block extracted it took 642 to 665 s a corner in a run of `.ci/run` on a
+clean clone of this release, against about 90 s with the lattice core alone
+extracted, and 747 s when run alone at tt with `signoff sim` beside a
+mismatch run. That run of `.ci/run` took 17 min 7 s of wall time on 8
+cores, of which the spec check of signoff/narvik.toml took 767 s and its
+faults 180 s.
 
 11. Comparison with published work
 ----------------------------------
