@@ -707,8 +707,9 @@ terminations (`tests/model.test`), which returns 180.000 degrees and
 0.000 dB at every frequency, and the switched lattice between 80 ohm
 terminations agrees with `meas/lattice_equations.tcl` within 1e-6 of Sdd21.
 A slip of one cross arm's coil from 1.8 to 2.5 nH in ip/lattice.sp moves
-the model's own phase difference to 8.10 to 9.79 degrees over the six
-corners and the transistors' to 8.10 to 9.80 degrees (section 10).
+the model's own phase difference to 7.99 to 9.43 degrees over the six
+corners and the transistors' to 7.99 to 9.43 degrees (section 10), in the
+sign-off run with every drawn block extracted.
 
 9. Drawn blocks
 ---------------

@@ -118,8 +118,9 @@ covers it. Rows are the rows of ``signoff/narvik.toml``, tests are cases of
 The first cut was reviewed in turn, from runs of its own benches at the
 locked corners and at crossings and from a scratch noise run, and the changed
 plan was reviewed again by hand calculation. The table below keeps those
-findings. Figures of the second cut are from the run named in README.md, on
-the extracted lattice core with the other blocks on the schematic.
+findings. Figures of the second cut are from the sign-off run of project
+commit d4f1753, on the extracted lattice core with the other blocks on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -390,4 +391,6 @@ follower's loss at 8 GHz falls from 5.5 to 4.1 dB. The buffer way alone gave
 and 5.45 dB in a sign-off run of a copy of the project with the core's
 schematic and its estimated wire loads in place of its layout (a run the
 project does not keep), and 2.75 dB and 5.44 dB on the extracted core in the
-sign-off run named in README.md.
+sign-off run of project commit d4f1753. With every block drawn and extracted
+the chain gives 0.50 dB and 5.67 dB there (doc/failures.rst, notes 40 and
+41).

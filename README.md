@@ -114,8 +114,9 @@ holds both sides, and the other devices are the LNA's output coils, the
 coupling MIMs and the biasing parts. The noise script groups each device by
 its parent block and the nets that it connects, which read the same on a
 schematic and on an extraction. The bench prints the same shares at 8 GHz
-(edge_share_*), where the buffer, the drain bleed and the feedback make
-most of the noise.
+(edge_share_*). At 8 GHz and slow_hot_bcs the drain bleed (19.6%), the
+buffer's termination (14.3%) and followers (13.9%) and the input devices
+(11.4%) make most of it.
 
 <!-- noise begin: written by doc/noise_table.tcl -->
 | source | tt | slow_hot | slow_hot_bcs | fast_hot |
