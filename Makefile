@@ -3,7 +3,7 @@
 # ============================================================================
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := sparam noise switch stability lattice startup
+BENCHES  := sparam noise switch stability lattice startup stage
 CORNERS  := tt slow_hot slow_hot_bcs slow_cold fast_cold
 CROSSINGS := fast_hot fast_hot_wcs slow_cold_bcs fast_cold_wcs
 SAMPLES  := 300

@@ -330,10 +330,18 @@ script.
 | gain | .ac of the buffer with its bias from 80 ohm a side into the pads and 50 ohm loads (signoff/buffer.toml) | buffer_s21_min_db |
 | current | operating point of the bias, one bleed finger on VBP and one sink finger on VBS held at the chain's levels (signoff/bias.toml) | bleed_ua, sink_ua |
 | startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
+| stage | .ac of both states, 2 to 8 GHz in 100 MHz steps, the sparam bench's sources, pads and loads, the differential voltage at each block's boundaries | gain_flatness_db, s21_min_db and s21_max_db of the worse state, gain_flatness_s0_db and gain_flatness_s1_db, and at 2, 5 and 8 GHz stage_STAGE_sN_fMHZ_db for the input network, LNA core, output coil, lattice, buffer and source, and s21_sN_fMHZ_db |
 | model | command `model/model_bench.tcl`: the decks of bench/model/ at the corner (core and lattice admittances, LNA and buffer four-ports, lattice transient, chain at 2, 5 and 8 GHz), the model's parameters, the model in Icarus | dphi_err_deg, gain_err_db, phase_err_deg, s21_min_db, latency_rise_ns, latency_fall_ns, and the fitted coils |
 | logic | command `tb/logic.tcl`, no corners: phase_ctrl with the model (tb/state_tb.sv), three two-element daisy chains (tb/chain_tb.sv) and a reset test (tb/reset_tb.sv) in Icarus | failures, unknown_outputs |
 | flow | command `flow/flow.tcl`, no corners: phase_ctrl through the stock OpenROAD flow, the kit's KLayout DRC and a slack check at the slow and fast corners | violations, setup_slack_ns, hold_slack_ns |
 | antenna | command `meas/antenna.tcl`, no corners: the kit's KLayout antenna deck on each drawn block | antenna_violations, and one count a block |
+
+A stage's ratio in the stage bench is the differential voltage at its output
+boundary over that at its input boundary: the input pads, the LNA core's
+input (inp_a, inn_a of lna), its drains, the lattice's input port, its output
+port and the output pads. The source term, twice the input pads' voltage per
+volt of EMF, is the input's mismatch, and with the five stages it adds up to
+Sdd21, which the script checks at every frequency.
 
 The noise figure is F = 1 + Sin / (4 k 290 K x 100 ohm), where Sin is the
 input-referred noise density across the 100 ohm differential source. The
