@@ -11,6 +11,7 @@ narvik noise bench: input-referred noise of both states from 2 to 8 GHz
 .include ../ip/driver.sp
 .include ../ip/bias.sp
 .include ../ip/buffer.sp
+.include ../ip/buffer_core.sp
 
 .param state_sel = 0
 

@@ -11,6 +11,7 @@ narvik sparam bench: Sdd21 and Sdd11 of both states, 1 to 10 GHz
 .include ../ip/driver.sp
 .include ../ip/bias.sp
 .include ../ip/buffer.sp
+.include ../ip/buffer_core.sp
 
 .param state_sel = 0
 

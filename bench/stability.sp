@@ -7,6 +7,7 @@
 .include ../ip/lna_core.sp
 .include ../ip/bias.sp
 .include ../ip/buffer.sp
+.include ../ip/buffer_core.sp
 
 * The buffer's cross-driven sinks are a positive feedback loop, so it is held
 * to the same two-port test as the LNA. Both blocks sit in one deck and every

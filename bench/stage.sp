@@ -11,6 +11,7 @@ narvik stage bench: voltage ratio across each block and chain Sdd21 of both stat
 .include ../ip/driver.sp
 .include ../ip/bias.sp
 .include ../ip/buffer.sp
+.include ../ip/buffer_core.sp
 
 .param state_sel = 0
 

@@ -11,6 +11,7 @@ narvik startup bench: supply and bench current ramp from zero, then a supply ste
 .include ../ip/driver.sp
 .include ../ip/bias.sp
 .include ../ip/buffer.sp
+.include ../ip/buffer_core.sp
 
 * supply ramp over 1 us, then a 50 mV step at 5 us
 * The dc values give the reference operating point, the pwl the transient.

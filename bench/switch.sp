@@ -11,6 +11,7 @@ narvik switch bench: 5 GHz tone through the chain across two state edges
 .include ../ip/driver.sp
 .include ../ip/bias.sp
 .include ../ip/buffer.sp
+.include ../ip/buffer_core.sp
 
 .param tone_hz    = 5e9
 .param tone_volts = 10m

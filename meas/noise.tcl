@@ -233,9 +233,10 @@ proc noise::group {name map} {
     lassign $owner path model nets parent
     set block [lindex [split $path .] 1]
     switch -- $parent {
-        lna       {return [noise::lna_group [lindex [split $path .] end] $model]}
-        lna_core  {return [noise::lna_core_group $model $nets]}
-        buffer    {return [noise::buffer_group $model $nets]}
+        lna          {return [noise::lna_group [lindex [split $path .] end] $model]}
+        lna_core     {return [noise::lna_core_group $model $nets]}
+        buffer       {return [noise::buffer_top_group $model $nets]}
+        buffer_core  {return [noise::buffer_group $model $nets]}
     }
     switch -glob -- $block {
         "" {return bench}
@@ -299,6 +300,14 @@ proc noise::lna_core_group {model nets} {
         }
     }
     return lna
+}
+
+# Coils of the level above the buffer's core
+proc noise::buffer_top_group {model nets} {
+    if {$model eq "coil"} {
+        return buffer_link
+    }
+    return [noise::buffer_group $model $nets]
 }
 
 # Devices of the buffer, by their nets

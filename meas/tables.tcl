@@ -15,6 +15,7 @@ namespace eval tables {
         lna_mbc       {LNA cascode-source bleed}
         lna_rf        {LNA feedback rppd}
         lattice       {lattice}
+        buffer_link   {buffer link coils}
         buffer_term   {buffer termination}
         buffer_follow {buffer followers}
         buffer_sink   {buffer cross-driven sinks}

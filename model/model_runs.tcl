@@ -9,7 +9,7 @@ namespace eval model_runs {
     # model that it supplies in $SIGNOFF_HEADER. A deck's own copies of these
     # are dropped, as signoff drops them from its own benches.
     variable supplied {
-        ip/lna_core.sp ip/bias.sp ip/lattice_core.sp ip/driver.sp ip/buffer.sp
+        ip/lna_core.sp ip/bias.sp ip/lattice_core.sp ip/driver.sp ip/buffer_core.sp
         models/coil.sp
     }
 }

@@ -8,6 +8,7 @@ narvik model bench: buffer port admittances with its bias
 * one at a time, with the link loads of ip/narvik.sp at its ports.
 
 .include ../../ip/buffer.sp
+.include ../../ip/buffer_core.sp
 .include ../../ip/bias.sp
 .include ../../ip/narvik.sp
 

@@ -14,6 +14,7 @@ narvik model bench: chain Sdd21 and Sdd11 at 2, 5 and 8 GHz, both states
 .include ../../ip/driver.sp
 .include ../../ip/bias.sp
 .include ../../ip/buffer.sp
+.include ../../ip/buffer_core.sp
 
 .param state_sel = 0
 

@@ -1,12 +1,12 @@
 # ============================================================================
-# buffer.tcl    Magic layout of the differential output buffer
+# buffer_core.tcl    Magic layout of the drawn output buffer
 # ============================================================================
 
-# Run from the project's root by `make layout-buffer`. It draws the P half
-# (right of the axis) once and places it twice, the N half mirrored about the
-# vertical axis. The top cell adds the two cross-drive wires, the rails and
-# the ports. Magic's GDS goes to build/layout/buffer_magic.gds, and
-# layout/extblock.py adds the resistors' EXTBlock to it.
+# Run from the project's root by `make layout-buffer_core`. It draws the P
+# half (right of the axis) once and places it twice, the N half mirrored
+# about the vertical axis. The top cell adds the two cross-drive wires, the
+# rails and the ports. Magic's GDS goes to build/layout/buffer_core_magic.gds,
+# and layout/extblock.py adds the resistors' EXTBlock to it.
 #
 # Half floor plan, axis at x = 0:
 #   top band     cross-drive MIM (inner) and output MIM (outer)
@@ -16,7 +16,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # ----------------------------------------------------------------------------
-# Device sizes, as in ip/buffer.sp
+# Device sizes, as in ip/buffer_core.sp
 # ----------------------------------------------------------------------------
 
 # follower and cross-driven sink: finger width, length, fingers
@@ -335,7 +335,7 @@ via via1 [expr {$vss_x0 + 0.2}] -2.4 [expr {$vss_x1 - 0.2}] [expr {$rail_top - 0
 # Top: both halves, the crossing wires, the VBS link and the ports
 # ----------------------------------------------------------------------------
 
-start buffer
+start buffer_core
 place buffer_half 0.0 0.0
 place buffer_half 0.0 0.0 h
 
@@ -367,8 +367,8 @@ port VSS  metal2 0.0 -1.8
 # Output
 # ----------------------------------------------------------------------------
 
-load buffer
+load buffer_core
 select top cell
-puts "buffer box: [box values]"
-gds write $out/buffer_magic.gds
+puts "buffer_core box: [box values]"
+gds write $out/buffer_core_magic.gds
 quit -noprompt
