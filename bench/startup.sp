@@ -39,7 +39,7 @@ RLOADP    PAD_OUTP     0             50
 RLOADN    PAD_OUTN     0             50
 
 .control
-save v(vdd) v(xnarvik.vbp) v(xnarvik.vcas) v(xnarvik.vbs) v(xnarvik.xlna.drainp) v(xnarvik.xlna.drainn) v(xnarvik.xbuffer.sourcep)
+save v(vdd) v(xnarvik.vbp) v(xnarvik.vcas) v(xnarvik.vbs) v(xnarvik.xlna.drainp) v(xnarvik.xlna.drainn) v(xnarvik.xbuffer.xcore.sourcep)
 
 * operating point for reference
 op
@@ -48,7 +48,7 @@ let start_op_vcas = v(xnarvik.vcas)
 let start_op_vbs  = v(xnarvik.vbs)
 let start_op_drp  = v(xnarvik.xlna.drainp)
 let start_op_drn  = v(xnarvik.xlna.drainn)
-let start_op_src  = v(xnarvik.xbuffer.sourcep)
+let start_op_src  = v(xnarvik.xbuffer.xcore.sourcep)
 print start_op_vbp start_op_vcas start_op_vbs start_op_drp start_op_drn start_op_src
 
 * ramp from zero
@@ -70,7 +70,7 @@ while sample < 150
   meas tran start_vbs_t$&sample  find v(xnarvik.vbs)           at=$&at
   meas tran start_drp_t$&sample  find v(xnarvik.xlna.drainp)   at=$&at
   meas tran start_drn_t$&sample  find v(xnarvik.xlna.drainn)   at=$&at
-  meas tran start_src_t$&sample  find v(xnarvik.xbuffer.sourcep) at=$&at
+  meas tran start_src_t$&sample  find v(xnarvik.xbuffer.xcore.sourcep) at=$&at
   let sample = sample + 1
 end
 .endc
