@@ -6,15 +6,16 @@ narvik design failures
 ======================
 
 Each note below is a failure met while the circuit was designed, with its
-cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to 31
-from the second cut and the drawn core, notes 32 and 33 from the state
-register's benches and flow, notes 34 to 36 from the model, and notes 37 to
-39 from the third cut aimed at the noise figure across the band, and notes
-40 and 41 from drawing the LNA's core and the buffer. The circuit
-notes' figures are from schematic runs at the corner named, most of them
-scratch copies of the project's benches or runs of one block in a bench that
-the project does not keep. The figures in README.md come from the project's
-own benches.
+cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to
+31 from the second cut and the drawn core, notes 32 and 33 from the state
+register's benches and flow, notes 34 to 36 from the model, notes 37 to
+39 from the third cut aimed at the noise figure across the band, notes 40
+and 41 from drawing the LNA's core and the buffer, and notes 42 to 47 from
+the fourth cut, designed against the extracted chain. The circuit notes'
+figures up to note 39 are from schematic runs at the corner named, most of
+them scratch copies of the project's benches or runs of one block in a bench
+that the project does not keep. The figures in README.md come from the
+project's own benches.
 
 1. Bottom-plate estimate
 ------------------------
@@ -507,3 +508,107 @@ the chain gain by +0.03 and -0.02 dB. With no wiring at all the extracted
 buffer would read about -3.95 dB, so no drawing of these sizes meets the
 row. The buffer is kept, because every locked row holds with it, and its
 row stays on the pending list at -4.59 dB.
+
+42. The LNA core's loss at 2 GHz
+--------------------------------
+
+The stage bench gave the LNA core's stage (its input to its drain) 8.68 dB
+at 2 GHz, slow_hot_bcs and state 0 with every block extracted, against
+9.50 dB with every block on its schematic (project commit 322d212). Drawn
+capacitance of some tens of fF is far too small at 2 GHz to explain that,
+so the two chains were compared in scratch copies of the sparam deck at
+that corner. Their operating points agree to seven digits: the gate and
+drain at 0.6571 V, the cascode source at 0.2891 V, VBP at 0.2417 V, 15.79 mA
+into the core, and gm of 69.36 mS (input device), 47.45 mS (cascode) and
+18.31 mS (drain bleed) a side. The extraction's separate fingers therefore
+move no current at this corner. Swapping each group's extracted fingers back
+to the schematic's multi-finger device (input devices, cascodes, drain bleed,
+cascode-source bleed) moved the gate-to-drain ratio at 2 GHz by -0.02 to
++0.04 dB. Taking the core's 74 wiring capacitors out gave back 0.28 dB.
+With only lna_core extracted and every other block on its schematic, the
+ratio lost just those 0.28 dB, and with only the lattice core or only the
+buffer extracted it lost 0.31 and 0.17 dB. The cause is the load. The core
+drives the lattice through its output coil, so its voltage gain follows the
+impedance that the drawn lattice core and buffer present at its drain, and
+about 0.5 dB of the 0.82 dB is theirs. The fourth cut therefore retunes the
+coils around the drawn ports rather than the core's devices.
+
+43. Fourth cut, the links' coils
+--------------------------------
+
+By hand, a series coil from the lattice's output port to the buffer's
+termination makes a pi section with the drawn port (155 to 165 fF) and the
+buffer's input at 80 ohm a side, worth 0.6 to 0.8 dB at 8 GHz. On the
+extracted chain at slow_hot, 1.2 and 1.6 nH alone gave +0.67 and +0.77 dB at
+8 GHz, but Sdd11 rose from -7.85 to -7.02 and -6.81 dB, since the LNA's
+input follows its load. The output coil then sets how the LNA sees the
+lattice, so input coil, output coil, link coil, lattice arm coil and the
+feedback rppd's length were swept together in 151 scratch runs of the
+extracted chain at slow_hot. A 2 nH output coil with a 2 nH link coil lifts
+8 GHz to 3.3 to 3.4 dB and brings Sdd11 to -8.5 dB, and the input coil
+trades 8 GHz against the noise figure at 5 GHz (1.0 nH 3.34 dB and 5.87 dB
+of noise at slow_hot_bcs, 1.1 nH 3.27 and 5.83 dB, 1.2 nH 3.16 and
+5.80 dB). Arm coils of 1.5 nH moved 8 GHz by under 0.1 dB and stay at
+1.8 nH. The cut keeps 1.1 nH, 2 nH and 2 nH, with 8 fF of wire load at the
+buffer's side of each link coil, and splits the buffer into the drawn
+buffer_core and a level above with the coils. With every block extracted,
+the chain's Sdd21 at 8 GHz rose from 1.44 to 3.25 dB at slow_hot and from
+0.50 to 1.95 dB at slow_hot_bcs, the flatness fell from 6.85 to 5.14 dB and
+from 5.88 to 4.40 dB, Sdd11 at slow_hot fell from -7.85 to -8.46 dB, and
+the band's noise figure fell from 7.63 to 6.89 dB and from 7.93 to
+7.30 dB. The noise figure at 5 GHz rose from 5.67 to 5.83 dB at
+slow_hot_bcs, 0.17 dB inside the specification's 6.0 dB.
+
+44. Fourth cut, a coil in the feedback
+--------------------------------------
+
+A coil in series with the feedback rppd weakens the feedback toward 8 GHz,
+which by hand lifts the LNA's gain there by about 0.5 dB for 1 nH (50 ohm
+against 360 ohm at 8 GHz) while the input's real part rises. With the
+rppd's drain end moved to a coil in a scratch copy of the extracted chain
+at slow_hot, 0.5, 1, 2 and 3 nH gave +0.13, +0.27, +0.55 and +0.86 dB at
+8 GHz with Sdd11 of -7.75, -7.64, -7.19 and -6.48 dB. Beside the link
+coils of note 43, 1 nH added only 0.22 dB and cost 0.15 dB of Sdd11. It
+would need a new port pair on the drawn core, so it was not built.
+
+45. Fourth cut, the feedback's length
+-------------------------------------
+
+A shorter feedback rppd lowers the LNA's gain most where it is highest, at
+2 GHz, and so flattens the chain. Beside the coils of note 43 at slow_hot,
+2.1 um (about 300 ohm) gave a flatness of 4.70 dB and 2.3 um 4.86 dB
+against 5.04 dB at 2.54 um, but the chain's Sdd21 at 8 GHz fell from 3.34
+to 2.96 and 3.15 dB, and the feedback's noise rises as it shortens. It
+trades gain for flatness rather than lifting the top of the band, so it was
+not built. gain_flatness stays on the pending list after notes 43 to 45 at
+its best figure, 5.14 dB at slow_hot on the extracted chain.
+
+46. Fourth cut, the bleeds' noise
+---------------------------------
+
+At 8 GHz and slow_hot_bcs after note 43, the drain bleed makes 22.5% and
+the cascode-source bleed 5.9% of the added noise, the input devices 13.4%,
+the feedback 11.0% and the cascodes 8.2%, with the buffer at 33.9% (F - 1
+of 4.37). Each way of section 5.5 of the architecture was budgeted by hand
+before building. A degenerated bleed halves its noise current at gm Rs = 1,
+which is 55 ohm at 18.3 mS and a 0.24 V drop at 4.29 mA. The drain sits at
+0.657 V at slow_hot_bcs, so the bleed has 0.42 V at 1.08 V and would keep
+0.18 V, below its saturation voltage at 0.84 V of gate drive. A longer
+bleed at the same current needs more gate drive for the same reason. A choke
+of about 20 nH takes the drain to VDD at DC, so the self-biased input
+device would need an AC-coupled feedback and a new gate bias from bias,
+and its oxide adds about 100 fF at the drain, more than the bleed's 23 fF.
+A bleed driven from the input adds its 140 fF of gate capacitance a side to
+the input, whose match at 8 GHz has 1.5 dB to spare. Halving both bleeds'
+noise saves at most 14% of F - 1, about 0.5 dB, and leaves the band's
+figure near 6.8 dB. None was built in this cut, and noise_figure_band stays
+on the pending list at its best figure, 7.30 dB at slow_hot_bcs.
+
+47. Buffer row with its link coils
+----------------------------------
+
+The buffer's own bench now carries its link coils and the lattice's drawn
+output port (165 fF a side) at its source, as the chain does. Its row read
+-4.50 dB at slow_hot against -4.59 dB without the coil and the -3.94 dB
+limit, so the link coil costs the buffer's row nothing. The row stays on
+the pending list at that figure, for the reasons of note 41.
