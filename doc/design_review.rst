@@ -394,3 +394,106 @@ project does not keep), and 2.75 dB and 5.44 dB on the extracted core in the
 sign-off run of project commit d4f1753. With every block drawn and extracted
 the chain gives 0.50 dB and 5.67 dB there (doc/failures.rst, notes 40 and
 41).
+
+5. Review of the drawn chain
+----------------------------
+
+The chain with every block but the coils drawn and extracted (project
+commit 322d212) was reviewed from its netlists, its layout pictures, its
+curves, a clean-clone CI run, a scratch .ac bench probing the block
+boundaries at five corners, the switch bench timed with and without KLU,
+and the kit's model compared finger by finger against one multi-finger
+device. The plan for the gain at the band edge was then reviewed by hand.
+The table below keeps those findings with the cover that the fourth cut
+gave them. R40 belongs to the 3-bit cascade and R41's linearity part to
+the linearity work, and both stand until that work covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R35
+     - Drawing cost 2.9 dB of chain gain at 8 GHz and slow_hot_bcs against
+       a budget of 0.3 dB. The schematic underestimates every RF node.
+     - serious
+     - The chain is designed against its extraction, and a drawn block's
+       schematic is kept equal to its drawing. The fourth cut was chosen by
+       runs of the extracted chain (``doc/failures.rst``, notes 42 to 45).
+     - the stage bench on the extracted chain at every corner; every row
+       with every layout key
+   * - R36
+     - The chain fell 5.9 dB from 2 to 8 GHz at slow_hot_bcs and 6.85 dB at
+       slow_hot, and the lattice's output had no series element.
+     - serious
+     - A stage budget per block and a gain flatness row. The buffer gains
+       2 nH link coils at the lattice's output port.
+     - row ``gain_flatness`` at every corner, pending at its best figure;
+       stage bench
+   * - R37
+     - Layout tidying cannot carry the gain aim, and MIM plate moves are
+       worth nothing.
+     - serious
+     - Plate moves are dropped. Each way was costed at its recorded ceiling
+       before it was built, with the coils first and the layout last.
+     - ``doc/failures.rst``, notes 43 to 46
+   * - R38
+     - A flatness of 3.0 dB at slow_hot needs 5.3 dB at 8 GHz with the low
+       band held, so recovering the drawing cost still misses it.
+     - serious
+     - The row is set at 4.0 dB with 3.0 dB as the aim. The coils lift
+       8 GHz by 1.8 dB at slow_hot, and the rest needs a peaking element
+       inside a drawn block.
+     - row ``gain_flatness``, pending; stage bench at slow_hot and
+       slow_cold
+   * - R39
+     - The LNA's own noise is 2.90 of F - 1 = 5.21 at 8 GHz and
+       slow_hot_bcs, so the band's noise figure cannot reach 6 dB with
+       more gain alone.
+     - serious
+     - The bleeds' noise was budgeted first. Each way of cutting it needs
+       more headroom than 1.08 V leaves, a new bias output or more input
+       capacitance, and none was built (note 46).
+     - row ``noise_figure_band``, pending; the noise bench's 8 GHz shares
+   * - R40
+     - Two more lattices take the chain's gain below 0 dB at 8 GHz and
+       multiply the noise behind the LNA by 3.45.
+     - serious
+     - The 3-bit cascade gets an amplifier between bits, planned with it.
+       The fourth cut is sized for the single bit.
+     - not built yet; the cascade's own plan and review
+   * - R41
+     - A linearity bench and a standby bench would take CI past 30 minutes
+       beside a 600 s switch bench.
+     - serious
+     - The switch bench is shortened, and the linearity bench's step count
+       is set from it.
+     - the switch bench's times in ``doc/failures.rst``; the linearity
+       part is not built yet and stands as ``linearity``
+   * - R42
+     - One pi section at 80 ohm and 16 GHz holds only 124 fF at each end,
+       and the drawn lattice port alone has 155 to 165 fF.
+     - minor
+     - The link coil is budgeted as a section with the port's capacitance,
+       whose cutoff falls near 12 GHz.
+     - ``doc/failures.rst``, note 43
+   * - R43
+     - With a series coil at its input, the buffer's bench from a bare
+       80 ohm source costs its row 0.5 to 0.6 dB.
+     - minor
+     - The buffer's bench carries the lattice's 165 fF output port at its
+       source, as the chain does, and the row keeps its limit.
+     - row ``buffer_gain`` of ``signoff/buffer_core.toml``, pending at
+       -4.50 dB (note 47)
+   * - R44
+     - The aim of Sdd11 at or below -8 dB at every corner was missed at
+       slow_hot (-7.85 dB).
+     - minor
+     - The aim is one to reach. With the fourth cut's coils Sdd11 is below
+       -8 dB at every corner.
+     - row ``input_match`` at every corner; row ``lna_input_match`` of
+       ``signoff/lna_core.toml``
