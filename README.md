@@ -19,21 +19,25 @@ part's datasheet.
 ```
              IBIAS
                |
-            [bias]---VCAS,VBP----------+------------------VBS--------+
-                                       |                             |
-INP -[pad]-LG-[ lna ]=6pF=+--[ lattice ]--+=2.4pF=[ buffer ]=6pF=[pad]-- OUTP
-INN -[pad]-LG-[     ]=6pF=+   4 coils     +  80 ohm to VSS each   [pad]-- OUTN
-                          |   core: 8 switches, 8 Rg,         50 ohm per side
-                 STATE ---+-->[driver] x2 (inside lattice_core)
+            [bias]---VCAS,VBP-------------+-------------------------VBS---------+
+                                          |                                     |
+INP -[pad]-LG-[ lna ]-LO=6pF=+--[ lattice ]--+-LK-+=2.4pF=[ buffer_core ]=6pF=[pad]-- OUTP
+INN -[pad]-LG-[     ]-LO=6pF=+   4 coils     +-LK-+ 80 ohm to VSS each      [pad]-- OUTN
+                             |   core: 8 switches, 8 Rg,       50 ohm per side
+                    STATE ---+-->[driver] x2 (inside lattice_core)
 ```
 
 The LNA's bleed is split between the cascode drain and the cascode source, so
 the input device carries more current than the drain is loaded with. Each of
 the buffer's two sinks is driven through a MIM from the other side's follower
 source, which cancels part of the source conductance and brings the follower's
-gain closer to one. The LNA's core, the bias, the lattice core and the buffer
-are drawn and extracted, and every row of the chain is judged on their
-extraction. Only the eight coils stay lumped models.
+gain closer to one. The chain is tuned on its extraction by its coils: LG
+(1.1 nH) at the LNA's input, LO (2 nH) from the LNA's drain to the lattice,
+and LK (2 nH) from the lattice's output port to the buffer's termination,
+each of which makes a ladder section with the drawn ports beside it. The
+LNA's core, the bias, the lattice core and the buffer's core are drawn and
+extracted, and every row of the chain is judged on their extraction. Only
+the ten coils stay lumped models.
 
 ## 2. Results
 
@@ -210,7 +214,7 @@ pending list also holds the standby mode and the linearity figures, which
 are not built yet.
 
 Five planted faults in tests/faults/ are caught, each a patch that signoff
-applies to a copy: one LNA input coil written 12 nH for 1.2 nH in ip/lna.sp
+applies to a copy: one LNA input coil written 11 nH for 1.1 nH in ip/lna.sp
 (chain_gain), one cross arm's coil written 2.5 nH for 1.8 nH in
 ip/lattice.sp (both the model's phase row and the transistors'
 phase_difference), one arm of the drawn core placed unmirrored (LVS of the
@@ -227,13 +231,14 @@ The table lists one subcircuit a file. The leaf blocks are the cells of
 | block | file | ports | contents |
 |---|---|---|---|
 | narvik | ip/narvik.sp | INP INN OUTP OUTN STATE IBIAS VDD VSS | top level, the wire loads of the links between blocks |
-| lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | lna_core, 1.2 nH series input coils, 1.36 nH series output coils and the wire loads of the links to them |
+| lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | lna_core, 1.1 nH series input coils, 2 nH series output coils and the wire loads of the links to them |
 | lna_core | ip/lna_core.sp | INP INN DRAINP DRAINN COILP COILN OUTP OUTN VCAS VBP VDD VSS | 6 pF input MIM, 300 um CS NMOS and cascode, 40-finger PMOS bleed at the drain and 30-finger bleed at the cascode source, DC-coupled rppd feedback, 6 pF output MIM, bias decoupling; drawn in layout/lna_core.tcl |
 | lattice | ip/lattice.sp | AP AN BP BN STATE VDD VSS | lattice_core, four 1.8 nH coils and the wire loads outside the core |
 | lattice_core | ip/lattice_core.sp | AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS | eight 130 um switches with 20 fF MIMs, eight 6.2 kOhm gate rppd, eight 20 kOhm island rppd, two drivers; drawn in layout/lattice_core.tcl |
 | driver | ip/driver.sp | IN OUT VDD VSS | two-inverter chain |
 | bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current with a Widlar leg, replica loop for the PMOS reference, VCAS replica, VBS diode; drawn in layout/bias.tcl |
-| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 2.4 pF coupling MIM, 140 um NMOS follower, 100 ohm rppd sink and 180 um NMOS sink driven through 2.4 pF from the other side's source, 6 pF output MIM; drawn in layout/buffer.tcl |
+| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | buffer_core, 2 nH link coils from the lattice's output port and the wire loads of the links to them |
+| buffer_core | ip/buffer_core.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 2.4 pF coupling MIM, 140 um NMOS follower, 100 ohm rppd sink and 180 um NMOS sink driven through 2.4 pF from the other side's source, 6 pF output MIM; drawn in layout/buffer_core.tcl |
 | coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz and 14.9 at 8 GHz, skin-effect ladder and oxide C |
 | phase_ctrl | rtl/phase_ctrl.sv | sclk rst_n sdi load sdo state[2:0] phase_bit | 3-bit shift register, output register, falling-edge sdo flop |
 | narvik_model | model/narvik_model.sv | state frequency_hz applied_state gain_db phase_deg | timed real-number model of the chain, parameters from +narvik_params=FILE |
@@ -327,7 +332,7 @@ script.
 | lattice | .ac of the lattice between 80 ohm terminations, against meas/lattice_equations.tcl | lattice_s21_diff_db, lattice_phase_diff_deg, phase_err_deg |
 | elements | .ac of lattice_core alone at 5 GHz, every terminal held and one driven at a time (signoff/lattice_core.toml) | ron_ohm, cacross_off_ff, cport_ff, cisland_off_ff, cisland_on_ff |
 | lna_match | .ac of the LNA with its coils and bias, 100 ohm source with pads, 80 ohm and 100 fF a side as its load (signoff/lna_core.toml) | s11_max_db, s21_min_db |
-| gain | .ac of the buffer with its bias from 80 ohm a side into the pads and 50 ohm loads (signoff/buffer.toml) | buffer_s21_min_db |
+| gain | .ac of the buffer with its link coils and bias from 80 ohm a side, with the lattice's 165 fF output port at the source, into the pads and 50 ohm loads (signoff/buffer_core.toml) | buffer_s21_min_db |
 | current | operating point of the bias, one bleed finger on VBP and one sink finger on VBS held at the chain's levels (signoff/bias.toml) | bleed_ua, sink_ua |
 | startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
 | stage | .ac of both states, 2 to 8 GHz in 100 MHz steps, the sparam bench's sources, pads and loads, the differential voltage at each block's boundaries | gain_flatness_db, s21_min_db and s21_max_db of the worse state, gain_flatness_s0_db and gain_flatness_s1_db, and at 2, 5 and 8 GHz stage_STAGE_sN_fMHZ_db for the input network, LNA core, output coil, lattice, buffer and source, and s21_sN_fMHZ_db |
