@@ -130,6 +130,7 @@ plots:
 	tclsh doc/plot_phase_mismatch.tcl $(MISMATCH_RUN) $(SAMPLES) doc/phase_mismatch.png \
 	    "make mismatch, signoff sim of sparam at tt with $(SAMPLES) samples"
 	tclsh doc/plot_noise_shares.tcl $(RUN) doc/noise_shares.png "$(RUN_LABEL)"
+	tclsh doc/plot_noise_band.tcl $(RUN) doc/noise_band.png "$(RUN_LABEL)"
 	tclsh doc/plot_switch.tcl $(RUN) doc/switch.png "$(RUN_LABEL)"
 	tclsh doc/plots.tcl $(RUN)/spec/sparam/tt_sample_1/run.log doc/sparam.png \
 	    "tt, mismatch sample 1 of $(RUN_LABEL)"

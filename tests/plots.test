@@ -15,6 +15,7 @@ set cases [file join $root tests cases]
 source [file join $root doc plot_sparam_corners.tcl]
 source [file join $root doc plot_phase_mismatch.tcl]
 source [file join $root doc plot_noise_shares.tcl]
+source [file join $root doc plot_noise_band.tcl]
 source [file join $root doc plot_switch.tcl]
 
 # Text into a scratch file
@@ -79,6 +80,40 @@ proc full_shares {} {
     }
     dict set shares bench 16.0
     return $shares
+}
+
+# Run folder of the noise bench at every corner of the band curve
+# Each corner holds the two case files named and a post log of the lines
+# given; a corner in skip gets no folder and a file in drop is left out.
+proc noise_band_run {post {zero noise_band_ktr.txt} {one noise_band_rising.txt} {skip {}} {drop {}}} {
+    set run [file join [temporaryDirectory] [pid]_noise_run]
+    file delete -force $run
+    foreach corner $noise_band::corners {
+        if {$corner in $skip} {
+            continue
+        }
+        set folder [file join $run spec noise $corner]
+        file mkdir $folder
+        file copy [file join $::cases $zero] [file join $folder noise_band_s0.txt]
+        file copy [file join $::cases $one] [file join $folder noise_band_s1.txt]
+        set channel [open [file join $folder post.log] w]
+        puts -nonewline $channel $post
+        close $channel
+        foreach name $drop {
+            file delete [file join $folder $name]
+        }
+    }
+    return $run
+}
+
+# Post log of the case files' worse curve, 3.0103 dB at 5 GHz and 5.5145 dB at 8 GHz
+proc band_post {{centre 3.01029996} {worst 5.51449998}} {
+    return "nf_db_s0 = 3.01029996\nnf_db_s1 = 3.01029996\nnf_db = $centre\nnf_band_db = $worst\nshare_lattice_pct = 100\n"
+}
+
+# Figures of a worse curve at 2, 5 and 8 GHz
+proc band_points {rows} {
+    lmap ghz {2 5 8} {format %.4f [noise_band::at $rows $ghz]}
 }
 
 # ----------------------------------------------------------------------------
@@ -258,6 +293,161 @@ test plots-noise-4 {a garbled share fails} -body {
         file delete $path
     }
 } -returnCodes error -match glob -result {*unparsed value '7.0x' of share_lattice_pct*}
+
+# ----------------------------------------------------------------------------
+# Noise figure across the band
+# ----------------------------------------------------------------------------
+
+# noise_band_ktr.txt holds sqrt(4 k 290 K 100 ohm) at every point, F = 2.
+# noise_band_rising.txt holds that times f / 5 GHz, F = 1 + (f / 5 GHz)^2,
+# 0.6446 dB at 2 GHz and 5.5145 dB at 8 GHz, crossing the other at 5 GHz.
+# noise_band_garbled.txt is noise_band_ktr.txt with its 5 GHz line garbled.
+
+test plots-band-1 {a density of 4 k 290 K 100 ohm reads 3.0103 dB at every point} -body {
+    set rows [noise_band::read_band [file join $cases noise_band_ktr.txt]]
+    list [llength $rows] [lindex $rows 0 0] [lindex $rows end 0] \
+         [lsort -unique [lmap row $rows {format %.4f [lindex $row 1]}]]
+} -result {25 2.000 8.000 3.0103}
+
+test plots-band-2 {the worse curve is the same in both state orders} -body {
+    set flat   [noise_band::read_band [file join $cases noise_band_ktr.txt]]
+    set rising [noise_band::read_band [file join $cases noise_band_rising.txt]]
+    set forward  [noise_band::worse $flat $rising]
+    set backward [noise_band::worse $rising $flat]
+    list [band_points $rising] [band_points $forward] \
+         [format %.4f [lindex [noise_band::worst $forward] 1]] [lindex [noise_band::worst $forward] 0] \
+         [expr {$forward eq $backward}]
+} -result {{0.6446 3.0103 5.5145} {3.0103 3.0103 5.5145} 5.5145 8.000 1}
+
+test plots-band-3 {a run whose post logs agree gives the curve of every corner} -body {
+    set run [noise_band_run [band_post]]
+    try {
+        set found {}
+        foreach corner $noise_band::corners {
+            set figures [noise_band::corner $run $corner]
+            lappend found [format %.4f [dict get $figures centre]] [format %.4f [dict get $figures worst]]
+        }
+    } finally {
+        file delete -force $run
+    }
+    lsort -unique $found
+} -result {3.0103 5.5145}
+
+test plots-band-4 {states swapped in the run give the same curve} -body {
+    set run [noise_band_run [band_post] noise_band_rising.txt noise_band_ktr.txt]
+    try {
+        set figures [noise_band::corner $run slow_hot_bcs]
+    } finally {
+        file delete -force $run
+    }
+    band_points [dict get $figures rows]
+} -result {3.0103 3.0103 5.5145}
+
+test plots-band-5 {a missing state file is refused} -body {
+    set run [noise_band_run [band_post] noise_band_ktr.txt noise_band_rising.txt {} noise_band_s1.txt]
+    try {
+        noise_band::corner $run slow_cold
+    } finally {
+        file delete -force $run
+    }
+} -returnCodes error -match glob -result {*no noise_band_s1.txt of noise at slow_cold*}
+
+test plots-band-6 {a missing corner folder is refused} -body {
+    set run [noise_band_run [band_post] noise_band_ktr.txt noise_band_rising.txt fast_hot]
+    try {
+        noise_band::corner $run fast_hot
+    } finally {
+        file delete -force $run
+    }
+} -returnCodes error -match glob -result {*no noise_band_s0.txt of noise at fast_hot*}
+
+test plots-band-7 {a garbled line is refused} -body {
+    noise_band::read_band [file join $cases noise_band_garbled.txt]
+} -returnCodes error -match glob -result {*unparsed line 13 '5.0000000000e+09  1.2655247291x-09'*}
+
+test plots-band-8 {a line with a third column is refused} -body {
+    set path [scratch band_complex.txt " 2.0000000000e+09  1.0e-09  0.0 \n"]
+    try {
+        noise_band::read_band $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*unparsed line 1*}
+
+test plots-band-9 {an empty file is refused} -body {
+    set path [scratch band_empty.txt "\n"]
+    try {
+        noise_band::read_band $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*no points in*}
+
+test plots-band-10 {a file on a 500 MHz grid is refused} -body {
+    set lines {}
+    foreach ghz {2 2.5 3 3.5 4 4.5 5 5.5 6 6.5 7 7.5 8} {
+        lappend lines [format " %.10e  %.10e " [expr {$ghz * 1e9}] 1.2655247291e-09]
+    }
+    set path [scratch band_coarse.txt "[join $lines \n]\n"]
+    try {
+        noise_band::read_band $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*13 points in*, not the 25 of the bench's grid*}
+
+test plots-band-11 {a file of 25 points off the bench's grid is refused} -body {
+    set lines {}
+    for {set index 0} {$index < 25} {incr index} {
+        lappend lines [format " %.10e  %.10e " [expr {1e9 + 250e6 * $index}] 1.2655247291e-09]
+    }
+    set path [scratch band_shifted.txt "[join $lines \n]\n"]
+    try {
+        noise_band::read_band $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*point at 1000 MHz in*, not at 2000 MHz*}
+
+test plots-band-12 {a worst point off the post log's nf_band_db is refused} -body {
+    set run [noise_band_run [band_post 3.01029996 5.53]]
+    try {
+        noise_band::corner $run slow_hot
+    } finally {
+        file delete -force $run
+    }
+} -returnCodes error -match glob -result {*curve of slow_hot reads 5.5145 dB at its worst point, post log's nf_band_db 5.5300 dB*}
+
+test plots-band-13 {a 5 GHz point off the post log's nf_db is refused} -body {
+    set run [noise_band_run [band_post 2.99]]
+    try {
+        noise_band::corner $run tt
+    } finally {
+        file delete -force $run
+    }
+} -returnCodes error -match glob -result {*curve of tt reads 3.0103 dB at 5 GHz, post log's nf_db 2.9900 dB*}
+
+test plots-band-14 {a post log without nf_band_db is refused} -body {
+    set run [noise_band_run "nf_db = 3.01029996\n"]
+    try {
+        noise_band::corner $run tt
+    } finally {
+        file delete -force $run
+    }
+} -returnCodes error -match glob -result {*no nf_band_db in*}
+
+test plots-band-15 {a garbled post log line is refused} -body {
+    set run [noise_band_run "[band_post]noise: no log\n"]
+    try {
+        noise_band::corner $run tt
+    } finally {
+        file delete -force $run
+    }
+} -returnCodes error -match glob -result {*unparsed line 'noise: no log'*}
+
+test plots-band-16 {a configuration without the band row is refused} -body {
+    noise_band::limit [file join $cases characteristics.toml] $root
+} -returnCodes error -match glob -result {*0 rows named noise_figure_band*}
 
 # ----------------------------------------------------------------------------
 # Switch trace
