@@ -5,10 +5,11 @@ buffer gain bench: Sdd21 of the buffer alone from an R0 source into the 100 ohm 
 
 * The buffer with its own bias cell is fed as the lattice feeds it, from two
 * antiphase sources through 80 ohm each (R0 of 160 ohm differential) with the
-* lattice's drawn output port at the source, and drives 80 fF pads and 50 ohm
-* loads through its own 6 pF MIMs. The port's 165 fF a side is the drawn
-* core's 155 fF at tt, its 5 fF wire load and the link's 5 fF, since the
-* buffer's link coils see it as the chain does.
+* lattice's output port capacitance at the source, and drives 80 fF pads and
+* 50 ohm loads through its own 6 pF MIMs. The port's 100 fF a side is the
+* drawn core's port node (90 fF at tt), 5 fF of wire in ip/lattice.sp and
+* 5 fF of link in ip/narvik.sp, as bench/lna_match.sp loads the LNA, since
+* the buffer's link coils see it as the chain does.
 *
 * Sdd21 is referred as bench/sparam.sp and meas/sparam.tcl refer the chain's:
 * twice the differential output voltage over the differential source EMF of
@@ -31,8 +32,8 @@ RSOURCEP  SOURCE_P     INP           80
 RSOURCEN  SOURCE_N     INN           80
 
 * lattice output port
-CPORTP    INP          0             165f
-CPORTN    INN          0             165f
+CPORTP    INP          0             100f
+CPORTN    INN          0             100f
 
 XBIAS     IBIAS VCAS VBP VBS VDD 0                    bias
 XBUFFER   INP INN PAD_OUTP PAD_OUTN VBS VDD 0          buffer

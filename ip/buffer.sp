@@ -7,12 +7,11 @@
 .subckt buffer INP INN OUTP OUTN VBS VDD VSS
 
 * link coil, lattice port to termination
-* The lattice's drawn port (155 to 165 fF) and the buffer's input make a pi
-* section with it at 80 ohm a side. 2 nH lifts the chain's Sdd21 at 8 GHz by
-* about 2 dB at slow_hot together with the LNA's 2 nH output coil, and its
-* cutoff stays above the band.
-XLINKP  INP     CORE_INP  coil        l=2n
-XLINKN  INN     CORE_INN  coil        l=2n
+* The lattice's drawn port and the buffer's input make a pi section with it
+* at 80 ohm a side, whose cutoff stays above the band. With the LNA's output
+* coil it lifts the chain's Sdd21 at 8 GHz.
+XLINKP  INP     CORE_INP  coil        l=2.4n
+XLINKN  INN     CORE_INN  coil        l=2.4n
 
 * drawn core
 XCORE   CORE_INP CORE_INN OUTP OUTN VBS VDD VSS  buffer_core

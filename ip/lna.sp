@@ -1,5 +1,5 @@
 * ============================================================================
-* lna.sp    Differential LNA, drawn core and four coils
+* lna.sp    Differential LNA, drawn core and six coils
 * ============================================================================
 
 .include ../models/coil.sp
@@ -7,20 +7,26 @@
 .subckt lna INP INN OUTP OUTN VCAS VBP VDD VSS
 
 * input coil, absorbs pad and gate capacitance
-* 1.1 nH with the 2 nH output and link coils holds Sdd11 near -8.5 dB at
-* slow_hot and keeps the noise figure at 5 GHz; 1.0 nH lifts 8 GHz a little
-* more and costs 0.04 dB of noise at 5 GHz.
-XLGP    INP     INP_A   coil          l=1.1n
-XLGN    INN     INN_A   coil          l=1.1n
+* 1.2 nH with the feedback, output and link coils holds Sdd11 near -9.5 dB
+* at slow_hot; less lifts 8 GHz a little and costs noise at 5 GHz.
+XLGP    INP     INP_A   coil          l=1.2n
+XLGN    INN     INN_A   coil          l=1.2n
 
 * core
-XCORE   INP_A INN_A DRAINP DRAINN COILP COILN OUTP OUTN VCAS VBP VDD VSS  lna_core
+XCORE   INP_A INN_A DRAINP DRAINN FEEDBACKP FEEDBACKN COILP COILN OUTP OUTN VCAS VBP VDD VSS  lna_core
+
+* feedback coil, drain to the feedback rppd
+* It weakens the feedback toward 8 GHz, which lifts the LNA's gain there and
+* lowers its noise referred to the input. More than 2.85 nH takes the LNA's
+* Rollett K below 1.1 near 9 GHz at fast_cold.
+XLFP    DRAINP  FEEDBACKP coil        l=2.85n
+XLFN    DRAINN  FEEDBACKN coil        l=2.85n
 
 * series output coil, tunes out the drain capacitance
-* 2 nH sets the drain-to-lattice peak near 8 GHz with the drawn drain
-* (about 110 fF) and port (155 to 165 fF), where the chain's gain is least.
-XLOP    DRAINP  COILP   coil          l=2.0n
-XLON    DRAINN  COILN   coil          l=2.0n
+* 2.3 nH sets the drain-to-lattice peak near 8 GHz with the drawn drain and
+* the lattice's port, where the chain's gain is least.
+XLOP    DRAINP  COILP   coil          l=2.3n
+XLON    DRAINN  COILN   coil          l=2.3n
 
 * wire loads of the links to the coils
 XWAP    INP_A   VSS     cparasitic    c=8f

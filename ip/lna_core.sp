@@ -2,13 +2,13 @@
 * lna_core.sp    LNA devices, MIMs and feedback without coils
 * ============================================================================
 
-* RF runs from the cascode drain straight to the gate, so each input device is
-* self-biased at its own drain level and the two bleeds set the current. The
-* four coils stay outside the drawn core, in ip/lna.sp. The core is drawn in
-* layout/lna_core.tcl, so the plates' and wires' own capacitance comes from
-* its extraction.
+* RF runs from the cascode drain through the feedback coil and rppd to the
+* gate, so each input device is self-biased at its own drain level and the
+* two bleeds set the current. The six coils stay outside the drawn core, in
+* ip/lna.sp. The core is drawn in layout/lna_core.tcl, so the plates' and
+* wires' own capacitance comes from its extraction.
 
-.subckt lna_core INP INN DRAINP DRAINN COILP COILN OUTP OUTN VCAS VBP VDD VSS
+.subckt lna_core INP INN DRAINP DRAINN FEEDBACKP FEEDBACKN COILP COILN OUTP OUTN VCAS VBP VDD VSS
 
 * input MIM, 6 pF, bottom plate on the gate side
 XCINP   INP     GATEP   cap_cmim      w=63.2u   l=63.2u
@@ -36,9 +36,11 @@ XMBN    DRAINN  VBP     VDD   VDD     sg13_lv_pmos  w=144u  l=0.18u  ng=40
 XMBCP   CASP    VBP     VDD   VDD     sg13_lv_pmos  w=108u  l=0.18u  ng=30
 XMBCN   CASN    VBP     VDD   VDD     sg13_lv_pmos  w=108u  l=0.18u  ng=30
 
-* feedback, about 360 ohm, DC-coupled
-XRFP    DRAINP  GATEP   VSS   rppd    w=2u      l=2.54u   b=0
-XRFN    DRAINN  GATEN   VSS   rppd    w=2u      l=2.54u   b=0
+* feedback, about 320 ohm, DC-coupled through the feedback coil
+* 2.25 um in place of 2.54 um lowers the gain at 2 GHz, where the chain has
+* most, and so flattens the band.
+XRFP    FEEDBACKP GATEP VSS   rppd    w=2u      l=2.25u   b=0
+XRFN    FEEDBACKN GATEN VSS   rppd    w=2u      l=2.25u   b=0
 
 * output MIM, 6 pF, bottom plate on the coil side
 XCOUTP  OUTP    COILP   cap_cmim      w=63.2u   l=63.2u

@@ -27,7 +27,7 @@ set bleed_length      0.18
 set drain_bleeds      40
 set source_bleeds     30
 set feedback_width    2.0
-set feedback_length   2.54
+set feedback_length   2.25
 set coupling_side     63.2
 set decoupling_side   36.5
 
@@ -307,12 +307,14 @@ foreach {half finger} $halves {
     }
     rect via4 [expr {$gate_x + 0.3}] [expr {$low + 0.3}] [expr {$plate - 0.3}] [expr {$high - 0.3}]
 
-    # feedback rppd: gate at its lower end, cascode drain at its upper end
+    # feedback rppd: gate at its lower end, feedback coil at its upper end
+    # The cascode drain's bar stops 0.5 um short of the rppd's column, so
+    # the coil outside the core closes the feedback from DRAIN to FEEDBACK.
     rect metal2 $gate_x [expr {$feed - 0.185}] [expr {$feedback_x + 0.93}] [expr {$feed + 0.185}]
     set top [expr {$feedback_y + $feedback_length / 2.0 + 0.24}]
     set drain_end [strip $column 0.13 $cascode_fingers [expr {$cascode_fingers - 1}]]
     lassign [bar_edges $cascode_y $cascode_shape 1] low high
-    rect metal2 $drain_end $low [expr {$feedback_x + 0.93}] $high
+    rect metal2 $drain_end $low [expr {$feedback_x - 1.43}] $high
     rect metal2 [expr {$feedback_x - 0.93}] [expr {$top - 0.185}] [expr {$feedback_x + 0.93}] $high
 
     # output MIM's bottom plate out to the coil terminal
@@ -345,19 +347,22 @@ rect metal6 -0.9 $vbp_y 0.9 [expr {$height - $decoupling_box + 2.0}]
 
 # ports
 set drain_y [bar_y $cascode_y $cascode_shape 1]
+set tap_x   [expr {$feedback_x - 2.0}]
 set coil_y  [expr {$out_y - $coupling_box / 2.0 + 3.0}]
-port INP    metal6  $mim_x        $in_y       0.9
-port INN    metal6 -$mim_x        $in_y       0.9
-port DRAINP metal2  $feedback_x   $drain_y
-port DRAINN metal2 -$feedback_x   $drain_y
-port COILP  metal5  $feedback_x   $coil_y
-port COILN  metal5 -$feedback_x   $coil_y
-port OUTP   metal6  $mim_x        $out_y      0.9
-port OUTN   metal6 -$mim_x        $out_y      0.9
-port VCAS   metal6  0.0 [expr {$vcas_y - 5.0}] 0.9
-port VBP    metal6  0.0 [expr {$vbp_y + 5.0}]  0.9
-port VDD    metal3  0.0 [expr {$supply_y + 0.5}]
-port VSS    metal3  0.0 [expr {$ground_y + 0.5}]
+port INP       metal6  $mim_x        $in_y       0.9
+port INN       metal6 -$mim_x        $in_y       0.9
+port DRAINP    metal2  $tap_x        $drain_y
+port DRAINN    metal2 -$tap_x        $drain_y
+port FEEDBACKP metal2  $feedback_x   $drain_y
+port FEEDBACKN metal2 -$feedback_x   $drain_y
+port COILP     metal5  $feedback_x   $coil_y
+port COILN     metal5 -$feedback_x   $coil_y
+port OUTP      metal6  $mim_x        $out_y      0.9
+port OUTN      metal6 -$mim_x        $out_y      0.9
+port VCAS      metal6  0.0 [expr {$vcas_y - 5.0}] 0.9
+port VBP       metal6  0.0 [expr {$vbp_y + 5.0}]  0.9
+port VDD       metal3  0.0 [expr {$supply_y + 0.5}]
+port VSS       metal3  0.0 [expr {$ground_y + 0.5}]
 
 # ----------------------------------------------------------------------------
 # Output

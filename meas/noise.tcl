@@ -251,7 +251,11 @@ proc noise::group {name map} {
 # Coils of the level above the LNA's core
 proc noise::lna_group {instance model} {
     if {$model eq "coil"} {
-        return [expr {[string match xlg* $instance] ? "lna_lg" : "lna_lo"}]
+        switch -glob -- $instance {
+            xlg*    {return lna_lg}
+            xlf*    {return lna_lf}
+            default {return lna_lo}
+        }
     }
     return lna
 }

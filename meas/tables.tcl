@@ -14,6 +14,7 @@ namespace eval tables {
         lna_mb        {LNA drain bleed}
         lna_mbc       {LNA cascode-source bleed}
         lna_rf        {LNA feedback rppd}
+        lna_lf        {LNA feedback coils}
         lattice       {lattice}
         buffer_link   {buffer link coils}
         buffer_term   {buffer termination}

@@ -41,11 +41,11 @@ proc band_log {flat {special {}}} {
 }
 
 # Closed-form Sdd21 of the ideal deck in dB
-# The ideal wire puts the lattice port's 165 fF and the 80 fF pad on one
-# node, so with Z = 50 / (1 + j b) and b = 2 pi f 50 ohm 245 fF, 2 Z / (80 +
+# The ideal wire puts the lattice port's 100 fF and the 80 fF pad on one
+# node, so with Z = 50 / (1 + j b) and b = 2 pi f 50 ohm 180 fF, 2 Z / (80 +
 # Z) is 100 / (130 + 80 j b).
 proc ideal_db {hz} {
-    set b [expr {2.0 * acos(-1.0) * $hz * 50.0 * 245e-15}]
+    set b [expr {2.0 * acos(-1.0) * $hz * 50.0 * 180e-15}]
     return [expr {20.0 * log10(100.0 / hypot(130.0, 80.0 * $b))}]
 }
 
@@ -100,10 +100,10 @@ test buffer-gain-ideal-1 {ideal deck reads its closed form at 2, 5 and 8 GHz} -b
 
 # A deck without the factor 2 reads 6.02 dB lower, and a swapped output sign
 # reads near zero output.
-test buffer-gain-ideal-2 {lowest Sdd21 of the ideal deck is -2.862 dB at 8 GHz} -body {
+test buffer-gain-ideal-2 {lowest Sdd21 of the ideal deck is -2.603 dB at 8 GHz} -body {
     set figure [dict get [buffer_gain::figures $ideal] buffer_s21_min_db]
     list [format %.3f [ideal_db 8e9]] [expr {abs($figure - [ideal_db 8e9]) < 1e-3}]
-} -result {-2.862 1}
+} -result {-2.603 1}
 
 # ----------------------------------------------------------------------------
 # Reader

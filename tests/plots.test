@@ -78,7 +78,7 @@ proc full_shares {} {
     foreach {group words} $noise_shares::groups {
         dict set shares $group 7.0
     }
-    dict set shares bench 16.0
+    dict set shares bench [expr {100.0 - 7.0 * [dict size $shares]}]
     return $shares
 }
 
@@ -254,11 +254,11 @@ test plots-noise-1 {named groups and the rest, at every corner} -body {
         file delete $path
     }
     list [llength $bars] [lindex $bars 0] [lindex $bars end]
-} -result {13 {{"LNA input coils"} 7.000000 7.000000 7.000000 7.000000} {{"other devices"} 16.000000 16.000000 16.000000 16.000000}}
+} -result {14 {{"LNA input coils"} 7.000000 7.000000 7.000000 7.000000} {{"other devices"} 9.000000 9.000000 9.000000 9.000000}}
 
 test plots-noise-2 {shares that do not make up the whole fail} -body {
     set shares [full_shares]
-    dict set shares bench 6.0
+    dict set shares bench [expr {[dict get $shares bench] - 10.0}]
     set path [noise_post $shares]
     try {
         noise_shares::read_post $path
@@ -270,7 +270,7 @@ test plots-noise-2 {shares that do not make up the whole fail} -body {
 test plots-noise-3 {a named group missing at a corner fails} -body {
     set shares [full_shares]
     dict unset shares lattice
-    dict set shares bench 23.0
+    dict set shares bench [expr {[dict get $shares bench] + 7.0}]
     set path [noise_post $shares]
     try {
         set found [dict create]

@@ -214,7 +214,7 @@ pending list also holds the standby mode and the linearity figures, which
 are not built yet.
 
 Five planted faults in tests/faults/ are caught, each a patch that signoff
-applies to a copy: one LNA input coil written 11 nH for 1.1 nH in ip/lna.sp
+applies to a copy: one LNA input coil written 12 nH for 1.2 nH in ip/lna.sp
 (chain_gain), one cross arm's coil written 2.5 nH for 1.8 nH in
 ip/lattice.sp (both the model's phase row and the transistors'
 phase_difference), one arm of the drawn core placed unmirrored (LVS of the
@@ -332,7 +332,7 @@ script.
 | lattice | .ac of the lattice between 80 ohm terminations, against meas/lattice_equations.tcl | lattice_s21_diff_db, lattice_phase_diff_deg, phase_err_deg |
 | elements | .ac of lattice_core alone at 5 GHz, every terminal held and one driven at a time (signoff/lattice_core.toml) | ron_ohm, cacross_off_ff, cport_ff, cisland_off_ff, cisland_on_ff |
 | lna_match | .ac of the LNA with its coils and bias, 100 ohm source with pads, 80 ohm and 100 fF a side as its load (signoff/lna_core.toml) | s11_max_db, s21_min_db |
-| gain | .ac of the buffer with its link coils and bias from 80 ohm a side, with the lattice's 165 fF output port at the source, into the pads and 50 ohm loads (signoff/buffer_core.toml) | buffer_s21_min_db |
+| gain | .ac of the buffer with its link coils and bias from 80 ohm a side, with the lattice's 100 fF output port at the source, into the pads and 50 ohm loads (signoff/buffer_core.toml) | buffer_s21_min_db |
 | current | operating point of the bias, one bleed finger on VBP and one sink finger on VBS held at the chain's levels (signoff/bias.toml) | bleed_ua, sink_ua |
 | startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
 | stage | .ac of both states, 2 to 8 GHz in 100 MHz steps, the sparam bench's sources, pads and loads, the differential voltage at each block's boundaries | gain_flatness_db, s21_min_db and s21_max_db of the worse state, gain_flatness_s0_db and gain_flatness_s1_db, and at 2, 5 and 8 GHz stage_STAGE_sN_fMHZ_db for the input network, LNA core, output coil, lattice, buffer and source, and s21_sN_fMHZ_db |
