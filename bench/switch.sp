@@ -12,12 +12,15 @@ narvik switch bench: 5 GHz tone through the chain across two state edges
 .include ../ip/bias.sp
 .include ../ip/buffer.sp
 
+* The edges stand 15 ns apart and the record 15 ns past the second, with a
+* 2 ps largest step, because a shorter gap or tail or a larger step moves the
+* settling figure at its fourth digit (doc/failures.rst, note 42).
 .param tone_hz    = 5e9
 .param tone_volts = 10m
-.param rise_at    = 10n
-.param fall_at    = 25n
+.param rise_at    = 5n
+.param fall_at    = 20n
 .param edge       = 50p
-.param stop_at    = 40n
+.param stop_at    = 35n
 
 * supply and bench current
 VDD       VDD          0             {vdd}
@@ -47,14 +50,14 @@ RLOADN    PAD_OUTN     0             50
 
 .control
 save v(pad_outp) v(pad_outn) v(vdd) i(vdd)
-tran 2p 40n 0 2p
+tran 2p 35n 0 2p
 
 * edges and idle power
-let state_rise_s = 10n
-let state_fall_s = 25n
+let state_rise_s = 5n
+let state_fall_s = 20n
 print state_rise_s state_fall_s
 let supply_power = -i(vdd) * v(vdd)
-meas tran supply_power_w avg supply_power from=5n to=10n
+meas tran supply_power_w avg supply_power from=1n to=5n
 
 * tone phase in one-nanosecond windows
 * Each window holds exactly five cycles, so the product with the carrier
@@ -63,7 +66,7 @@ let output = v(pad_outp) - v(pad_outn)
 let carrier_cos = output * cos(2 * pi * 5e9 * time)
 let carrier_sin = output * sin(2 * pi * 5e9 * time)
 let window = 0
-while window < 77
+while window < 67
   let start  = 1n + 0.5n * window
   let finish = start + 1n
   meas tran tone_i_w$&window integ carrier_cos from=$&start to=$&finish

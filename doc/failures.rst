@@ -9,8 +9,9 @@ Each note below is a failure met while the circuit was designed, with its
 cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to 31
 from the second cut and the drawn core, notes 32 and 33 from the state
 register's benches and flow, notes 34 to 36 from the model, and notes 37 to
-39 from the third cut aimed at the noise figure across the band, and notes
-40 and 41 from drawing the LNA's core and the buffer. The circuit
+39 from the third cut aimed at the noise figure across the band, notes 40
+and 41 from drawing the LNA's core and the buffer, and note 42 from the
+fourth cut's shorter switch bench. The circuit
 notes' figures are from schematic runs at the corner named, most of them
 scratch copies of the project's benches or runs of one block in a bench that
 the project does not keep. The figures in README.md come from the project's
@@ -507,3 +508,92 @@ the chain gain by +0.03 and -0.02 dB. With no wiring at all the extracted
 buffer would read about -3.95 dB, so no drawing of these sizes meets the
 row. The buffer is kept, because every locked row holds with it, and its
 row stays on the pending list at -4.59 dB.
+
+42. Switch bench time
+---------------------
+
+The switch bench, the whole chain's transient, took 345 s at tt, 340 s at
+slow_hot and 346 s at slow_cold in `signoff sim` runs of one corner on the
+extracted blocks, three side by side, and 642 to 665 s a corner in the
+release's CI run. Its cost is its step count. ngspice held the 2 ps largest
+step over the whole 40 ns record, about 20,000 steps, and each step
+evaluates the 910 extracted MOS fingers, which is why KLU gained nothing.
+Each lever was tried at slow_cold, where the settling figure is largest, on
+a scratch copy of the configured deck, and was kept only if no row's figure
+moved in its printed digits (0.1745 degree of settling at slow_cold, 0.1490
+at slow_hot, 37.44 mW at tt and 180.0 degrees of flip).
+
+A larger step failed. 4 ps read 0.1741 degree, or 0.1746 with the record
+run on 0.2 ns past the last window, 3 ps read 0.1746, 5 ps 0.1668, and 4 ps
+with trapezoidal integration 0.1747. Gear integration delays the 5 GHz tone
+by 0.86 degree more at 4 ps than at 2 ps, which would cancel between
+windows, but single windows then move by up to 0.002 degree against their
+neighbours, and the last one by 0.0004 degree where ngspice shortens the
+last step to end the record. At 3 ps the window bounds fall between steps,
+and the windows alternate by 0.002 degree.
+
+A shorter gap or tail failed too. The final value of each state is read
+from the window from 14 to 15 ns after its edge, and the phase still creeps
+there by about 0.001 degree a nanosecond at slow_cold. Read from the 40 ns
+runs, a tail of 14 ns would have given 0.1734 degree at slow_cold and one of
+10 ns 0.1557, and a run with the edges 12 ns apart, at 4 and 16 ns, read
+0.1734.
+
+The lead-in before the first edge only lets the tone's start die away and
+holds the idle power, and it was cut. With the rising edge at 4 ns the
+settling figure read 0.1746 degree at slow_cold, and the window before the
+edge still held 0.002 degree of the tone's start at tt. The deck now has its
+edges at 5 and 20 ns, its record to 35 ns (17,522 steps at slow_cold) and
+its idle power from 1 to 5 ns, and meas/switch.tcl reads 67 windows. The
+table below gives `signoff sim` runs of one corner before and after, each
+set of three side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - time
+     - settle_err_deg
+     - power_mw
+     - flip_deg
+   * - tt, 40 ns
+     - 345 s
+     - 0.0713791
+     - 37.43956
+     - 179.9981
+   * - tt, 35 ns
+     - 373 s
+     - 0.0715682
+     - 37.43977
+     - 179.9974
+   * - slow_hot, 40 ns
+     - 340 s
+     - 0.1490421
+     - 30.94024
+     - 179.9966
+   * - slow_hot, 35 ns
+     - 360 s
+     - 0.1490421
+     - 30.94053
+     - 179.9972
+   * - slow_cold, 40 ns
+     - 346 s
+     - 0.1745347
+     - 26.62321
+     - 179.9968
+   * - slow_cold, 35 ns
+     - 359 s
+     - 0.1745349
+     - 26.62352
+     - 179.9970
+
+The after runs shared the machine with more other work than the before
+runs (a load of 10 to 12 on 8 cores against 3 to 7), so their wall times
+read longer. The two configured decks run side by side with ngspice alone
+took 300 and 261 s at tt, 365 and 320 s at slow_hot and 371 and 293 s at
+slow_cold, close to the 35 to 40 ratio of their steps. The window measures
+print six digits, which resolves a window's phase to about 5e-5 degree at
+tt, and the settling figure at tt, which no row holds, moved from 0.07138
+to 0.07157 degree by a few such steps. The deck's comment names this note,
+and tests/measure.test holds the deck's edges, record, power interval and
+windows to those of meas/switch.tcl.

@@ -8,7 +8,7 @@ namespace eval switch {
     variable first_ns  1.0
     variable step_ns   0.5
     variable width_ns  1.0
-    variable count     77
+    variable count     67
     variable settle_ns 5.0
 }
 

@@ -345,16 +345,17 @@ test noise-pad-ngspice-2 {ngspice pad of loss 2 reads 1 + 358 / 290 at 85 C} -bo
 # ----------------------------------------------------------------------------
 
 # Window phases: state 0 at 30 degrees, state 1 at 210, and one late window
-# 1.5 degrees off after the rising edge.
-proc switch_text {rise fall {late 1.5}} {
+# off by a given amount, by default 1.5 degrees at the rising edge's first
+# judged window. The windows are the script's, from 1 ns every 0.5 ns.
+proc switch_text {rise fall {late 1.5} {late_ns 10.0}} {
     set text [format "state_rise_s = %s\nstate_fall_s = %s\nsupply_power_w = 0.0343\n" $rise $fall]
-    for {set window 0} {$window < 77} {incr window} {
-        set start [expr {1.0 + 0.5 * $window}]
+    for {set window 0} {$window < $switch::count} {incr window} {
+        set start [expr {$switch::first_ns + $switch::step_ns * $window}]
         set phase 30.0
-        if {$start >= 10.0 && $start < 25.0} {
+        if {$start >= $rise * 1e9 - 1e-6 && $start < $fall * 1e9 - 1e-6} {
             set phase 210.0
         }
-        if {$start == 15.0} {
+        if {abs($start - $late_ns) < 1e-6} {
             set phase [expr {$phase + $late}]
         }
         set radians [expr {$phase * acos(-1.0) / 180.0}]
@@ -364,31 +365,84 @@ proc switch_text {rise fall {late 1.5}} {
     return $text
 }
 
+# Deck's value of a .param, in seconds
+proc deck_param {text name} {
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)n\\s*\$" $text -> value]} {
+        error "no .param $name in nanoseconds"
+    }
+    return [expr {$value * 1e-9}]
+}
+
 test switch-known-1 {known flip, settling and power} -body {
-    set figures [switch::figures [values_of_text [switch_text 10e-9 25e-9]]]
+    set figures [switch::figures [values_of_text [switch_text 5e-9 20e-9]]]
     list [format %.6f [figure $figures flip_deg]] [format %.6f [figure $figures settle_err_deg]] \
          [format %.3f [figure $figures power_mw]]
 } -result {180.000000 1.500000 34.300}
 
 test switch-sign-1 {late window on either side gives one settling error} -body {
-    set first  [switch::figures [values_of_text [switch_text 10e-9 25e-9 1.5]]]
-    set second [switch::figures [values_of_text [switch_text 10e-9 25e-9 -1.5]]]
+    set first  [switch::figures [values_of_text [switch_text 5e-9 20e-9 1.5]]]
+    set second [switch::figures [values_of_text [switch_text 5e-9 20e-9 -1.5]]]
     list [format %.6f [figure $first settle_err_deg]] [format %.6f [figure $second settle_err_deg]]
 } -result {1.500000 1.500000}
 
 test switch-edges-1 {swapped edges fail} -body {
-    switch::figures [values_of_text [switch_text 25e-9 10e-9]]
+    switch::figures [values_of_text [switch_text 20e-9 5e-9]]
 } -returnCodes error -match glob -result {*do not fit*}
 
 test switch-truncated-1 {truncated transient fails} -body {
-    set text [switch_text 10e-9 25e-9]
+    set text [switch_text 5e-9 20e-9]
     switch::figures [values_of_text [string range $text 0 [expr {[string length $text] / 3}]]]
 } -returnCodes error -match regexp -result {missing measure|unparsed value}
 
 test switch-power-1 {power of the wrong sign fails} -body {
-    set text [string map {"supply_power_w = 0.0343" "supply_power_w = -0.0343"} [switch_text 10e-9 25e-9]]
+    set text [string map {"supply_power_w = 0.0343" "supply_power_w = -0.0343"} [switch_text 5e-9 20e-9]]
     switch::figures [values_of_text $text]
 } -returnCodes error -match glob -result {*not drawn*}
+
+test switch-window-1 {settling judged from 5 ns after each edge, not before} -body {
+    set figures {}
+    foreach late_ns {9.5 10.0 24.5 25.0} {
+        set values [values_of_text [switch_text 5e-9 20e-9 1.5 $late_ns]]
+        lappend figures [format %.6f [figure [switch::figures $values] settle_err_deg]]
+    }
+    set figures
+} -result {0.000000 1.500000 0.000000 1.500000}
+
+test switch-final-1 {final values from the last window before the fall and at the end} -body {
+    set figures {}
+    foreach late_ns {19.0 34.0} {
+        set values [values_of_text [switch_text 5e-9 20e-9 -2.5 $late_ns]]
+        lappend figures [format %.6f [figure [switch::figures $values] settle_err_deg]]
+    }
+    set figures
+} -result {2.500000 2.500000}
+
+test switch-tail-1 {a fall with less than 5 ns of record after it fails} -body {
+    switch::figures [values_of_text [switch_text 5e-9 30.5e-9]]
+} -returnCodes error -match glob -result {*do not fit*}
+
+test switch-deck-1 {deck's edges, record, power interval and windows agree with the script} -body {
+    set channel [open [file join $root bench switch.sp] r]
+    set deck [read $channel]
+    close $channel
+    set rise [deck_param $deck rise_at]
+    set fall [deck_param $deck fall_at]
+    set stop [deck_param $deck stop_at]
+    regexp -line {^\s*while window < (\d+)\s*$} $deck -> windows
+    regexp -line {^\s*let start\s*=\s*(\S+)n \+ (\S+)n \* window\s*$} $deck -> first step
+    regexp -line {^\s*let finish\s*=\s*start \+ (\S+)n\s*$} $deck -> width
+    regexp -line {^\s*tran\s+\S+\s+(\S+)n\s} $deck -> record
+    regexp -line {^\s*let state_rise_s\s*=\s*(\S+)n\s*$} $deck -> printed_rise
+    regexp -line {^\s*let state_fall_s\s*=\s*(\S+)n\s*$} $deck -> printed_fall
+    regexp -line {^\s*meas tran supply_power_w avg supply_power from=(\S+)n to=(\S+)n\s*$} $deck -> power_from power_to
+    set end [expr {$switch::first_ns + $switch::step_ns * ($switch::count - 1) + $switch::width_ns}]
+    list [expr {$windows == $switch::count}] [expr {$first == $switch::first_ns}] \
+         [expr {$step == $switch::step_ns}] [expr {$width == $switch::width_ns}] \
+         [expr {abs($record - $end) < 1e-9 && abs($stop * 1e9 - $end) < 1e-9}] \
+         [expr {abs($printed_rise * 1e-9 - $rise) < 1e-15 && abs($printed_fall * 1e-9 - $fall) < 1e-15}] \
+         [expr {$power_from > 0 && $power_to * 1e-9 <= $rise + 1e-15}] \
+         [format %.3f [expr {($fall - $rise) * 1e9}]] [format %.3f [expr {($stop - $fall) * 1e9}]]
+} -result {1 1 1 1 1 1 1 15.000 15.000}
 
 # ----------------------------------------------------------------------------
 # Stability

@@ -152,13 +152,15 @@ below gives their main figures.
 | slow_cold_bcs | ss, 1.08 V, -40 C, bcs | 2.08 dB | 3.99 dB | 5.84 dB | -9.12 dB | 0.070 deg | 29.3 mW |
 | fast_cold_wcs | ff, 1.32 V, -40 C, wcs | 4.98 dB | 3.52 dB | 5.46 dB | -8.39 dB | 0.084 deg | 40.1 mW |
 
-The curves below are from the same sign-off run. The upper one shows Sdd21 and
-Sdd11 of both states and the phase difference of mismatch sample 1. The lower
-one shows the 5 GHz output phase of the switch transient at tt and at
-slow_cold in one-nanosecond windows, across a rising state edge at 10 ns and
-a falling one at 25 ns, with the phase less its final value below. The
-datasheet has the curves at every corner, the mismatch spread and the noise
-shares.
+The upper curve below is from the same sign-off run, and shows Sdd21 and
+Sdd11 of both states and the phase difference of mismatch sample 1. The
+lower one shows the 5 GHz output phase of the switch transient at tt and at
+slow_cold in one-nanosecond windows, across a rising state edge at 5 ns and
+a falling one at 20 ns, with the phase less its final value below. It is
+drawn from `signoff sim` runs of the switch bench at those two corners on
+the extracted blocks, since the bench was shortened after the sign-off run
+(section 7). The datasheet has the curves at every corner, the mismatch
+spread and the noise shares.
 
 ![S-parameters of both states](doc/sparam.png)
 
@@ -322,7 +324,7 @@ script.
 |---|---|---|
 | sparam | .ac of both states, 1 to 10 GHz in 100 MHz steps, two independent antiphase 50 ohm sources, 80 fF pads, 50 ohm loads | phase_err_deg, gain_diff_db, s21_min_db, s11_max_db, phase_err_wide_deg |
 | noise | .noise of each state from 2 to 8 GHz in 250 MHz steps, and one-point runs at 5 and 8 GHz with every device's density, noiseless source and load resistors | nf_db (5 GHz), nf_edge_db (8 GHz), nf_band_db (worst of the sweep), and share_*_pct and edge_share_*_pct for each group of devices at 5 and 8 GHz |
-| switch | .tran of the whole chain, 5 GHz tone, state edges of 50 ps through 100 ohm at 10 and 25 ns | flip_deg, settle_err_deg, power_mw |
+| switch | .tran of the whole chain over 35 ns with a 2 ps largest step, 5 GHz tone, state edges of 50 ps through 100 ohm at 5 and 20 ns, the tone's phase in 1 ns windows every 0.5 ns from 1 ns | flip_deg, settle_err_deg, power_mw |
 | stability | .ac of the LNA and of the buffer with their bias, 0.1 to 20 GHz, differential and common mode | k_min, delta_max, k_cm_min, delta_cm_max, and the same with buffer_ for the buffer |
 | lattice | .ac of the lattice between 80 ohm terminations, against meas/lattice_equations.tcl | lattice_s21_diff_db, lattice_phase_diff_deg, phase_err_deg |
 | elements | .ac of lattice_core alone at 5 GHz, every terminal held and one driven at a time (signoff/lattice_core.toml) | ron_ohm, cacross_off_ff, cport_ff, cisland_off_ff, cisland_on_ff |
@@ -337,10 +339,33 @@ script.
 
 The noise figure is F = 1 + Sin / (4 k 290 K x 100 ohm), where Sin is the
 input-referred noise density across the 100 ohm differential source. The
-supply power is the mean of the supply's power from 5 to 10 ns of the switch
-transient, bench current included. A group's share of the noise is the sum of
-the squares of its devices' output noise densities over the square of the
-total, and the script fails if the devices do not add up to the total.
+supply power is the mean of the supply's power from 1 to 5 ns of the switch
+transient, before the first state edge, bench current included. A group's
+share of the noise is the sum of the squares of its devices' output noise
+densities over the square of the total, and the script fails if the devices
+do not add up to the total.
+
+The switch bench is the longest, because its cost is its number of time
+steps and each step evaluates every extracted finger of the chain. Its
+settling figure is read from 5 ns after each edge against the final value
+of the window from 14 to 15 ns after it, where the phase still creeps, so
+the gap between the edges and the record after the second stay 15 ns and
+the largest step stays 2 ps. Only the lead-in before the
+first edge was cut, from 10 to 5 ns, which took the record from 40 to 35 ns
+(doc/failures.rst, note 42). The table below gives both decks at tt,
+slow_hot and slow_cold on the extracted blocks. The times are of the two
+decks run side by side with ngspice alone, and the figures are from
+`signoff sim` runs of one corner.
+
+| corner | time, 40 ns | time, 35 ns | settle_err_deg, 40 ns | settle_err_deg, 35 ns | power_mw, 40 ns | power_mw, 35 ns | flip_deg, 40 ns | flip_deg, 35 ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 300 s | 261 s | 0.07138 | 0.07157 | 37.44 | 37.44 | 180.0 | 180.0 |
+| slow_hot | 365 s | 320 s | 0.1490 | 0.1490 | 30.94 | 30.94 | 180.0 | 180.0 |
+| slow_cold | 371 s | 293 s | 0.1745 | 0.1745 | 26.62 | 26.62 | 180.0 | 180.0 |
+
+The settling figure at tt, which no row holds, moved by 0.0002 degree, a
+few steps of the resolution that the window measures' six printed digits
+give the phase.
 
 ## 8. Folders
 
