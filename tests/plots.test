@@ -41,20 +41,20 @@ proc png_bytes {columns rows bytes} {
 # start 10 degrees off (rise) or -5 degrees off (fall); a window across an
 # edge reads 0.
 proc switch_log {} {
-    set lines [list "state_rise_s = 1e-08" "state_fall_s = 2.5e-08" "supply_power_w = 0.03"]
+    set lines [list "state_rise_s = 5e-09" "state_fall_s = 2e-08" "supply_power_w = 0.03"]
     for {set window 0} {$window < $switch::count} {incr window} {
         set start  [expr {$switch::first_ns + $switch::step_ns * $window}]
         set finish [expr {$start + $switch::width_ns}]
-        if {$finish <= 10.0} {
+        if {$finish <= 5.0} {
             set phase -90.0
-        } elseif {$start < 10.0} {
+        } elseif {$start < 5.0} {
             set phase 0.0
-        } elseif {$finish <= 25.0} {
-            set phase [expr {$start < 11.0 ? 100.0 : 90.0}]
-        } elseif {$start < 25.0} {
+        } elseif {$finish <= 20.0} {
+            set phase [expr {$start < 6.0 ? 100.0 : 90.0}]
+        } elseif {$start < 20.0} {
             set phase 0.0
         } else {
-            set phase [expr {$start < 26.0 ? -95.0 : -90.0}]
+            set phase [expr {$start < 21.0 ? -95.0 : -90.0}]
         }
         set radians [expr {$phase * acos(-1.0) / 180.0}]
         lappend lines [format "tone_i_w%d = %.12e" $window [expr {cos($radians)}]]
@@ -474,12 +474,12 @@ test plots-switch-2 {distance from the final value, NaN across an edge} -body {
     }
     set picked {}
     foreach row $rows {
-        if {[lindex $row 0] in {9.500 10.000 10.500 11.500 25.500 26.500 27.000}} {
+        if {[lindex $row 0] in {4.500 5.000 5.500 6.500 20.500 21.500 22.000}} {
             lappend picked [lindex $row 0] [lindex $row 2]
         }
     }
     set picked
-} -result {9.500 0.000000 10.000 NaN 10.500 10.000000 11.500 0.000000 25.500 -5.000000 26.500 0.000000 27.000 0.000000}
+} -result {4.500 0.000000 5.000 NaN 5.500 10.000000 6.500 0.000000 20.500 -5.000000 21.500 0.000000 22.000 0.000000}
 
 test plots-switch-3 {final points at the last window of each state} -body {
     set path [switch_log]
@@ -488,7 +488,7 @@ test plots-switch-3 {final points at the last window of each state} -body {
     } finally {
         file delete $path
     }
-} -result {{9.500 -90.000000} {24.500 90.000000} {39.500 -90.000000}}
+} -result {{4.500 -90.000000} {19.500 90.000000} {34.500 -90.000000}}
 
 test plots-switch-4 {a log with a window missing fails} -body {
     set path [switch_log]
@@ -504,5 +504,23 @@ test plots-switch-4 {a log with a window missing fails} -body {
         file delete $path
     }
 } -returnCodes error -match glob -result {*missing measure tone_q_w40*}
+
+test plots-switch-5 {axis, edges and settling instants from the log} -body {
+    set path [switch_log]
+    try {
+        set trace [switch_plot::trace $path]
+    } finally {
+        file delete $path
+    }
+    set traces [dict create tt $trace slow_cold $trace]
+    set files  [dict create tt {trace tt.dat finals tt_finals.dat} \
+        slow_cold {trace slow_cold.dat finals slow_cold_finals.dat}]
+    set text [switch_plot::script $traces $files switch.png "known log"]
+    set instants {}
+    foreach {line instant} [regexp -all -inline -line {^set arrow \d+ from ([^,]+),} $text] {
+        lappend instants $instant
+    }
+    list [regexp -line {^set xrange \[0:(\S+)\]$} $text -> end] $end $instants
+} -result {1 35.0 {5.0 10.0 20.0 25.0}}
 
 cleanupTests
