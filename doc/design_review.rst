@@ -202,7 +202,8 @@ schematic.
      - serious
      - The model's own phase difference is held to 6 degrees, and the
        model-moving fault writes one cross arm's coil in ``ip/lattice.sp`` as
-       2.5 nH for 1.8 nH.
+       18 nH for 1.8 nH (2.5 nH before the fourth cut's link coils made the
+       chain less sensitive to it).
      - fault ``coil_slip_model`` on row ``model_phase_difference`` and
        ``coil_slip_chain`` on ``phase_difference``
    * - R19
@@ -431,25 +432,28 @@ the linearity work, and both stand until that work covers them.
        slow_hot, and the lattice's output had no series element.
      - serious
      - A stage budget per block and a gain flatness row. The buffer gains
-       2 nH link coils at the lattice's output port.
-     - row ``gain_flatness`` at every corner, pending at its best figure;
+       2.4 nH link coils at the lattice's output port, and the LNA a
+       feedback coil and a shorter feedback rppd.
+     - row ``gain_flatness`` at every corner, met at 3.79 dB at slow_hot;
        stage bench
    * - R37
      - Layout tidying cannot carry the gain aim, and MIM plate moves are
        worth nothing.
      - serious
      - Plate moves are dropped. Each way was costed at its recorded ceiling
-       before it was built, with the coils first and the layout last.
+       before it was built, with the coils and the feedback first and the
+       layout last.
      - ``doc/failures.rst``, notes 43 to 46
    * - R38
      - A flatness of 3.0 dB at slow_hot needs 5.3 dB at 8 GHz with the low
        band held, so recovering the drawing cost still misses it.
      - serious
-     - The row is set at 4.0 dB with 3.0 dB as the aim. The coils lift
-       8 GHz by 1.8 dB at slow_hot, and the rest needs a peaking element
-       inside a drawn block.
-     - row ``gain_flatness``, pending; stage bench at slow_hot and
-       slow_cold
+     - The row is set at 4.0 dB with 3.0 dB as the aim. The link and
+       output coils and a coil in the LNA's feedback lift 8 GHz by 2.9 dB at
+       slow_hot, and the shorter feedback lowers 2 GHz. The 3.0 dB aim is
+       not reached.
+     - row ``gain_flatness``, met at every corner; stage bench at slow_hot
+       and slow_cold
    * - R39
      - The LNA's own noise is 2.90 of F - 1 = 5.21 at 8 GHz and
        slow_hot_bcs, so the band's noise figure cannot reach 6 dB with
@@ -457,8 +461,10 @@ the linearity work, and both stand until that work covers them.
      - serious
      - The bleeds' noise was budgeted first. Each way of cutting it needs
        more headroom than 1.08 V leaves, a new bias output or more input
-       capacitance, and none was built (note 46).
-     - row ``noise_figure_band``, pending; the noise bench's 8 GHz shares
+       capacitance, and none was built (note 46). The feedback coil lowers
+       the LNA's noise referred to its input at 8 GHz (note 44).
+     - row ``noise_figure_band``, pending at 6.87 dB; the noise bench's
+       8 GHz shares
    * - R40
      - Two more lattices take the chain's gain below 0 dB at 8 GHz and
        multiply the noise behind the LNA by 3.45.
@@ -485,15 +491,16 @@ the linearity work, and both stand until that work covers them.
      - With a series coil at its input, the buffer's bench from a bare
        80 ohm source costs its row 0.5 to 0.6 dB.
      - minor
-     - The buffer's bench carries the lattice's 165 fF output port at its
-       source, as the chain does, and the row keeps its limit.
+     - The buffer's bench carries the lattice's output port capacitance
+       (100 fF a side) at its source, as the chain does, and the row keeps
+       its limit.
      - row ``buffer_gain`` of ``signoff/buffer_core.toml``, pending at
-       -4.50 dB (note 47)
+       -4.91 dB (note 47)
    * - R44
      - The aim of Sdd11 at or below -8 dB at every corner was missed at
        slow_hot (-7.85 dB).
      - minor
-     - The aim is one to reach. With the fourth cut's coils Sdd11 is below
-       -8 dB at every corner.
+     - The aim is one to reach. With the fourth cut's coils the chain's
+       Sdd11 is -9.54 dB or below at every corner.
      - row ``input_match`` at every corner; row ``lna_input_match`` of
-       ``signoff/lna_core.toml``
+       ``signoff/lna_core.toml``, pending at -7.55 dB on its own load

@@ -537,81 +537,100 @@ coils around the drawn ports rather than the core's devices.
 --------------------------------
 
 By hand, a series coil from the lattice's output port to the buffer's
-termination makes a pi section with the drawn port (155 to 165 fF) and the
-buffer's input at 80 ohm a side, worth 0.6 to 0.8 dB at 8 GHz. On the
-extracted chain at slow_hot, 1.2 and 1.6 nH alone gave +0.67 and +0.77 dB at
-8 GHz, but Sdd11 rose from -7.85 to -7.02 and -6.81 dB, since the LNA's
-input follows its load. The output coil then sets how the LNA sees the
-lattice, so input coil, output coil, link coil, lattice arm coil and the
-feedback rppd's length were swept together in 151 scratch runs of the
-extracted chain at slow_hot. A 2 nH output coil with a 2 nH link coil lifts
-8 GHz to 3.3 to 3.4 dB and brings Sdd11 to -8.5 dB, and the input coil
-trades 8 GHz against the noise figure at 5 GHz (1.0 nH 3.34 dB and 5.87 dB
-of noise at slow_hot_bcs, 1.1 nH 3.27 and 5.83 dB, 1.2 nH 3.16 and
-5.80 dB). Arm coils of 1.5 nH moved 8 GHz by under 0.1 dB and stay at
-1.8 nH. The cut keeps 1.1 nH, 2 nH and 2 nH, with 8 fF of wire load at the
-buffer's side of each link coil, and splits the buffer into the drawn
-buffer_core and a level above with the coils. With every block extracted,
-the chain's Sdd21 at 8 GHz rose from 1.44 to 3.25 dB at slow_hot and from
-0.50 to 1.95 dB at slow_hot_bcs, the flatness fell from 6.85 to 5.14 dB and
-from 5.88 to 4.40 dB, Sdd11 at slow_hot fell from -7.85 to -8.46 dB, and
-the band's noise figure fell from 7.63 to 6.89 dB and from 7.93 to
-7.30 dB. The noise figure at 5 GHz rose from 5.67 to 5.83 dB at
-slow_hot_bcs, 0.17 dB inside the specification's 6.0 dB.
+termination makes a pi section with the drawn port and the buffer's input
+at 80 ohm a side, worth 0.6 to 0.8 dB at 8 GHz. On the extracted chain at
+slow_hot, 1.2 and 1.6 nH alone gave +0.67 and +0.77 dB at 8 GHz, but Sdd11
+rose from -7.85 to -7.02 and -6.81 dB, since the LNA's input follows its
+load. The output coil sets how the LNA sees the lattice, so input coil,
+output coil, link coil, lattice arm coil and the feedback rppd's length
+were swept together in 151 scratch runs of the extracted chain at slow_hot.
+A 2 nH output coil with a 2 nH link coil lifted 8 GHz to 3.3 dB and brought
+Sdd11 to -8.5 dB, and arm coils of 1.5 nH moved 8 GHz by under 0.1 dB, so
+they stay at 1.8 nH. This first step was built with a 1.1 nH input coil,
+and the buffer split into the drawn buffer_core and a level above with the
+link coils and 8 fF of wire load on each. With every block extracted it
+took the chain's Sdd21 at 8 GHz from 1.44 to 3.25 dB at slow_hot and from
+0.50 to 1.95 dB at slow_hot_bcs, the flatness from 6.85 to 5.14 dB and from
+5.88 to 4.40 dB, Sdd11 at slow_hot from -7.85 to -8.46 dB, and the band's
+noise figure from 7.63 to 6.89 dB and from 7.93 to 7.30 dB, while the noise
+figure at 5 GHz rose from 5.67 to 5.83 dB at slow_hot_bcs. The flatness
+still missed 4.0 dB at slow_hot.
+
+A shunt coil across the buffer's input, which resonates the port's
+capacitance, was tried beside it. 8 to 10 nH brought the flatness at
+slow_hot to 3.5 to 4.0 dB by cutting 2 GHz, not by lifting 8 GHz, and cost
+0.05 to 0.08 dB of the 5 GHz noise figure at slow_hot_bcs, so it was not
+built.
 
 44. Fourth cut, a coil in the feedback
 --------------------------------------
 
 A coil in series with the feedback rppd weakens the feedback toward 8 GHz,
 which by hand lifts the LNA's gain there by about 0.5 dB for 1 nH (50 ohm
-against 360 ohm at 8 GHz) while the input's real part rises. With the
-rppd's drain end moved to a coil in a scratch copy of the extracted chain
-at slow_hot, 0.5, 1, 2 and 3 nH gave +0.13, +0.27, +0.55 and +0.86 dB at
-8 GHz with Sdd11 of -7.75, -7.64, -7.19 and -6.48 dB. Beside the link
-coils of note 43, 1 nH added only 0.22 dB and cost 0.15 dB of Sdd11. It
-would need a new port pair on the drawn core, so it was not built.
+against 360 ohm at 8 GHz) and lowers the LNA's noise referred to its input,
+while the input's real part rises. Alone at slow_hot, 1, 2 and 3 nH gave
++0.27, +0.55 and +0.86 dB at 8 GHz with Sdd11 of -7.64, -7.19 and
+-6.48 dB. Beside the link coils of note 43 with a 2.3 nH output coil and a
+2.4 nH link coil, 3 nH gave 4.33 dB at 8 GHz, Sdd11 of -8.63 dB and a band
+noise figure of 6.78 dB at slow_hot_bcs. The stability bench then bounds
+it. The LNA's Rollett K at fast_cold fell to 0.99 near 9 GHz with 3 nH and
+to 0.84 with 3.5 nH, against 1.12 with 2.5 nH, with a 2.0 um feedback
+rppd. The drawn core's drain bar now stops short of the feedback rppd, which
+ends on a port pair of its own (FEEDBACKP and FEEDBACKN), and the coil sits
+in ip/lna.sp. It is built at 2.85 nH, the most that keeps K at 1.1 at every
+corner with the rppd of note 45.
 
 45. Fourth cut, the feedback's length
 -------------------------------------
 
-A shorter feedback rppd lowers the LNA's gain most where it is highest, at
-2 GHz, and so flattens the chain. Beside the coils of note 43 at slow_hot,
-2.1 um (about 300 ohm) gave a flatness of 4.70 dB and 2.3 um 4.86 dB
-against 5.04 dB at 2.54 um, but the chain's Sdd21 at 8 GHz fell from 3.34
-to 2.96 and 3.15 dB, and the feedback's noise rises as it shortens. It
-trades gain for flatness rather than lifting the top of the band, so it was
-not built. gain_flatness stays on the pending list after notes 43 to 45 at
-its best figure, 5.14 dB at slow_hot on the extracted chain.
+A shorter feedback rppd lowers the LNA's gain most where the chain has
+most, at 2 GHz, and so flattens the chain, but its noise rises as it
+shortens. With the coils of note 44 and 2.5 nH of feedback coil at
+slow_hot_bcs, 2.0, 2.2 and 2.54 um gave a noise figure at 5 GHz of 5.85,
+5.74 and 5.58 dB against the specification's 6.0 dB, and the flatness at
+slow_hot read 3.49, 3.89 and 4.46 dB. The typical noise figure at 5 GHz,
+a stretch row of 4.5 dB, read 4.58 dB at 2.1 um. With 2.85 nH and 2.25 um,
+the flatness at slow_hot is 3.79 dB, the typical noise figure 4.47 dB and
+K 1.116, which holds the stretch row, the flatness row and K of 1.1
+together. With every block extracted and the coils of 1.2, 2.85, 2.3 and
+2.4 nH, the fourth cut lifts the chain's lowest Sdd21 from 1.44 to 4.36 dB
+at slow_hot and from 0.50 to 3.57 dB at slow_hot_bcs, brings the flatness
+from 6.85 to 3.79 dB at slow_hot, Sdd11 from -7.85 to -9.54 dB at slow_hot,
+and the band's noise figure from 7.93 to 6.87 dB at slow_hot_bcs. The 3.0 dB
+aim of the flatness is not reached, and the band's noise figure stays on
+the pending list.
 
 46. Fourth cut, the bleeds' noise
 ---------------------------------
 
-At 8 GHz and slow_hot_bcs after note 43, the drain bleed makes 22.5% and
-the cascode-source bleed 5.9% of the added noise, the input devices 13.4%,
-the feedback 11.0% and the cascodes 8.2%, with the buffer at 33.9% (F - 1
-of 4.37). Each way of section 5.5 of the architecture was budgeted by hand
+At 8 GHz and slow_hot_bcs after note 43, the drain bleed made 22.5% and the
+cascode-source bleed 5.9% of the added noise, the input devices 13.4%, the
+feedback 11.0% and the cascodes 8.2%, with the buffer at 33.9% (F - 1 of
+4.37). Each way of section 5.5 of the architecture was budgeted by hand
 before building. A degenerated bleed halves its noise current at gm Rs = 1,
 which is 55 ohm at 18.3 mS and a 0.24 V drop at 4.29 mA. The drain sits at
 0.657 V at slow_hot_bcs, so the bleed has 0.42 V at 1.08 V and would keep
 0.18 V, below its saturation voltage at 0.84 V of gate drive. A longer
-bleed at the same current needs more gate drive for the same reason. A choke
-of about 20 nH takes the drain to VDD at DC, so the self-biased input
-device would need an AC-coupled feedback and a new gate bias from bias,
-and its oxide adds about 100 fF at the drain, more than the bleed's 23 fF.
-A bleed driven from the input adds its 140 fF of gate capacitance a side to
-the input, whose match at 8 GHz has 1.5 dB to spare. Halving both bleeds'
-noise saves at most 14% of F - 1, about 0.5 dB, and leaves the band's
-figure near 6.8 dB. None was built in this cut, and noise_figure_band stays
-on the pending list at its best figure, 7.30 dB at slow_hot_bcs.
+bleed at the same current needs more gate drive for the same reason. A
+choke of about 20 nH takes the drain to VDD at DC, so the self-biased input
+device would need an AC-coupled feedback and a new gate bias from bias, and
+its oxide adds about 100 fF at the drain, more than the bleed's 23 fF. A
+bleed driven from the input adds its 140 fF of gate capacitance a side to
+the input, whose match at 8 GHz had 1.5 dB to spare. Halving both bleeds'
+noise saves at most 14% of F - 1, about 0.5 dB, which leaves the band's
+figure above 6 dB. None was built, and noise_figure_band stays on the
+pending list at 6.87 dB at slow_hot_bcs after note 45.
 
 47. Buffer row with its link coils
 ----------------------------------
 
-The buffer's own bench now carries its link coils and the lattice's drawn
-output port (165 fF a side) at its source, as the chain does. Its row read
--4.50 dB at slow_hot against -4.59 dB without the coil and the -3.94 dB
-limit, so the link coil costs the buffer's row nothing. The row stays on
-the pending list at that figure, for the reasons of note 41.
+The buffer's own bench now carries its link coils and the lattice's output
+port capacitance (100 fF a side, as the LNA's bench loads it) at its
+source, as the chain does. Its row read -4.91 dB at slow_hot against
+-4.59 dB without the coils and the -3.94 dB limit. In the chain the link
+coils lift 8 GHz, where the buffer sees the lattice's real output, so the
+coils were kept. The row stays on the pending list at that figure, for the
+reasons of note 41.
 
 48. Switch bench time
 ---------------------

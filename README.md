@@ -217,7 +217,7 @@ are not built yet.
 
 Five planted faults in tests/faults/ are caught, each a patch that signoff
 applies to a copy: one LNA input coil written 12 nH for 1.2 nH in ip/lna.sp
-(chain_gain), one cross arm's coil written 2.5 nH for 1.8 nH in
+(chain_gain), one cross arm's coil written 18 nH for 1.8 nH in
 ip/lattice.sp (both the model's phase row and the transistors'
 phase_difference), one arm of the drawn core placed unmirrored (LVS of the
 core), one input device of the drawn LNA core drawn with narrower fingers
