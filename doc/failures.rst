@@ -11,11 +11,12 @@ cause and the fix taken. Notes 1 to 19 are from the first cut, notes 20 to
 register's benches and flow, notes 34 to 36 from the model, notes 37 to 39
 from the third cut aimed at the noise figure across the band, notes 40 and
 41 from drawing the LNA's core and the buffer, notes 42 to 47 from the
-fourth cut, designed against the extracted chain, and note 48 from its
-shorter switch bench. The circuit notes' figures up to note 39 are from
-schematic runs at the corner named, most of them scratch copies of the
-project's benches or runs of one block in a bench that the project does not
-keep. The figures in README.md come from the project's own benches.
+fourth cut, designed against the extracted chain, note 48 from its shorter
+switch bench and note 49 from its planted faults. The circuit notes' figures
+up to note 39 are from schematic runs at the corner named, most of them
+scratch copies of the project's benches or runs of one block in a bench that
+the project does not keep. The figures in README.md come from the project's
+own benches.
 
 1. Bottom-plate estimate
 ------------------------
@@ -720,3 +721,16 @@ tt, and the settling figure at tt, which no row holds, moved from 0.07138
 to 0.07157 degree by a few such steps. The deck's comment names this note,
 and tests/measure.test holds the deck's edges, record, power interval and
 windows to those of meas/switch.tcl.
+
+49. Lattice coil slip below its row
+-----------------------------------
+
+The planted slip of one cross arm's coil, 2.5 nH for 1.8 nH, moved the
+chain's phase difference to 3.75 to 4.43 degrees over the six corners after
+the fourth cut, against 7.99 to 9.43 degrees before it, so it no longer
+reached the 6 degree row. The link coils present the lattice's output with
+a different impedance, which makes the chain's phase less sensitive to one
+arm. The slip is now written 18 nH for 1.8 nH, a slipped decimal point,
+which read 29.78 and 30.77 degrees at tt and slow_cold on the transistors
+and 29.87 and 30.90 degrees in the model, in scratch runs of the sparam and
+model benches on a patched copy of the project.
