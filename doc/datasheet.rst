@@ -652,50 +652,50 @@ the model read.
      - Latency, STATE falling (ns)
      - Fitted coil, first cross arm (nH)
    * - tt
-     - 1.8e-06
-     - 0.0059
-     - 0.00023
-     - 3.48
+     - 4.6e-06
+     - 0.0103
+     - 0.00033
+     - 6.39
      - 1.048
      - 1.039
      - 1.8028
    * - slow_hot
-     - 8.3e-06
-     - 0.0055
-     - 0.00022
-     - 1.44
+     - 1.6e-05
+     - 0.0079
+     - 0.0002
+     - 4.34
      - 1.168
      - 1.157
      - 1.8028
    * - slow_hot_bcs
-     - 1.1e-05
-     - 0.0067
-     - 0.00014
-     - 0.49
+     - 2.3e-05
+     - 0.0103
+     - 0.00027
+     - 3.54
      - 1.034
      - 1.035
      - 1.8033
    * - slow_cold
-     - 4.4e-06
-     - 0.0054
-     - 0.00024
-     - 2.88
+     - 8.8e-06
+     - 0.0091
+     - 0.00028
+     - 5.77
      - 1.161
      - 1.146
      - 1.8027
    * - fast_cold
-     - 5.7e-07
-     - 0.0065
-     - 0.0002
-     - 4.30
+     - 6.7e-07
+     - 0.0127
+     - 0.00042
+     - 7.16
      - 0.948
      - 0.940
      - 1.8029
    * - fast_hot
-     - 4.2e-06
-     - 0.0066
-     - 0.00017
-     - 1.47
+     - 8.2e-06
+     - 0.0109
+     - 0.00028
+     - 4.42
      - 0.971
      - 0.968
      - 1.8030

@@ -8,7 +8,8 @@ source [file join [file dirname [info script]] characteristics_table.tcl]
 
 namespace eval noise_band {
     variable root      [file normalize [file join [file dirname [info script]] ..]]
-    variable corners   {tt slow_hot slow_hot_bcs slow_cold fast_cold fast_hot}
+    # the corners where the sign-off run holds a noise row
+    variable corners   {tt slow_hot slow_hot_bcs fast_hot}
     variable config    signoff/narvik.toml
     variable band_row  noise_figure_band
 

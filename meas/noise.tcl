@@ -290,7 +290,7 @@ proc noise::lna_core_group {model nets} {
             }
         }
         rppd {
-            if {[noise::touches $nets {drainp drainn}] && [noise::touches $nets {gatep gaten}]} {
+            if {[noise::touches $nets {gatep gaten}]} {
                 return lna_rf
             }
         }

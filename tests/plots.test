@@ -346,11 +346,11 @@ test plots-band-4 {states swapped in the run give the same curve} -body {
 test plots-band-5 {a missing state file is refused} -body {
     set run [noise_band_run [band_post] noise_band_ktr.txt noise_band_rising.txt {} noise_band_s1.txt]
     try {
-        noise_band::corner $run slow_cold
+        noise_band::corner $run slow_hot
     } finally {
         file delete -force $run
     }
-} -returnCodes error -match glob -result {*no noise_band_s1.txt of noise at slow_cold*}
+} -returnCodes error -match glob -result {*no noise_band_s1.txt of noise at slow_hot*}
 
 test plots-band-6 {a missing corner folder is refused} -body {
     set run [noise_band_run [band_post] noise_band_ktr.txt noise_band_rising.txt fast_hot]

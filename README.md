@@ -61,45 +61,46 @@ the 30 mismatch samples at tt show a spread.
 <!-- results begin: written by doc/datasheet_table.tcl -->
 | row | limit | unit | tt | slow_hot | slow_hot_bcs | slow_cold | fast_cold | fast_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| phase_difference | at most 6 | deg | 0.00026 | 0.00028 | 0.00019 | 0.000281 | 0.00025 | 0.00023 | met | extracted blocks |
-| phase_difference_mismatch | at most 6 | deg | 0.02466, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
-| gain_difference | at most 1 | dB | 3.8e-05 | 4.8e-05 | 3.63e-05 | 4.3e-05 | 2.7e-05 | 3.8e-05 | met | extracted blocks |
-| chain_gain | at least 0 | dB |  | 1.444 | 0.4992 |  |  |  | met | extracted blocks |
-| input_match | at most -7 | dB | -9.02 | -7.849 | -8.822 | -8.073 | -9.574 | -9.008 | met | extracted blocks |
-| noise_figure | at most 6 | dB |  | 5.249 | 5.675 |  |  |  | met | extracted blocks |
-| settling | at most 2 | deg |  | 0.149 |  | 0.1745 |  |  | met | extracted blocks |
+| phase_difference | at most 6 | deg | 0.00038 | 0.00028 | 0.00035 | 0.00034 | 0.00048 | 0.00033 | met | extracted blocks |
+| phase_difference_mismatch | at most 6 | deg | 0.07052, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
+| gain_difference | at most 1 | dB | 2.8e-05 | 1.8e-05 | 2.7e-05 | 2.4e-05 | 4.1e-05 | 2.7e-05 | met | extracted blocks |
+| chain_gain | at least 0 | dB |  | 4.355 | 3.57 |  |  |  | met | extracted blocks |
+| input_match | at most -7 | dB | -11.5 | -9.538 | -10.73 | -9.948 | -12.23 | -11.29 | met | extracted blocks |
+| noise_figure | at most 6 | dB |  | 5.332 | 5.65 |  |  |  | met | extracted blocks |
+| settling | at most 2 | deg |  | 0.0369 |  | 0.06236 |  |  | met | extracted blocks |
 | supply_power | at most 40 | mW | 37.44 |  |  |  |  |  | met | extracted blocks |
 | function_typical | at least 174, at most 186 | deg | 180 |  |  |  |  |  | met | extracted blocks |
 | function_corners | at least 174, at most 186 | deg | 180 | 180 | 180 | 180 | 180 | 180 | met | extracted blocks |
-| lna_stability_k | at least 1 |  | 1.165 | 1.203 | 1.234 | 1.179 | 1.158 | 1.2 | met | extracted blocks |
-| lna_stability_delta | at most 1 |  | 0.9291 | 0.9199 | 0.9361 | 0.9221 | 0.9503 | 0.9412 | met | extracted blocks |
-| model_agreement | at most 1.5 | deg | 1.753e-06 | 8.343e-06 | 1.104e-05 | 4.41e-06 | 5.695e-07 | 4.193e-06 | met | model and extracted blocks |
+| lna_stability_k | at least 1 |  | 1.19 | 1.231 | 1.266 | 1.204 | 1.116 | 1.229 | met | extracted blocks |
+| lna_stability_delta | at most 1 |  | 0.9428 | 0.9415 | 0.942 | 0.9426 | 0.9503 | 0.9425 | met | extracted blocks |
+| model_agreement | at most 1.5 | deg | 4.555e-06 | 1.587e-05 | 2.265e-05 | 8.814e-06 | 6.67e-07 | 8.185e-06 | met | model and extracted blocks |
 | logic_bench | at most 0 |  | 0 |  |  |  |  |  | met | RTL in Icarus, with the model |
 | logic_reset | at most 0 |  | 0 |  |  |  |  |  | met | RTL in Icarus, with the model |
 | flow_violations | at most 0 |  | 0 |  |  |  |  |  | met | routed phase_ctrl |
 | flow_setup_slack | at least 0 | ns | 0.6732 |  |  |  |  |  | met | routed phase_ctrl |
 | flow_hold_slack | at least 0 | ns | 0.15 |  |  |  |  |  | met | routed phase_ctrl |
-| phase_difference_wide | at most 3 | deg | 0.00026 | 0.00028 | 0.00019 | 0.0002928 | 0.000276 | 0.00023 | met (stretch) | extracted blocks |
-| noise_figure_typical | at most 4.5 | dB | 4.401 |  |  |  |  |  | met (stretch) | extracted blocks |
-| lna_stability_k_cm | at least 1 |  | 1.195 | 1.254 | 1.289 | 1.209 | 1.179 | 1.246 | met | extracted blocks |
-| lna_stability_delta_cm | at most 1 |  | 0.9189 | 0.9094 | 0.9254 | 0.9105 | 0.9454 | 0.9312 | met | extracted blocks |
-| buffer_stability_k | at least 1 |  | 1.825 | 1.743 | 2.207 | 1.675 | 1.972 | 2.095 | met | extracted blocks |
-| buffer_stability_delta | at most 1 |  | 0.6634 | 0.6852 | 0.6177 | 0.6913 | 0.634 | 0.6283 | met | extracted blocks |
-| buffer_stability_k_cm | at least 1 |  | 4.11 | 4.019 | 4.872 | 3.896 | 4.208 | 4.618 | met | extracted blocks |
-| buffer_stability_delta_cm | at most 1 |  | 0.4417 | 0.457 | 0.4154 | 0.4577 | 0.427 | 0.4235 | met | extracted blocks |
-| chain_gain_fast_hot | at least 0 | dB |  |  |  |  |  | 1.472 | met | extracted blocks |
-| noise_figure_fast_hot | at most 6 | dB |  |  |  |  |  | 5.455 | met | extracted blocks |
+| phase_difference_wide | at most 3 | deg | 0.00039 | 0.00028 | 0.00037 | 0.00034 | 0.00054 | 0.00035 | met (stretch) | extracted blocks |
+| noise_figure_typical | at most 4.5 | dB | 4.473 |  |  |  |  |  | met (stretch) | extracted blocks |
+| lna_stability_k_cm | at least 1 |  | 1.223 | 1.286 | 1.326 | 1.237 | 1.206 | 1.28 | met | extracted blocks |
+| lna_stability_delta_cm | at most 1 |  | 0.9378 | 0.9373 | 0.9368 | 0.9381 | 0.9459 | 0.937 | met | extracted blocks |
+| buffer_stability_k | at least 1 |  | 2.618 | 2.509 | 3.159 | 2.395 | 2.835 | 3.017 | met | extracted blocks |
+| buffer_stability_delta | at most 1 |  | 0.8794 | 0.8996 | 0.877 | 0.9028 | 0.855 | 0.869 | met | extracted blocks |
+| buffer_stability_k_cm | at least 1 |  | 6.685 | 6.642 | 7.699 | 6.452 | 6.751 | 7.392 | met | extracted blocks |
+| buffer_stability_delta_cm | at most 1 |  | 0.6645 | 0.6553 | 0.6586 | 0.6541 | 0.6766 | 0.6688 | met | extracted blocks |
+| chain_gain_fast_hot | at least 0 | dB |  |  |  |  |  | 4.458 | met | extracted blocks |
+| noise_figure_fast_hot | at most 6 | dB |  |  |  |  |  | 5.475 | met | extracted blocks |
 | antenna_violations | at most 0 |  | 0 | 0 | 0 | 0 | 0 | 0 | met | GDS of the drawn blocks |
-| noise_figure_band | at most 6 | dB |  | 7.63 | 7.929 |  |  | 7.73 | missed | extracted blocks |
-| gain_difference_mismatch | at most 1 | dB | 0.002807, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
-| chain_gain_mismatch | at least 0 | dB | 2.646, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
+| noise_figure_band | at most 6 | dB |  | 6.75 | 6.873 |  |  | 6.732 | missed | extracted blocks |
+| gain_flatness | at most 4 | dB | 2.443 | 3.788 | 2.518 | 3.313 | 1.515 | 2.55 | met | extracted blocks |
+| gain_difference_mismatch | at most 1 | dB | 0.002013, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
+| chain_gain_mismatch | at least 0 | dB | 5.595, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
 | lattice_equation_phase | at most 0.5 | deg | 0.3272 |  |  |  |  |  | met | extracted blocks |
 | lattice_equation_gain | at most 0.3 | dB | 0.1643 |  |  |  |  |  | met | extracted blocks |
 | startup_time | at most 2 | us | 1.2 | 1.3 | 1.2 | 1.3 | 1.2 | 1.2 | met | extracted blocks |
-| startup_point | at most 1 | % | 5.708e-06 | 1.349e-05 | 1.387e-05 | 5.586e-06 | 7.161e-06 | 1.181e-05 | met | extracted blocks |
-| bias_loop_overshoot | at most 25 | % | 6.924 | 4.698 | 8.99 | 4.352 | 8.788 | 9.698 | met | extracted blocks |
-| model_gain_agreement | at most 0.5 | dB | 0.005918 | 0.005481 | 0.006675 | 0.005434 | 0.0065 | 0.006604 | met | model and extracted blocks |
-| model_phase_difference | at most 6 | deg | 0.0002317 | 0.0002191 | 0.000142 | 0.0002423 | 0.0002045 | 0.0001728 | met | model |
+| startup_point | at most 1 | % | 6.085e-06 | 1.349e-05 | 1.387e-05 | 5.769e-06 | 7.161e-06 | 1.181e-05 | met | extracted blocks |
+| bias_loop_overshoot | at most 25 | % | 6.926 | 4.696 | 8.988 | 4.352 | 8.782 | 9.698 | met | extracted blocks |
+| model_gain_agreement | at most 0.5 | dB | 0.01028 | 0.007881 | 0.01027 | 0.009113 | 0.01272 | 0.01093 | met | model and extracted blocks |
+| model_phase_difference | at most 6 | deg | 0.0003305 | 0.0002011 | 0.0002677 | 0.0002752 | 0.0004159 | 0.0002839 | met | model |
 <!-- results end -->
 
 The rows named lna_stability_k_cm and after are the project's own. Every
@@ -125,19 +126,21 @@ buffer's termination (14.3%) and followers (13.9%) and the input devices
 <!-- noise begin: written by doc/noise_table.tcl -->
 | source | tt | slow_hot | slow_hot_bcs | fast_hot |
 |---|---|---|---|---|
-| LNA input coils | 3.8% | 3.4% | 2.9% | 3.1% |
-| LNA input NMOS | 18.8% | 17.9% | 16.6% | 17.4% |
-| LNA cascodes | 5.1% | 5.2% | 4.5% | 4.6% |
-| LNA drain bleed | 20.6% | 20.0% | 18.1% | 19.1% |
-| LNA cascode-source bleed | 8.4% | 7.7% | 7.0% | 7.6% |
-| LNA feedback rppd | 18.4% | 15.5% | 16.1% | 17.1% |
-| lattice | 2.1% | 2.8% | 2.5% | 2.5% |
-| buffer termination | 6.4% | 6.5% | 8.5% | 8.5% |
-| buffer followers | 8.6% | 10.7% | 12.0% | 10.4% |
-| buffer cross-driven sinks | 5.5% | 7.5% | 8.2% | 6.8% |
-| buffer resistive sinks | 1.8% | 2.4% | 3.1% | 2.4% |
-| other devices | 0.5% | 0.5% | 0.5% | 0.5% |
-| noise figure | 4.40 dB | 5.25 dB | 5.67 dB | 5.45 dB |
+| LNA input coils | 3.7% | 3.3% | 3.0% | 3.1% |
+| LNA input NMOS | 18.3% | 17.6% | 16.6% | 17.2% |
+| LNA cascodes | 5.0% | 5.1% | 4.5% | 4.6% |
+| LNA drain bleed | 19.8% | 19.3% | 17.8% | 18.5% |
+| LNA cascode-source bleed | 8.1% | 7.5% | 7.0% | 7.5% |
+| LNA feedback rppd | 18.3% | 15.7% | 16.3% | 17.0% |
+| LNA feedback coils | 0.4% | 0.3% | 0.4% | 0.4% |
+| lattice | 1.5% | 1.9% | 1.8% | 1.7% |
+| buffer link coils | 0.7% | 0.7% | 0.7% | 0.7% |
+| buffer termination | 10.3% | 10.7% | 11.2% | 11.8% |
+| buffer followers | 7.3% | 9.0% | 10.4% | 9.0% |
+| buffer cross-driven sinks | 4.6% | 6.2% | 7.1% | 5.9% |
+| buffer resistive sinks | 1.5% | 2.0% | 2.7% | 2.0% |
+| other devices | 0.5% | 0.6% | 0.6% | 0.6% |
+| noise figure | 4.47 dB | 5.33 dB | 5.65 dB | 5.47 dB |
 <!-- noise end -->
 
 A 300-sample mismatch run at tt (`make mismatch`, outside CI) is recorded in
