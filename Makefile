@@ -136,6 +136,7 @@ plots:
 	    "tt, mismatch sample 1 of $(RUN_LABEL)"
 	tclsh doc/datasheet_table.tcl README.md
 	tclsh doc/noise_table.tcl README.md
+	tclsh doc/stage_table.tcl README.md $(DATASHEET)
 	tclsh doc/characteristics_table.tcl signoff/narvik.toml $(RUN)/spec/values.csv \
 	    $(MISMATCH_RUN)/spec/values.csv $(SAMPLES) $(DATASHEET)
 	tclsh model/model_table.tcl $(RUN) $(DATASHEET)

@@ -20,8 +20,8 @@ Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted layout. Unless a figure says
 otherwise, it comes from `signoff run signoff/narvik.toml` of this release,
 the run that CI makes, with the LNA's core, the bias, the lattice core and
-the buffer simulated from their extractions and the eight coils from their
-lumped model. No part has been made or measured.
+the buffer's core simulated from their extractions and the twelve coils
+from their lumped model. No part has been made or measured.
 
 1. Features
 -----------
@@ -30,43 +30,44 @@ The part's main figures are listed below, each the worst over the five
 corners of section 4 with every drawn block extracted unless it says
 otherwise.
 
-* Phase difference between the states within 0.0003 degree of 180 from
-  2 to 8 GHz, and within 0.029 degree over 300 mismatch samples at tt.
-* Chain gain of at least 0.50 dB from 2 to 8 GHz at the slow corners at
-  85 C, where the specification holds it, and 3.48 dB at tt, with under
-  0.0001 dB between the states. The tt gain is from the nominal run of
-  `make mismatch`.
-* Noise figure of 5.67 dB at most at 5 GHz at the 85 C corners, where
-  the specification holds it, and 4.40 dB at tt. Toward 8 GHz it rises to
-  7.93 dB at slow_hot_bcs, which misses the project's own 6.0 dB row.
-* Differential input match of -7.85 dB or better from 2 to 8 GHz.
-* Output phase within 0.18 degree of its final value 5 ns after a state
+* Phase difference between the states within 0.0006 degree of 180 from
+  2 to 8 GHz, and within 0.071 degree over 30 mismatch samples at tt.
+* Chain gain of at least 3.57 dB from 2 to 8 GHz at the slow corners at
+  85 C, where the specification holds it, and 6.46 dB at tt, with under
+  0.0001 dB between the states.
+* Gain flatness, the highest less the lowest Sdd21 from 2 to 8 GHz, of
+  3.79 dB at most, at slow_hot.
+* Noise figure of 5.65 dB at most at 5 GHz at the 85 C corners, where
+  the specification holds it, and 4.47 dB at tt. Toward 8 GHz it rises to
+  6.87 dB at slow_hot_bcs, which misses the project's own 6.0 dB row.
+* Differential input match of -9.54 dB or better from 2 to 8 GHz.
+* Output phase within 0.063 degree of its final value 5 ns after a state
   edge at the slow corners, where the specification holds it.
 * 37.4 mW from 1.2 V at tt, bench current included.
-* LNA core, bias, lattice core and buffer drawn in Magic, 71134 um2 in all
-  without the coils, each DRC clean, LVS matched and free of antenna
-  markers.
+* LNA core, bias, lattice core and buffer core drawn in Magic, each DRC
+  clean, LVS matched and free of antenna markers (section 9).
 * A timed real-number SystemVerilog model that agrees with the extracted
-  chain within 0.007 dB of Sdd21 at 2, 5 and 8 GHz at every corner.
+  chain within 0.013 dB of Sdd21 at 2, 5 and 8 GHz at every corner.
 
 2. Block diagram
 ----------------
 
-The chain and its control are drawn below. The four coils of the LNA and
-the four of the lattice stay outside the drawn blocks, and phase_ctrl's
-bit 2 drives STATE.
+The chain and its control are drawn below. The six coils of the LNA
+(input LG, feedback LF and output LO, a pair each), the four of the
+lattice and the buffer's two link coils LK stay outside the drawn blocks,
+and phase_ctrl's bit 2 drives STATE.
 
 ::
 
                  IBIAS
                    |
-                [bias]---VCAS,VBP---------+------------------VBS------+
-                                          |                           |
-    INP -[pad]-LG-[ lna ]=6pF=+--[ lattice ]--+=2.4pF=[ buffer ]=6pF=[pad]- OUTP
-    INN -[pad]-LG-[     ]=6pF=+   4 coils     +                   =[pad]- OUTN
-                              |   core: 8 switches, 8 Rg, 2 drivers
-                     STATE ---+
-                       ^
+                [bias]---VCAS,VBP------------+-----------------------VBS---------+
+                                             |                                   |
+    INP -[pad]-LG-[ lna, LF ]-LO=6pF=+--[ lattice ]--+-LK-+=2.4pF=[ buffer_core ]=6pF=[pad]- OUTP
+    INN -[pad]-LG-[         ]-LO=6pF=+   4 coils     +-LK-+                        =[pad]- OUTN
+                                     |   core: 8 switches, 8 Rg, 2 drivers
+                            STATE ---+
+                              ^
     sclk, sdi, load, rst_n -->[ phase_ctrl ]--> sdo, state[2:0]
 
 3. Pins

@@ -19,12 +19,12 @@ part's datasheet.
 ```
              IBIAS
                |
-            [bias]---VCAS,VBP-------------+-------------------------VBS---------+
-                                          |                                     |
-INP -[pad]-LG-[ lna ]-LO=6pF=+--[ lattice ]--+-LK-+=2.4pF=[ buffer_core ]=6pF=[pad]-- OUTP
-INN -[pad]-LG-[     ]-LO=6pF=+   4 coils     +-LK-+ 80 ohm to VSS each      [pad]-- OUTN
-                             |   core: 8 switches, 8 Rg,       50 ohm per side
-                    STATE ---+-->[driver] x2 (inside lattice_core)
+            [bias]---VCAS,VBP-----------------+-------------------------VBS---------+
+                                              |                                     |
+INP -[pad]-LG-[ lna, LF ]-LO=6pF=+--[ lattice ]--+-LK-+=2.4pF=[ buffer_core ]=6pF=[pad]-- OUTP
+INN -[pad]-LG-[         ]-LO=6pF=+   4 coils     +-LK-+ 80 ohm to VSS each      [pad]-- OUTN
+                                 |   core: 8 switches, 8 Rg,       50 ohm per side
+                        STATE ---+-->[driver] x2 (inside lattice_core)
 ```
 
 The LNA's bleed is split between the cascode drain and the cascode source, so
@@ -32,12 +32,14 @@ the input device carries more current than the drain is loaded with. Each of
 the buffer's two sinks is driven through a MIM from the other side's follower
 source, which cancels part of the source conductance and brings the follower's
 gain closer to one. The chain is tuned on its extraction by its coils: LG
-(1.1 nH) at the LNA's input, LO (2 nH) from the LNA's drain to the lattice,
-and LK (2 nH) from the lattice's output port to the buffer's termination,
-each of which makes a ladder section with the drawn ports beside it. The
-LNA's core, the bias, the lattice core and the buffer's core are drawn and
-extracted, and every row of the chain is judged on their extraction. Only
-the ten coils stay lumped models.
+(1.2 nH) at the LNA's input, LO (2.3 nH) from the LNA's drain to the
+lattice and LK (2.4 nH) from the lattice's output port to the buffer's
+termination, each of which makes a ladder section with the drawn ports
+beside it, and LF (2.85 nH) in series with the LNA's feedback rppd, which
+weakens the feedback toward 8 GHz. The LNA's core, the bias, the lattice
+core and the buffer's core are drawn and extracted, and every row of the
+chain is judged on their extraction. Only the twelve coils stay lumped
+models.
 
 ## 2. Results
 
@@ -106,12 +108,32 @@ the 30 mismatch samples at tt show a spread.
 The rows named lna_stability_k_cm and after are the project's own. Every
 row of the specification is met on the extracted blocks. One row of the
 project's own is not: noise_figure_band, the worst noise figure from 2 to
-8 GHz, misses its 6.0 dB at 8 GHz at the three hot corners after three
-recorded attempts, and stands in `signoff/pending` with its figure. The model rows compare
+8 GHz, misses its 6.0 dB at 8 GHz at the three hot corners after the
+recorded attempts of the third and fourth cuts, and stands in
+`signoff/pending` with its figure. The model rows compare
 `model/narvik_model.sv`, with parameters from block runs at the same corner,
 against the chain on transistors, and model_phase_difference is the model's
 own phase difference. The logic rows come from Icarus and the flow rows from
 the routed phase_ctrl (section 5).
+
+The stage bench of the same run gives the chain's gain budget below, the
+differential voltage ratio across each block at its boundaries in dB,
+state 0, at 2, 5 and 8 GHz. The source term is the input's mismatch (twice
+the pads' voltage per volt of source EMF), and it and the stages add up to
+the chain's Sdd21. The buffer's stage runs from the lattice's output port,
+so it holds the link coils.
+
+<!-- stage begin: written by doc/stage_table.tcl -->
+| stage | tt, 2 GHz | tt, 5 GHz | tt, 8 GHz | slow_hot_bcs, 2 GHz | slow_hot_bcs, 5 GHz | slow_hot_bcs, 8 GHz |
+|---|---|---|---|---|---|---|
+| source mismatch | 1.51 | 0.27 | -2.43 | 1.55 | 0.43 | -2.44 |
+| input network, pad to the LNA core | 0.11 | 2.82 | 5.68 | 0.18 | 2.88 | 5.83 |
+| LNA core, input to drain | 11.64 | 8.98 | 11.38 | 10.36 | 7.58 | 10.47 |
+| output coil, drain to the lattice | -0.15 | 1.21 | -2.38 | -0.19 | 1.67 | -2.71 |
+| lattice, port to port | -1.34 | -1.23 | 0.82 | -1.85 | -1.62 | 1.12 |
+| buffer with its link coils, to the pad | -2.87 | -4.05 | -6.59 | -3.96 | -5.64 | -8.71 |
+| chain Sdd21 | 8.91 | 8.00 | 6.46 | 6.09 | 5.31 | 3.57 |
+<!-- stage end -->
 
 The output noise at 5 GHz, worse state, is shared between the blocks as the
 table below gives, from the noise bench of the same sign-off run. Each group
@@ -119,9 +141,11 @@ holds both sides, and the other devices are the LNA's output coils, the
 coupling MIMs and the biasing parts. The noise script groups each device by
 its parent block and the nets that it connects, which read the same on a
 schematic and on an extraction. The bench prints the same shares at 8 GHz
-(edge_share_*). At 8 GHz and slow_hot_bcs the drain bleed (19.6%), the
-buffer's termination (14.3%) and followers (13.9%) and the input devices
-(11.4%) make most of it.
+(edge_share_*). At 8 GHz and slow_hot_bcs the LNA makes 70% of the added
+noise, with the drain bleed (24.7%), the input devices (14.1%), the
+feedback rppd (11.8%) and the cascodes (9.4%) first, and the buffer 28%,
+with its termination (9.9%) and followers (8.9%) first. The curve of the
+noise figure from 2 to 8 GHz is in the datasheet.
 
 <!-- noise begin: written by doc/noise_table.tcl -->
 | source | tt | slow_hot | slow_hot_bcs | fast_hot |
@@ -163,11 +187,9 @@ The upper curve below is from the same sign-off run, and shows Sdd21 and
 Sdd11 of both states and the phase difference of mismatch sample 1. The
 lower one shows the 5 GHz output phase of the switch transient at tt and at
 slow_cold in one-nanosecond windows, across a rising state edge at 5 ns and
-a falling one at 20 ns, with the phase less its final value below. It is
-drawn from `signoff sim` runs of the switch bench at those two corners on
-the extracted blocks, since the bench was shortened after the sign-off run
-(section 7). The datasheet has the curves at every corner, the mismatch
-spread and the noise shares.
+a falling one at 20 ns, with the phase less its final value below. The
+datasheet has the curves at every corner, the mismatch spread, the noise
+shares and the noise figure from 2 to 8 GHz.
 
 ![S-parameters of both states](doc/sparam.png)
 
@@ -211,12 +233,12 @@ At this commit the run of signoff/narvik.toml ends in SIGNOFF OPEN, not
 signed off, because noise_figure_band, a row of the project's own, misses
 its limit and stands in `signoff/pending`. Every row of the specification in
 it is met. signoff/lattice_core.toml and signoff/bias.toml end in SIGNOFF
-PASS. signoff/lna_core.toml and signoff/buffer.toml end in SIGNOFF OPEN,
-because each block's own row, set at its schematic figure less its
-extraction budget, is missed by the drawn block and stands in
-`signoff/pending` with its figure (doc/failures.rst, notes 40 and 41). The
-pending list also holds the standby mode and the linearity figures, which
-are not built yet.
+PASS. signoff/lna_core.toml and signoff/buffer_core.toml end in SIGNOFF
+OPEN, because each block's own row, set at its schematic figure less its
+extraction budget, is missed by the drawn block on the block's own bench and
+stands in `signoff/pending` with its figure (doc/failures.rst, notes 40,
+41, 44 and 47). The pending list also holds the standby mode and the
+linearity figures, which are not built yet.
 
 Five planted faults in tests/faults/ are caught, each a patch that signoff
 applies to a copy: one LNA input coil written 12 nH for 1.2 nH in ip/lna.sp
@@ -231,18 +253,19 @@ simulates, since a slip in a drawn block's netlist reaches only its LVS.
 ## 5. Blocks and ports
 
 The table lists one subcircuit a file. The leaf blocks are the cells of
-`signoff/narvik.toml`, and narvik and lattice are included by the decks.
+`signoff/narvik.toml`, and narvik, lna, lattice and buffer, the levels
+above them, are included by the decks.
 
 | block | file | ports | contents |
 |---|---|---|---|
 | narvik | ip/narvik.sp | INP INN OUTP OUTN STATE IBIAS VDD VSS | top level, the wire loads of the links between blocks |
-| lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | lna_core, 1.1 nH series input coils, 2 nH series output coils and the wire loads of the links to them |
-| lna_core | ip/lna_core.sp | INP INN DRAINP DRAINN COILP COILN OUTP OUTN VCAS VBP VDD VSS | 6 pF input MIM, 300 um CS NMOS and cascode, 40-finger PMOS bleed at the drain and 30-finger bleed at the cascode source, DC-coupled rppd feedback, 6 pF output MIM, bias decoupling; drawn in layout/lna_core.tcl |
+| lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | lna_core, 1.2 nH series input coils, 2.85 nH feedback coils, 2.3 nH series output coils and the wire loads of the links to them |
+| lna_core | ip/lna_core.sp | INP INN DRAINP DRAINN FEEDBACKP FEEDBACKN COILP COILN OUTP OUTN VCAS VBP VDD VSS | 6 pF input MIM, 300 um CS NMOS and cascode, 40-finger PMOS bleed at the drain and 30-finger bleed at the cascode source, DC-coupled 2.25 um rppd feedback from FEEDBACK, which the feedback coil joins to DRAIN, 6 pF output MIM, bias decoupling; drawn in layout/lna_core.tcl |
 | lattice | ip/lattice.sp | AP AN BP BN STATE VDD VSS | lattice_core, four 1.8 nH coils and the wire loads outside the core |
 | lattice_core | ip/lattice_core.sp | AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS | eight 130 um switches with 20 fF MIMs, eight 6.2 kOhm gate rppd, eight 20 kOhm island rppd, two drivers; drawn in layout/lattice_core.tcl |
 | driver | ip/driver.sp | IN OUT VDD VSS | two-inverter chain |
 | bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current with a Widlar leg, replica loop for the PMOS reference, VCAS replica, VBS diode; drawn in layout/bias.tcl |
-| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | buffer_core, 2 nH link coils from the lattice's output port and the wire loads of the links to them |
+| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | buffer_core, 2.4 nH link coils from the lattice's output port and the wire loads of the links to them |
 | buffer_core | ip/buffer_core.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 2.4 pF coupling MIM, 140 um NMOS follower, 100 ohm rppd sink and 180 um NMOS sink driven through 2.4 pF from the other side's source, 6 pF output MIM; drawn in layout/buffer_core.tcl |
 | coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz and 14.9 at 8 GHz, skin-effect ladder and oxide C |
 | phase_ctrl | rtl/phase_ctrl.sv | sclk rst_n sdi load sdo state[2:0] phase_bit | 3-bit shift register, output register, falling-edge sdo flop |
@@ -255,22 +278,24 @@ that Magic leaves out of its GDS. Each block passes the kit's DRC and its
 antenna deck with no marker and matches its schematic, and every bench of
 the chain simulates its extraction. The table below gives each block's
 size, from its sign-off run, and the matching that it is drawn with. The
-four coils of the LNA and the four of the lattice are not drawn.
+six coils of the LNA, the four of the lattice and the buffer's two link
+coils are not drawn.
 
 | block | size | area | matching |
 |---|---|---|---|
-| lna_core | 252.5 um by 130.8 um | 33024 um2 | one half drawn once and mirrored about the axis, each input device in its own guard ring, the feedback rppd pair straight and equal, the bleed fingers of the bias reference's geometry (3.6 by 0.18 um) and orientation |
+| lna_core | 252.5 um by 130.8 um | 33024 um2 | one half drawn once and mirrored about the axis, each input device in its own guard ring, the feedback rppd pair straight and equal and ending on the FEEDBACK ports beside the DRAIN ports, the bleed fingers of the bias reference's geometry (3.6 by 0.18 um) and orientation |
 | bias | 37.7 um by 60.0 um | 2261 um2 | the replica amplifier's pair side by side, the PMOS reference and its copies on the bleed's finger |
 | lattice_core | 140.4 um by 54.8 um | 7694 um2 | one arm drawn once and placed four times, mirrored about both axes, the drivers on the axis |
-| buffer | 238.2 um by 118.2 um | 28155 um2 | one half drawn once and mirrored, the two cross-drive wires with the same metals, length and vias |
+| buffer_core | 238.2 um by 118.2 um | 28155 um2 | one half drawn once and mirrored, the two cross-drive wires with the same metals, length and vias |
 
 The drawn blocks come to 71134 um2. Each has a configuration of kind analog
 in signoff/ at tt, slow_hot and fast_cold, with one row of its own from a
 bench that its drawing can move: the lattice bench's phase difference for
 lattice_core (at most 1 degree), the LNA's Sdd11 with its coils into an R0
 load with the lattice's port capacitance for lna_core (at most -8 dB), the
-buffer's Sdd21 from an R0 source into the pads for buffer (at least
--3.94 dB), and the current that VBP sets in one bleed finger for bias. The
+buffer's Sdd21 with its link coils from an R0 source with the lattice's
+port capacitance into the pads for buffer_core (at least -3.94 dB), and the
+current that VBP sets in one bleed finger for bias. The
 lattice core's configuration adds an element bench that measures Ron and
 the core's capacitances at 5 GHz for meas/lattice_equations.tcl. In the
 lattice core the eight gate resistors are drawn alike, but the wires from
@@ -366,12 +391,12 @@ steps and each step evaluates every extracted finger of the chain. Its
 settling figure is read from 5 ns after each edge against the final value
 of the window from 14 to 15 ns after it, where the phase still creeps, so
 the gap between the edges and the record after the second stay 15 ns and
-the largest step stays 2 ps. Only the lead-in before the
-first edge was cut, from 10 to 5 ns, which took the record from 40 to 35 ns
+the largest step stays 2 ps. Only the lead-in before the first edge was
+cut, from 10 to 5 ns, which took the record from 40 to 35 ns
 (doc/failures.rst, note 48). The table below gives both decks at tt,
-slow_hot and slow_cold on the extracted blocks. The times are of the two
-decks run side by side with ngspice alone, and the figures are from
-`signoff sim` runs of one corner.
+slow_hot and slow_cold on the extracted blocks of the chain before its
+fourth cut. The times are of the two decks run side by side with ngspice
+alone, and the figures are from `signoff sim` runs of one corner.
 
 | corner | time, 40 ns | time, 35 ns | settle_err_deg, 40 ns | settle_err_deg, 35 ns | power_mw, 40 ns | power_mw, 35 ns | flip_deg, 40 ns | flip_deg, 35 ns |
 |---|---|---|---|---|---|---|---|---|
