@@ -523,6 +523,83 @@ run and the mismatch run.
    Shares of the output noise by source, worse state at 5 GHz, extracted
    blocks (`doc/plot_noise_shares.tcl`).
 
+.. figure:: noise_band.png
+
+   Noise figure of the worse state from 2 to 8 GHz at the four corners
+   where a noise row is held, extracted blocks (`doc/plot_noise_band.tcl`).
+
+The chain's gain budget at tt and slow_hot_bcs is given in the table below,
+from the stage bench of the sign-off run, written by `doc/stage_table.tcl`.
+Each stage is the differential voltage ratio across one block at its
+boundaries in dB, state 0. The source term is the input's mismatch (twice
+the pads' voltage per volt of source EMF), and with the stages it adds up to
+the chain's Sdd21. The buffer's stage runs from the lattice's output port,
+so it holds the link coils.
+
+.. stage-start
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - tt, 2 GHz
+     - tt, 5 GHz
+     - tt, 8 GHz
+     - slow_hot_bcs, 2 GHz
+     - slow_hot_bcs, 5 GHz
+     - slow_hot_bcs, 8 GHz
+   * - source mismatch
+     - 1.51
+     - 0.27
+     - -2.43
+     - 1.55
+     - 0.43
+     - -2.44
+   * - input network, pad to the LNA core
+     - 0.11
+     - 2.82
+     - 5.68
+     - 0.18
+     - 2.88
+     - 5.83
+   * - LNA core, input to drain
+     - 11.64
+     - 8.98
+     - 11.38
+     - 10.36
+     - 7.58
+     - 10.47
+   * - output coil, drain to the lattice
+     - -0.15
+     - 1.21
+     - -2.38
+     - -0.19
+     - 1.67
+     - -2.71
+   * - lattice, port to port
+     - -1.34
+     - -1.23
+     - 0.82
+     - -1.85
+     - -1.62
+     - 1.12
+   * - buffer with its link coils, to the pad
+     - -2.87
+     - -4.05
+     - -6.59
+     - -3.96
+     - -5.64
+     - -8.71
+   * - chain Sdd21
+     - 8.91
+     - 8.00
+     - 6.46
+     - 6.09
+     - 5.31
+     - 3.57
+
+.. stage-end
+
 .. figure:: switch.png
 
    5 GHz output phase across two state edges at tt and slow_cold, whole
@@ -707,19 +784,22 @@ A known-answer test gives the model an ideal lattice between 50 ohm
 terminations (`tests/model.test`), which returns 180.000 degrees and
 0.000 dB at every frequency, and the switched lattice between 80 ohm
 terminations agrees with `meas/lattice_equations.tcl` within 1e-6 of Sdd21.
-A slip of one cross arm's coil from 1.8 to 2.5 nH in ip/lattice.sp moves
-the model's own phase difference to 7.99 to 9.43 degrees over the six
-corners and the transistors' to 7.99 to 9.43 degrees (section 10), in the
-sign-off run with every drawn block extracted.
+A slip of one cross arm's coil from 1.8 to 18 nH in ip/lattice.sp moves
+the model's own phase difference to 29.87 and 30.90 degrees at tt and
+slow_cold and the transistors' to 29.78 and 30.77 degrees, in scratch runs
+of the sparam and model benches on a patched copy with every drawn block
+extracted (doc/failures.rst, note 49). The sign-off run's two fault entries
+run it at every corner (section 10).
 
 9. Drawn blocks
 ---------------
 
 Four blocks are drawn in Magic, each by a short script in layout/ with the
-matching that it needs: the LNA's core (everything of the LNA but its four
+matching that it needs: the LNA's core (everything of the LNA but its six
 coils), the bias, the lattice core (eight switches with their MIMs, gate and
-island resistors, and the two gate drivers) and the buffer. The coils stay
-lumped models. Each block's own configuration in signoff/ finds it DRC clean
+island resistors, and the two gate drivers) and the buffer's core
+(everything of the buffer but its two link coils). The coils stay lumped
+models. Each block's own configuration in signoff/ finds it DRC clean
 and LVS matched at tt, slow_hot and fast_cold, and the kit's antenna deck
 finds no marker on it (bench antenna of signoff/narvik.toml). Their sizes,
 from those sign-off runs, are given in the table below.
@@ -735,8 +815,8 @@ from those sign-off runs, are given in the table below.
      - 252.5 um by 130.8 um
      - 33024 um2
      - one half drawn once and mirrored, each input device in its own guard
-       ring, equal straight feedback resistors, bleed fingers of the bias
-       reference's geometry and orientation
+       ring, equal straight feedback resistors ending on the FEEDBACK ports,
+       bleed fingers of the bias reference's geometry and orientation
    * - bias
      - 37.7 um by 60.0 um
      - 2261 um2
@@ -745,19 +825,23 @@ from those sign-off runs, are given in the table below.
      - 140.4 um by 54.8 um
      - 7694 um2
      - one arm drawn once and placed four times, mirrored about both axes
-   * - buffer
+   * - buffer_core
      - 238.2 um by 118.2 um
      - 28155 um2
      - one half drawn once and mirrored, the two cross-drive wires alike
 
 The drawn blocks come to 71134 um2. The coils are not drawn, so the chain's
-whole footprint is not given here.
+whole footprint is not given here. The LNA's core was redrawn in the fourth
+cut with its feedback rppd shortened to 2.25 um and ended on its own port
+pair, at the same size.
 
 Each block is held alone to one row of its own, from a bench that its
 drawing can move, at the limit given below. The figures are from the
 blocks' sign-off runs on their extractions. The rows of the LNA's core and
-the buffer are missed, since drawing cost more than their extraction
-budgets (doc/failures.rst, notes 40 and 41), and stand on the pending list.
+the buffer's core are missed on their own benches (doc/failures.rst, notes
+40, 41, 44 and 47), and stand on the pending list. The LNA's bench loads it
+with R0 and the port's capacitance alone, while the chain's Sdd11, with the
+lattice and buffer behind the feedback coil, holds -9.54 dB.
 
 .. list-table::
    :header-rows: 1
@@ -777,26 +861,27 @@ budgets (doc/failures.rst, notes 40 and 41), and stand on the pending list.
    * - lna_core
      - Sdd11 with its coils into R0 and 100 fF a side (dB)
      - at most -8
-     - -7.81
-     - -7.24
-     - -8.01
+     - -8.39
+     - -7.55
+     - -8.79
    * - bias
      - current of one bleed finger on VBP (uA)
      - 96.8 to 101.7
      - 100.48
      - 100.53
      - 97.98
-   * - buffer
-     - Sdd21 from an R0 source into the pads (dB)
+   * - buffer_core
+     - Sdd21 with its link coils from an R0 source with 100 fF a side into
+       the pads (dB)
      - at least -3.94
-     - -3.88
-     - -4.59
-     - -3.68
+     - -4.40
+     - -4.91
+     - -4.43
 
-The layout keys of signoff/narvik.toml were added one block at a time, and
-after each the sparam and noise benches were run at slow_hot and
-slow_hot_bcs, one bench at one corner at a time, on scratch copies of this
-release that are not kept. The table below gives the lowest Sdd21, the
+Before the fourth cut, the layout keys of signoff/narvik.toml were added
+one block at a time, and after each the sparam and noise benches were run
+at slow_hot and slow_hot_bcs, one bench at one corner at a time, on scratch
+copies of project commit 322d212 that are not kept. The table below gives the lowest Sdd21, the
 worst Sdd11 and the worst noise figure from 2 to 8 GHz after each step.
 
 .. list-table::
@@ -840,7 +925,12 @@ and 0.91 dB of the band's noise figure against 0.15 dB. The buffer cost
 0.94 and 0.89 dB of chain gain against the 0.1 dB that it shares with the
 bias, and 0.09 dB of the band's noise figure against 0.1 dB. The link loads
 moved to the levels above unchanged. Every row of the specification still
-holds on the extracted blocks.
+held on the extracted blocks. After the fourth cut, each block's extraction
+alone, with every other block on its schematic, costs the chain's Sdd21 at
+8 GHz and slow_hot_bcs 1.24 dB for the LNA's core, 1.02 dB for the buffer's
+core and nothing for the lattice core and the bias, against 1.59, 1.19 and
+0.08 dB before it, in scratch runs of the sparam deck (doc/failures.rst,
+note 42 gives the method).
 
 .. figure:: layout_lna_core.png
 
@@ -854,21 +944,21 @@ holds on the extracted blocks.
 
    Drawn lattice core (`layout/plot.py`).
 
-.. figure:: layout_buffer.png
+.. figure:: layout_buffer_core.png
 
-   Drawn buffer (`layout/plot.py`).
+   Drawn buffer core (`layout/plot.py`).
 
 10. Verification
 ----------------
 
-`signoff run signoff/narvik.toml` judges 37 rows at the six corners, every
+`signoff run signoff/narvik.toml` judges 38 rows at the six corners, every
 locked row of the specification and the rows of the project's own, and
 every drawn block is simulated from its extraction. Every row of the
 specification is met. The run ends in SIGNOFF OPEN, not signed off, because
 noise_figure_band, a row of the project's own, is missed and stands on the
 pending list. The blocks' own configurations end in SIGNOFF PASS for the
 lattice core and the bias, and in SIGNOFF OPEN for the LNA's core and the
-buffer, whose rows are missed (section 9). Six planted faults, each a patch
+buffer's core, whose rows are missed on their own benches (section 9). Six planted faults, each a patch
 applied to a copy, show that the checks catch a designer's slip. They are
 listed in the table below with what caught each in the sign-off runs.
 
@@ -880,10 +970,10 @@ listed in the table below with what caught each in the sign-off runs.
      - caught by
    * - lna_input_coil_slip
      - one LNA input coil written 12 nH for 1.2 nH in ip/lna.sp
-     - chain_gain, -5.28 dB at slow_hot_bcs
+     - chain_gain, -2.01 dB at slow_hot_bcs
    * - lattice_coil_slip (two entries)
-     - one cross arm's coil written 2.5 nH for 1.8 nH
-     - model_phase_difference (model) and phase_difference (transistors), 9.43 degrees at slow_cold
+     - one cross arm's coil written 18 nH for 1.8 nH
+     - model_phase_difference (model) and phase_difference (transistors), about 30 degrees
    * - lattice_core_arm
      - one arm of the drawn core placed unmirrored
      - LVS of signoff/lattice_core.toml
@@ -1000,6 +1090,14 @@ The following were not run, and nothing in this datasheet stands for them.
 * No part was made or measured.
 * The coils are lumped models (Q of 12 at 5 GHz, skin-effect ladder), not
   drawn or simulated with an EM solver, and Magic extracts no inductance.
+  The fourth cut leans on twelve of them, so the chain's gain at 8 GHz and
+  its flatness are only as good as that model, and no coil's area,
+  self-resonance or coupling to its neighbours was checked.
+* The chain's footprint with its coils is not given, since no coil is
+  drawn.
+* The feedback coil's value is bounded by the LNA's Rollett K from 0.1 to
+  20 GHz on its own bench. No stability analysis of the whole chain, nor of
+  the LNA with the lattice and buffer as its load, was run.
 * No linearity figure (compression or intercept point) was run, and the
   model is linear.
 * The noise figure comes from .noise, and no device makes noise in the

@@ -269,7 +269,7 @@ each stands on the pending list until the row, test or run named covers it.
        extraction budgets, which notes 40 and 41 record with their largest
        parasitics, and their own rows are pending.
      - ``signoff/lna_core.toml``, ``signoff/bias.toml``,
-       ``signoff/buffer.toml``; every row of ``signoff/narvik.toml`` on the
+       ``signoff/buffer_core.toml``; every row of ``signoff/narvik.toml`` on the
        extracted blocks
    * - R24
      - The kit draws its absolute length and width mismatch once for a whole
@@ -301,7 +301,7 @@ each stands on the pending list until the row, test or run named covers it.
      - The mirror is stopped in standby by an NMOS that pulls IBIAS to VSS.
      - not built yet; pending as ``standby``
    * - R28
-     - Once the buffer is drawn, a patch to ``ip/buffer.sp`` reaches no chain
+     - Once the buffer is drawn, a patch to its netlist reaches no chain
        simulation, so the cross-drive fault would pass its row.
      - serious
      - Planted circuit slips go into files still simulated. The cross-drive
