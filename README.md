@@ -170,18 +170,21 @@ noise figure from 2 to 8 GHz is in the datasheet.
 A 300-sample mismatch run at tt (`make mismatch`, outside CI) is recorded in
 doc/mismatch.rst, with every block extracted and beside the same samples on
 the schematics. The corner crossings inside the specification's ranges were
-run once with `make crossings`, outside CI, on the extracted blocks. Every
-row of the specification holds at each of them. The supply power reaches
-40.1 mW at fast_cold_wcs (1.32 V), where the specification does not hold
-it, since it holds 40 mW at 1.2 V and the typical corner only. The table
-below gives their main figures.
+run once with `make crossings`, outside CI, on the extracted blocks of this
+release. Every row of the specification holds at each of them. The supply
+power reaches 40.1 mW at fast_cold_wcs (1.32 V), where the specification
+does not hold it, since it holds 40 mW at 1.2 V and the typical corner
+only. The gain flatness, a row of the project's own, reads 4.13 dB at
+fast_hot_wcs against its 4.0 dB, and stands in `signoff/pending` as
+crossing_flatness, since no configuration of CI runs that crossing. The
+table below gives their main figures.
 
-| crossing | process, vdd, temperature, passives | chain gain | NF at 5 GHz | NF, 2 to 8 GHz | worst Sdd11 | settling | power |
-|---|---|---|---|---|---|---|---|
-| fast_hot | ff, 1.08 V, 85 C, bcs | 1.47 dB | 5.45 dB | 7.73 dB | -9.01 dB | 0.037 deg | 36.6 mW |
-| fast_hot_wcs | ff, 1.08 V, 85 C, wcs | 2.06 dB | 5.13 dB | 7.59 dB | -8.12 dB | 0.086 deg | 33.4 mW |
-| slow_cold_bcs | ss, 1.08 V, -40 C, bcs | 2.08 dB | 3.99 dB | 5.84 dB | -9.12 dB | 0.070 deg | 29.3 mW |
-| fast_cold_wcs | ff, 1.32 V, -40 C, wcs | 4.98 dB | 3.52 dB | 5.46 dB | -8.39 dB | 0.084 deg | 40.1 mW |
+| crossing | process, vdd, temperature, passives | chain gain | flatness | NF at 5 GHz | NF, 2 to 8 GHz | worst Sdd11 | settling | power |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot | ff, 1.08 V, 85 C, bcs | 4.46 dB | 2.55 dB | 5.47 dB | 6.73 dB | -11.29 dB | 0.014 deg | 36.6 mW |
+| fast_hot_wcs | ff, 1.08 V, 85 C, wcs | 4.75 dB | 4.13 dB | 5.26 dB | 6.76 dB | -9.45 dB | 0.016 deg | 33.4 mW |
+| slow_cold_bcs | ss, 1.08 V, -40 C, bcs | 5.24 dB | 1.99 dB | 3.95 dB | 5.01 dB | -11.76 dB | 0.037 deg | 29.3 mW |
+| fast_cold_wcs | ff, 1.32 V, -40 C, wcs | 7.66 dB | 2.84 dB | 3.63 dB | 4.85 dB | -9.85 dB | 0.046 deg | 40.1 mW |
 
 The upper curve below is from the same sign-off run, and shows Sdd21 and
 Sdd11 of both states and the phase difference of mismatch sample 1. The
