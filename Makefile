@@ -63,7 +63,7 @@ mismatch: layout
 	signoff sim signoff/narvik.toml sparam --corner tt --samples $(SAMPLES) > build/mismatch/sparam.txt 2>&1
 	grep '^row' build/mismatch/sparam.txt
 	tclsh doc/mismatch_stats.tcl build/signoff/narvik.sim.sparam/spec/values.csv $(SAMPLES) \
-	    doc/mismatch.rst "\`\`make mismatch\`\`, the sparam bench at tt with the LNA core, bias, lattice core and buffer extracted finger by finger" \
+	    doc/mismatch.rst "\`\`make mismatch\`\`, the sparam bench at tt with the LNA core, bias, lattice core and buffer core extracted finger by finger" \
 	    build/mismatch/schematic_values.csv "300 samples of the same seeds with every block on its schematic (\`\`--schematic\`\`), where the drawn blocks' schematics carry no wire or plate loads"
 
 table:

@@ -31,7 +31,7 @@ corners of section 4 with every drawn block extracted unless it says
 otherwise.
 
 * Phase difference between the states within 0.0006 degree of 180 from
-  2 to 8 GHz, and within 0.071 degree over 30 mismatch samples at tt.
+  2 to 8 GHz, and within 0.081 degree over 300 mismatch samples at tt.
 * Chain gain of at least 3.57 dB from 2 to 8 GHz at the slow corners at
   85 C, where the specification holds it, and 6.46 dB at tt, with under
   0.0001 dB between the states.
@@ -209,72 +209,72 @@ LNA and the buffer alone, extracted too.
      - Worst corner
      - Netlist
    * - Phase difference less 180, 2 to 8 GHz
-     - 0.00019
-     - 0.00026
-     - 0.000281
-     - 0.00023
+     - 0.00028
+     - 0.00038
+     - 0.00048
+     - 0.00033
      - deg
      - at most 6
-     - slow_cold
+     - fast_cold
      - extracted blocks
    * - Gain difference between states, 2 to 8 GHz
+     - 1.8e-05
+     - 2.8e-05
+     - 4.1e-05
      - 2.7e-05
-     - 3.8e-05
-     - 4.8e-05
-     - 3.8e-05
      - dB
      - at most 1
-     - slow_hot
+     - fast_cold
      - extracted blocks
    * - Gain, lowest Sdd21 of either state, 2 to 8 GHz
-     - 0.4992
+     - 3.57
      -
-     - 1.444
-     - 1.472
+     - 4.355
+     - 4.458
      - dB
      - at least 0
      - slow_hot_bcs
      - extracted blocks
    * - Input match, highest Sdd11 of either state, 2 to 8 GHz
-     - -9.574
-     - -9.02
-     - -7.849
-     - -9.008
+     - -12.23
+     - -11.5
+     - -9.538
+     - -11.29
      - dB
      - at most -7
      - slow_hot
      - extracted blocks
    * - Phase difference less 180, 1 to 10 GHz
-     - 0.00019
-     - 0.00026
-     - 0.0002928
-     - 0.00023
+     - 0.00028
+     - 0.00039
+     - 0.00054
+     - 0.00035
      - deg
      - at most 3 (stretch)
-     - slow_cold
+     - fast_cold
      - extracted blocks
    * - Noise figure at 5 GHz, worse state
-     - 4.401
-     - 4.401
-     - 5.675
-     - 5.455
+     - 4.473
+     - 4.473
+     - 5.65
+     - 5.475
      - dB
      - at most 6 at slow_hot, slow_hot_bcs, fast_hot and at most 4.5 (stretch) at tt
      - slow_hot_bcs
      - extracted blocks
    * - Noise figure, worst from 2 to 8 GHz, worse state
-     - 7.63
+     - 6.75
      -
-     - 7.929
-     - 7.73
+     - 6.873
+     - 6.732
      - dB
      - at most 6
      - slow_hot_bcs
      - extracted blocks
    * - Phase settling error from 5 ns after a state edge
-     - 0.149
+     - 0.0369
      -
-     - 0.1745
+     - 0.06236
      -
      - deg
      - at most 2
@@ -296,79 +296,79 @@ LNA and the buffer alone, extracted too.
      - 180
      - deg
      - at least 174, at most 186
-     - slow_hot
+     - tt
      - extracted blocks
    * - LNA Rollett K, differential, 0.1 to 20 GHz
-     - 1.158
-     - 1.165
-     - 1.234
-     - 1.2
+     - 1.116
+     - 1.19
+     - 1.266
+     - 1.229
      -
      - at least 1
      - fast_cold
      - extracted blocks
    * - LNA delta, differential, 0.1 to 20 GHz
-     - 0.9199
-     - 0.9291
+     - 0.9415
+     - 0.9428
      - 0.9503
-     - 0.9412
+     - 0.9425
      -
      - at most 1
      - fast_cold
      - extracted blocks
    * - LNA Rollett K, common mode, 0.1 to 20 GHz
-     - 1.179
-     - 1.195
-     - 1.289
-     - 1.246
+     - 1.206
+     - 1.223
+     - 1.326
+     - 1.28
      -
      - at least 1
      - fast_cold
      - extracted blocks
    * - LNA delta, common mode, 0.1 to 20 GHz
-     - 0.9094
-     - 0.9189
-     - 0.9454
-     - 0.9312
+     - 0.9368
+     - 0.9378
+     - 0.9459
+     - 0.937
      -
      - at most 1
      - fast_cold
      - extracted blocks
    * - Buffer Rollett K, differential, 0.1 to 20 GHz
-     - 1.675
-     - 1.825
-     - 2.207
-     - 2.095
+     - 2.395
+     - 2.618
+     - 3.159
+     - 3.017
      -
      - at least 1
      - slow_cold
      - extracted blocks
    * - Buffer delta, differential, 0.1 to 20 GHz
-     - 0.6177
-     - 0.6634
-     - 0.6913
-     - 0.6283
+     - 0.855
+     - 0.8794
+     - 0.9028
+     - 0.869
      -
      - at most 1
      - slow_cold
      - extracted blocks
    * - Buffer Rollett K, common mode, 0.1 to 20 GHz
-     - 3.896
-     - 4.11
-     - 4.872
-     - 4.618
+     - 6.452
+     - 6.685
+     - 7.699
+     - 7.392
      -
      - at least 1
      - slow_cold
      - extracted blocks
    * - Buffer delta, common mode, 0.1 to 20 GHz
-     - 0.4154
-     - 0.4417
-     - 0.4577
-     - 0.4235
+     - 0.6541
+     - 0.6645
+     - 0.6766
+     - 0.6688
      -
      - at most 1
-     - slow_cold
+     - fast_cold
      - extracted blocks
    * - Start-up time to within 2% of the operating point
      - 1.2
@@ -380,8 +380,8 @@ LNA and the buffer alone, extracted too.
      - slow_hot
      - extracted blocks
    * - Operating-point error after start-up
-     - 5.586e-06
-     - 5.708e-06
+     - 5.769e-06
+     - 6.085e-06
      - 1.387e-05
      - 1.181e-05
      - %
@@ -390,66 +390,66 @@ LNA and the buffer alone, extracted too.
      - extracted blocks
    * - Bias overshoot after a 50 mV supply step
      - 4.352
-     - 6.924
-     - 8.99
+     - 6.926
+     - 8.988
      - 9.698
      - %
      - at most 25
      - fast_hot
      - extracted blocks
    * - Model against transistors, phase difference at 5 GHz
-     - 5.695e-07
-     - 1.753e-06
-     - 1.104e-05
-     - 4.193e-06
+     - 6.67e-07
+     - 4.555e-06
+     - 2.265e-05
+     - 8.185e-06
      - deg
      - at most 1.5
      - slow_hot_bcs
      - model and extracted blocks
    * - Model against transistors, Sdd21 at 2, 5 and 8 GHz
-     - 0.005434
-     - 0.005918
-     - 0.006675
-     - 0.006604
+     - 0.007881
+     - 0.01028
+     - 0.01272
+     - 0.01093
      - dB
      - at most 0.5
-     - slow_hot_bcs
+     - fast_cold
      - model and extracted blocks
    * - Model phase difference less 180, 2 to 8 GHz
-     - 0.000142
-     - 0.0002317
-     - 0.0002423
-     - 0.0001728
+     - 0.0002011
+     - 0.0003305
+     - 0.0004159
+     - 0.0002839
      - deg
      - at most 6
-     - slow_cold
+     - fast_cold
      - model
-   * - Phase difference less 180, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.008523, sigma 0.005176, mean + 3 sigma 0.02405)
-     - 0.000863
-     - 0.008523
-     - 0.02896
+   * - Phase difference less 180, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.02035, sigma 0.01504, mean + 3 sigma 0.06547)
+     - 0.00078
+     - 0.02035
+     - 0.08004
      -
      - deg
      - at most 6
      - tt sample 165
      - extracted blocks
-   * - Gain difference between states, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.001211, sigma 0.0007305, mean + 3 sigma 0.003402)
-     - 7.1e-05
-     - 0.001211
-     - 0.003571
+   * - Gain difference between states, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.0009907, sigma 0.000529, mean + 3 sigma 0.002578)
+     - 0.000166
+     - 0.0009907
+     - 0.003758
      -
      - dB
      - at most 1
-     - tt sample 127
+     - tt sample 289
      - extracted blocks
-   * - Gain, lowest Sdd21 of either state, 2 to 8 GHz, mismatch at tt, 300 samples (mean 3.452, sigma 0.2639, mean - 3 sigma 2.66)
-     - 2.645
-     - 3.452
-     - 4.175
+   * - Gain, lowest Sdd21 of either state, 2 to 8 GHz, mismatch at tt, 300 samples (mean 6.419, sigma 0.2611, mean - 3 sigma 5.635)
+     - 5.595
+     - 6.419
+     - 7.141
      -
      - dB
      - at least 0
-     - tt sample 256
+     - tt sample 22
      - extracted blocks
 
 .. characteristics-end

@@ -5,9 +5,9 @@ narvik mismatch statistics
 
 The table below gives the mean, sigma and worst of each mismatch figure over
 300 fixed-seed samples, from ``make mismatch``, the sparam bench at tt with
-the LNA core, bias, lattice core and buffer extracted finger by finger. The
-worst is the largest magnitude of a difference and the lowest chain gain,
-and the 3-sigma bound lies on the same side of the mean.
+the LNA core, bias, lattice core and buffer core extracted finger by finger.
+The worst is the largest magnitude of a difference and the lowest chain
+gain, and the 3-sigma bound lies on the same side of the mean.
 
 .. list-table::
    :header-rows: 1
@@ -20,22 +20,22 @@ and the 3-sigma bound lies on the same side of the mean.
      - worst
    * - phase difference less 180 (deg)
      - 300
-     - 0.008523
-     - 0.005176
-     - 0.02405
-     - 0.02896
+     - 0.02035
+     - 0.01504
+     - 0.06547
+     - 0.08004
    * - gain difference (dB)
      - 300
-     - 0.001211
-     - 0.0007305
-     - 0.003402
-     - 0.003571
+     - 0.0009907
+     - 0.000529
+     - 0.002578
+     - 0.003758
    * - chain gain, lowest Sdd21 (dB)
      - 300
-     - 3.452
-     - 0.2639
-     - 2.66
-     - 2.645
+     - 6.419
+     - 0.2611
+     - 5.635
+     - 5.595
 
 The table below gives the same figures from 300 samples of the same seeds
 with every block on its schematic (``--schematic``), where the drawn blocks'
@@ -52,22 +52,22 @@ schematics carry no wire or plate loads.
      - worst
    * - phase difference less 180 (deg)
      - 300
-     - 0.04651
-     - 0.03019
-     - 0.1371
-     - 0.1817
+     - 0.07462
+     - 0.04798
+     - 0.2186
+     - 0.2968
    * - gain difference (dB)
      - 300
-     - 0.003927
-     - 0.002519
-     - 0.01148
-     - 0.01415
+     - 0.003194
+     - 0.00165
+     - 0.008144
+     - 0.009915
    * - chain gain, lowest Sdd21 (dB)
      - 300
-     - 6.448
-     - 0.2073
-     - 5.826
-     - 5.677
+     - 8.072
+     - 0.2468
+     - 7.332
+     - 7.165
 
 An extracted block lists each finger of a multi-finger device as a device of
 its own, with its own mismatch draw. The kit draws its absolute length and
