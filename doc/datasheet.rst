@@ -459,19 +459,20 @@ resolution of the measure lines, because the drawn blocks are
 mirror-symmetric and every corner moves the four arms alike. Only mismatch
 separates them. doc/mismatch.rst holds the whole 300-sample record, beside
 300 samples of the same seeds on the schematics, where the phase difference
-spreads 5.5 times as far (0.18 degree worst) because a schematic's
+spreads 3.2 times as far (0.30 degree worst) because a schematic's
 multi-finger device takes one mismatch draw for all its fingers. Over the
 extracted samples the chain gain at tt spreads with a sigma of 0.26 dB about
-3.45 dB, down to 2.64 dB, while the difference between the states stays
-within 0.004 dB. The schematics give a sigma of 0.21 dB, so the gain's
+6.42 dB, down to 5.60 dB, while the difference between the states stays
+within 0.004 dB. The schematics give a sigma of 0.25 dB, so the gain's
 spread does not come from the multi-finger devices.
 
 The noise figure rises toward 8 GHz, where the chain's gain is lowest. The
 table below gives the noise bench's figures at 5 GHz, at 8 GHz and as the
 worst of the 2 to 8 GHz sweep, worse state, at the corners where the
 noise rows are held. The band row, noise_figure_band, holds 6.0 dB at the
-three hot corners. It is missed and stands on the pending list after three
-recorded attempts (doc/failures.rst, notes 37 to 39).
+three hot corners. It is missed and stands on the pending list after the
+recorded attempts of the third and fourth cuts (doc/failures.rst, notes 37
+to 39 and 43 to 46).
 
 .. list-table::
    :header-rows: 1
@@ -481,26 +482,26 @@ recorded attempts (doc/failures.rst, notes 37 to 39).
      - 8 GHz
      - worst, 2 to 8 GHz
    * - tt
-     - 4.40 dB
-     - 6.44 dB
-     - 6.44 dB
+     - 4.47 dB
+     - 5.65 dB
+     - 5.65 dB
    * - slow_hot
-     - 5.25 dB
-     - 7.63 dB
-     - 7.63 dB
+     - 5.33 dB
+     - 6.75 dB
+     - 6.75 dB
    * - slow_hot_bcs
-     - 5.67 dB
-     - 7.93 dB
-     - 7.93 dB
+     - 5.65 dB
+     - 6.87 dB
+     - 6.87 dB
    * - fast_hot
-     - 5.45 dB
-     - 7.73 dB
-     - 7.73 dB
+     - 5.47 dB
+     - 6.73 dB
+     - 6.73 dB
 
-At 8 GHz and slow_hot_bcs the drain bleed makes 19.6% of the output noise,
-the buffer's termination 14.3% and its followers 13.9%, the input devices
-11.4% and the feedback 9.9%, against 18.1%, 8.5%, 12.0%, 16.6% and 16.1% at
-5 GHz. The noise bench prints every group's share at both frequencies.
+At 8 GHz and slow_hot_bcs the drain bleed makes 24.7% of the output noise,
+the input devices 14.1%, the feedback rppd 11.8%, the buffer's termination
+9.9% and its followers 8.9%, against 17.8%, 16.6%, 16.3%, 11.2% and 10.4%
+at 5 GHz. The noise bench prints every group's share at both frequencies.
 
 6. Typical curves
 -----------------
@@ -1032,12 +1033,12 @@ lattice bench between 80 ohm terminations at tt.
      - 0 to 10 GHz
      - 2.8 to 3.2 GHz
    * - phase error
-     - 0.0003 degree at the corners, 0.029 degree over 300 mismatch samples
+     - 0.0006 degree at the corners, 0.080 degree over 300 mismatch samples
      - 6e-05 degree
      - under 1 degree
      - 1.5 degrees absolute, 1 degree RMS
    * - gain
-     - 0.50 dB at least
+     - 3.57 dB at least
      - -0.92 to -1.52 dB
      - -0.9 dB at low frequency, -2.45 dB at 10 GHz
      - 1.7 dB at least
@@ -1047,12 +1048,12 @@ lattice bench between 80 ohm terminations at tt.
      - not given
      - 0.4 dB
    * - input match
-     - -7.85 dB or better
+     - -9.54 dB or better
      - -13.6 dB or better
      - under -10 dB to 7.5 GHz, -5 dB at 10 GHz
      - not given
    * - noise figure
-     - 5.67 dB at most at 5 GHz, 7.93 dB at 8 GHz
+     - 5.65 dB at most at 5 GHz, 6.87 dB at 8 GHz
      - not run
      - not given
      - not given
