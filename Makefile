@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches corners crossings mismatch table test unit signoff cases plots layout layout-plot logic flow clean
+.PHONY: all benches corners crossings mismatch mismatch-groups table test unit signoff cases plots layout layout-plot logic flow clean
 
 # main job: every bench at one corner, then the table
 all: benches table
@@ -65,6 +65,20 @@ mismatch: layout
 	tclsh doc/mismatch_stats.tcl build/signoff/narvik.sim.sparam/spec/values.csv $(SAMPLES) \
 	    doc/mismatch.rst "\`\`make mismatch\`\`, the sparam bench at tt with the LNA core, bias, lattice core and buffer extracted finger by finger" \
 	    build/mismatch/schematic_values.csv "300 samples of the same seeds with every block on its schematic (\`\`--schematic\`\`), where the drawn blocks' schematics carry no wire or plate loads"
+
+# chain gain spread by device group, outside CI
+# signoff sim makes the fixed-seed sample decks, and doc/mismatch_groups.tcl
+# runs copies of them in which only one group of devices keeps its mismatch,
+# three at a time, and writes its table into doc/mismatch.rst.
+GROUP_SAMPLES ?= 30
+GROUPS_OUT    ?= build/mismatch_groups
+mismatch-groups: layout
+	rm -rf $(GROUPS_OUT)
+	@mkdir -p $(GROUPS_OUT)
+	signoff sim signoff/narvik.toml sparam --corner tt --samples $(GROUP_SAMPLES) -j 3 \
+	    --out $(GROUPS_OUT)/signoff > $(GROUPS_OUT)/signoff.txt 2>&1
+	grep '^row' $(GROUPS_OUT)/signoff.txt
+	tclsh doc/mismatch_groups.tcl $(GROUPS_OUT)/signoff $(GROUP_SAMPLES) $(GROUPS_OUT)/runs doc/mismatch.rst 3
 
 table:
 	tclsh meas/results_table.tcl build/results_$(CORNER).md $(CORNER)

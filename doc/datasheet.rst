@@ -463,7 +463,12 @@ multi-finger device takes one mismatch draw for all its fingers. Over the
 extracted samples the chain gain at tt spreads with a sigma of 0.26 dB about
 3.45 dB, down to 2.64 dB, while the difference between the states stays
 within 0.004 dB. The schematics give a sigma of 0.21 dB, so the gain's
-spread does not come from the multi-finger devices.
+spread does not come from the multi-finger devices. Section 2 of
+doc/mismatch.rst finds where it does come from, in 30 extracted samples at
+commit 322d212 with one group of devices varying at a time. The bias
+block's 17 devices give 98% of the variance, mostly through the mirror
+XMN0 and XMN1 and the PMOS reference XMPD, which move VBP and with it the
+current of every bleed, so both sides of the LNA move together.
 
 The noise figure rises toward 8 GHz, where the chain's gain is lowest. The
 table below gives the noise bench's figures at 5 GHz, at 8 GHz and as the

@@ -3,8 +3,9 @@
 # ============================================================================
 
 # Reads the values.csv of a `signoff sim` mismatch run and writes the mean,
-# sigma and worst of each mismatch row into a reStructuredText table. Every
-# row must hold exactly the number of samples asked for.
+# sigma and worst of each mismatch row into reStructuredText tables between
+# the statistics markers of the file given, keeping the rest of the file.
+# Every row must hold exactly the number of samples asked for.
 
 package require textutil::adjust
 source [file join [file dirname [info script]] .. meas tables.tcl]
@@ -97,13 +98,10 @@ proc mismatch::run_table {found expected} {
     return $lines
 }
 
-# Document of one or more runs, each a pair of values file and run words
+# Statistics part of the document, of one or more runs, each a pair of
+# values file and run words
 proc mismatch::table {runs expected} {
     set lines {}
-    lappend lines ".. Written by doc/mismatch_stats.tcl; do not edit."
-    lappend lines ""
-    lappend lines "narvik mismatch statistics"
-    lappend lines "=========================="
     set first 1
     foreach {path run} $runs {
         set found [mismatch::samples $path]
@@ -116,7 +114,9 @@ proc mismatch::table {runs expected} {
         } else {
             set intro "The table below gives the same figures from $run."
         }
-        lappend lines ""
+        if {!$first} {
+            lappend lines ""
+        }
         lappend lines [textutil::adjust::adjust $intro -length 76]
         lappend lines ""
         lappend lines {*}[mismatch::run_table $found $expected]
@@ -132,6 +132,12 @@ proc mismatch::table {runs expected} {
     return [join $lines \n]
 }
 
+# Write the statistics between their markers, keeping the rest of the file
+proc mismatch::write {path text} {
+    tables::replace_between $path ".. statistics begin: written by doc/mismatch_stats.tcl" \
+        ".. statistics end" [list "" $text ""]
+}
+
 # Script
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set runs [lreplace $argv 1 2]
@@ -140,12 +146,9 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts stderr "usage: tclsh doc/mismatch_stats.tcl VALUES_CSV SAMPLES OUTPUT RUN \[VALUES_CSV RUN ...\]"
         exit 2
     }
-    if {[catch {mismatch::table $runs $expected} text]} {
-        puts stderr $text
+    if {[catch {mismatch::write $output [mismatch::table $runs $expected]} message]} {
+        puts stderr $message
         exit 1
     }
-    set channel [open $output w]
-    puts $channel $text
-    close $channel
-    puts $text
+    puts [tables::read_file $output]
 }

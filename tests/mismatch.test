@@ -81,4 +81,28 @@ test mismatch-missing-file-1 {a missing values file fails} -body {
     mismatch::samples [file join $cases no_such_values.csv]
 } -returnCodes error -match glob -result {*no values at*}
 
+test mismatch-write-1 {the statistics go between their markers and the rest stays} -body {
+    set path [file join [temporaryDirectory] mismatch_[pid].rst]
+    set channel [open $path w]
+    puts $channel "head\n.. statistics begin: written by doc/mismatch_stats.tcl\nold\n.. statistics end\ntail"
+    close $channel
+    mismatch::write $path [mismatch::table [list [file join $cases mismatch_values.csv] case] 3]
+    set text [tables::read_file $path]
+    file delete $path
+    list [string match "head\n.. statistics begin*" $text] [string match "*\n.. statistics end\ntail\n" $text] \
+        [string match "*old*" $text] [regexp -all {list-table} $text]
+} -result {1 1 0 1}
+
+test mismatch-write-2 {a file without markers fails} -body {
+    set path [file join [temporaryDirectory] mismatch_[pid].rst]
+    set channel [open $path w]
+    puts $channel "head\ntail"
+    close $channel
+    try {
+        mismatch::write $path text
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*has no markers*}
+
 cleanupTests

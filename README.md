@@ -138,8 +138,10 @@ buffer's termination (14.3%) and followers (13.9%) and the input devices
 
 A 300-sample mismatch run at tt (`make mismatch`, outside CI) is recorded in
 doc/mismatch.rst, with every block extracted and beside the same samples on
-the schematics. The corner crossings inside the specification's ranges were
-run once with `make crossings`, outside CI, on the extracted blocks. Every
+the schematics. Section 2 of that file splits the chain gain's spread
+between groups of devices (`make mismatch-groups`, outside CI). The corner
+crossings inside the specification's ranges were run once with
+`make crossings`, outside CI, on the extracted blocks. Every
 row of the specification holds at each of them. The supply power reaches
 40.1 mW at fast_cold_wcs (1.32 V), where the specification does not hold
 it, since it holds 40 mW at 1.2 V and the typical corner only. The table
@@ -182,8 +184,11 @@ the five locked corners, `make crossings` runs them at fast_hot and at the
 corner crossings of `bench/crossings.toml` (each process against the opposite
 passives), `make mismatch` runs 300 fixed-seed mismatch samples of the sparam
 bench at tt, on the schematics and then extracted, and writes
-doc/mismatch.rst, `make layout` draws every block of layout/ into
-build/layout (`make layout-BLOCK` draws one), `make layout-plot` draws
+doc/mismatch.rst, `make mismatch-groups` runs the first 30 of those
+samples again, extracted, with one group of devices varying at a time, and
+writes each group's spread of the chain gain into doc/mismatch.rst,
+`make layout` draws every block of layout/ into build/layout
+(`make layout-BLOCK` draws one), `make layout-plot` draws
 doc/layout_BLOCK.png of each with KLayout, `make logic` runs
 phase_ctrl's benches in Icarus, `make flow` takes phase_ctrl through the
 stock OpenROAD flow into build/flow, and `make plots` writes the curves, the
