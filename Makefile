@@ -69,16 +69,17 @@ mismatch: layout
 # chain gain spread by device group, outside CI
 # signoff sim makes the fixed-seed sample decks, and doc/mismatch_groups.tcl
 # runs copies of them in which only one group of devices keeps its mismatch,
-# three at a time, and writes its table into doc/mismatch.rst.
+# GROUP_CORES at a time, and writes its table into doc/mismatch.rst.
 GROUP_SAMPLES ?= 30
+GROUP_CORES   ?= 3
 GROUPS_OUT    ?= build/mismatch_groups
 mismatch-groups: layout
 	rm -rf $(GROUPS_OUT)
 	@mkdir -p $(GROUPS_OUT)
-	signoff sim signoff/narvik.toml sparam --corner tt --samples $(GROUP_SAMPLES) -j 3 \
+	signoff sim signoff/narvik.toml sparam --corner tt --samples $(GROUP_SAMPLES) -j $(GROUP_CORES) \
 	    --out $(GROUPS_OUT)/signoff > $(GROUPS_OUT)/signoff.txt 2>&1
 	grep '^row' $(GROUPS_OUT)/signoff.txt
-	tclsh doc/mismatch_groups.tcl $(GROUPS_OUT)/signoff $(GROUP_SAMPLES) $(GROUPS_OUT)/runs doc/mismatch.rst 3
+	tclsh doc/mismatch_groups.tcl $(GROUPS_OUT)/signoff $(GROUP_SAMPLES) $(GROUPS_OUT)/runs doc/mismatch.rst $(GROUP_CORES)
 
 table:
 	tclsh meas/results_table.tcl build/results_$(CORNER).md $(CORNER)

@@ -54,12 +54,13 @@ namespace eval groups {
         lna_drain_bleed   lna_core      sg13_lv_pmos  vbp           {drain[pn] vdd}
         lna_source_bleed  lna_core      sg13_lv_pmos  vbp           {cas[pn] vdd}
         lna_feedback      lna_core      rppd          -             {drain[pn] gate[pn]}
+        lna_feedback      lna_core      rppd          -             {feedback[pn] gate[pn]}
         lattice           lattice_core  sg13_lv_nmos  *             {}
         lattice           lattice_core  sg13_lv_pmos  *             {}
         lattice           lattice_core  rppd          -             {}
-        buffer_follower   buffer        sg13_lv_nmos  gate[pn]      {source[pn] vdd}
-        buffer_sink       buffer        sg13_lv_nmos  sinkgate[pn]  {source[pn] vss}
-        buffer_rppd       buffer        rppd          -             {}
+        buffer_follower   buffer*       sg13_lv_nmos  gate[pn]      {source[pn] vdd}
+        buffer_sink       buffer*       sg13_lv_nmos  sinkgate[pn]  {source[pn] vss}
+        buffer_rppd       buffer*       rppd          -             {}
         mim               *             cap_cmim      -             {}
     }
 
@@ -96,6 +97,7 @@ namespace eval groups {
         lna_core      xnarvik.xlna.xcore
         lattice_core  xnarvik.xlattice.xcore
         buffer        xnarvik.xbuffer
+        buffer_core   xnarvik.xbuffer.xcore
     }
     variable vbp_node xnarvik.vbp
 
