@@ -465,8 +465,8 @@ extracted samples the chain gain at tt spreads with a sigma of 0.26 dB about
 6.42 dB, down to 5.60 dB, while the difference between the states stays
 within 0.004 dB. The schematics give a sigma of 0.25 dB, so the gain's
 spread does not come from the multi-finger devices. Section 2 of
-doc/mismatch.rst finds where it does come from, in 30 extracted samples at
-project commit 322d212 with one group of devices varying at a time. The
+doc/mismatch.rst finds where it does come from, in 30 extracted samples of
+this release with one group of devices varying at a time. The
 bias block's 17 devices give 98% of the variance, mostly through the mirror
 XMN0 and XMN1 and the PMOS reference XMPD, which move VBP and with it the
 current of every bleed, so both sides of the LNA move together.

@@ -95,7 +95,8 @@ sample with its number, so the seeds are 1 to 30, as in the first 30
 samples of ``make mismatch``. Neither signoff nor any configuration is
 changed. The script makes scratch copies of each sample's deck (``run.sp``
 and ``cells.spice`` of ``tt_sample_N``) and runs them alone in ngspice,
-three at a time, as known-traps signoff 13 describes.
+GROUP_CORES at a time (three unless the make command sets it), as
+known-traps signoff 13 describes.
 
 A sample deck of signoff differs from the typical deck only in its seed and
 in calling the kit's mismatch sections (``mos_tt_mismatch``,
@@ -126,7 +127,7 @@ device varying. The twins double a deck's run time.
 The kit draws the number of sigmas of an ``rppd`` as one plus a unit
 Gaussian, so the rppd of a mismatch deck sit one sigma high on average, and
 ``mm_ok=0`` leaves them at that one sigma. The copy with no device varying
-therefore gives 3.4798 dB, against 3.4811 dB from the deck without the
+therefore gives 6.4472 dB, against 6.4626 dB from the deck without the
 mismatch sections. The sigmas below are not affected.
 
 .. groups begin: written by doc/mismatch_groups.tcl
@@ -134,7 +135,7 @@ mismatch sections. The sigmas below are not affected.
 The table below gives the sigma of s21_min_db over 30 samples for each group
 of devices that keeps its mismatch while every other device has none, from
 copies of the 30 samples (seeds 1 to 30) of ``signoff sim
-signoff/narvik.toml sparam --corner tt --samples 30`` at commit 322d212, on
+signoff/narvik.toml sparam --corner tt --samples 30`` at commit 393be83, on
 the extracted chain, every drawn block extracted from its layout and the
 coils as lumped models. The share is the group's variance over that of the
 whole samples. The LNA current is the drain current of the input devices, as
@@ -153,7 +154,7 @@ gate line, both from an operating point of the same deck.
      - sigma of VBP (mV)
    * - bias mirror, XMN0, XMN1 and the Widlar rppd
      - 4
-     - 0.2400
+     - 0.2386
      - 63.8%
      - 3.094
      - 0.000
@@ -167,84 +168,84 @@ gate line, both from an operating point of the same deck.
      - 0.354
    * - bias PMOS reference XMPD
      - 1
-     - 0.1281
-     - 18.2%
+     - 0.1273
+     - 18.1%
      - 1.661
      - 0.000
      - 3.259
    * - bias VCAS replica, XMPC, XMC and rppd
      - 3
-     - 0.0056
-     - 0.0%
+     - 0.0083
+     - 0.1%
      - 0.054
      - 0.000
      - 0.000
    * - bias VBS feed and diode, XMPS and XMBS
      - 4
-     - 0.0606
-     - 4.1%
+     - 0.0589
+     - 3.9%
      - 0.000
      - 0.000
      - 0.000
    * - LNA input devices
      - 140
-     - 0.0041
+     - 0.0047
      - 0.0%
-     - 0.010
      - 0.011
+     - 0.013
      - 0.000
    * - LNA cascodes
      - 96
-     - 0.0007
+     - 0.0008
      - 0.0%
-     - 0.003
-     - 0.005
+     - 0.004
+     - 0.006
      - 0.000
    * - LNA drain bleeds
      - 80
-     - 0.0063
+     - 0.0062
      - 0.0%
-     - 0.100
-     - 0.215
+     - 0.102
+     - 0.251
      - 0.000
    * - LNA cascode-source bleeds
      - 60
-     - 0.0042
+     - 0.0044
      - 0.0%
-     - 0.126
-     - 0.180
+     - 0.122
+     - 0.220
      - 0.000
    * - LNA feedback rppd
      - 2
-     - 0.0066
+     - 0.0047
      - 0.0%
      - 0.000
      - 0.000
      - 0.000
    * - lattice core, switches, drivers and rppd
      - 306
-     - 0.0010
+     - 0.0005
      - 0.0%
      - 0.000
      - 0.000
      - 0.000
    * - buffer followers
      - 140
-     - 0.0027
+     - 0.0023
      - 0.0%
      - 0.000
      - 0.000
      - 0.000
    * - buffer cross-driven sinks
      - 90
-     - 0.0104
+     - 0.0101
      - 0.1%
      - 0.000
      - 0.000
      - 0.000
    * - buffer rppd
      - 8
-     - 0.0084
+     - 0.0086
      - 0.1%
      - 0.000
      - 0.000
@@ -258,28 +259,28 @@ gate line, both from an operating point of the same deck.
      - 0.000
    * - sum of the groups above
      - 960
-     - 0.2797
-     - 86.6%
+     - 0.2777
+     - 86.4%
      - 
      - 
      - 
    * - bias, whole block less its MIM, not in the sum
      - 17
-     - 0.2972
-     - 97.8%
+     - 0.2960
+     - 98.2%
      - 3.465
      - 0.000
      - 6.794
    * - every device, the signoff sim samples
      - 960
-     - 0.3005
+     - 0.2988
      - 100.0%
-     - 3.523
-     - 0.228
+     - 3.506
+     - 0.310
      - 6.794
 
 Sample by sample, the sum of the groups' moves of s21_min_db from the run
-with no mismatch differs from the whole sample's move by 0.0033 dB rms. Over
+with no mismatch differs from the whole sample's move by 0.0040 dB rms. Over
 the whole samples a straight line in the LNA's mean input current explains
 97% of the variance of s21_min_db, with 0.084 dB for each percent of
 current, and a straight line in VBP explains 97% of it. The table below
@@ -297,7 +298,7 @@ lists the run with no mismatch and the first 5 whole samples.
      - follower, P (mA)
      - follower, N (mA)
    * - no mismatch
-     - 3.4798
+     - 6.4472
      - 440.25
      - 102.2724
      - 7.1977
@@ -305,65 +306,66 @@ lists the run with no mismatch and the first 5 whole samples.
      - 8.0920
      - 8.0920
    * - 1
-     - 3.6793
+     - 6.6274
      - 435.70
      - 104.2391
-     - 7.3594
-     - 7.3812
+     - 7.3737
+     - 7.3868
      - 8.2052
      - 8.2272
    * - 2
-     - 3.4812
+     - 6.4387
      - 439.11
      - 101.2313
-     - 7.2540
-     - 7.2195
+     - 7.2116
+     - 7.2328
      - 8.0822
      - 8.0604
    * - 3
-     - 3.5719
+     - 6.5437
      - 438.37
      - 106.4111
-     - 7.2679
-     - 7.2789
+     - 7.2867
+     - 7.2832
      - 8.1505
      - 8.1295
    * - 4
-     - 3.6683
+     - 6.6191
      - 436.34
      - 101.9034
-     - 7.3519
-     - 7.3543
+     - 7.3492
+     - 7.3555
      - 8.1830
      - 8.1812
    * - 5
-     - 3.0519
+     - 6.0210
      - 448.74
      - 98.5598
-     - 6.8974
-     - 6.8865
+     - 6.8807
+     - 6.9038
      - 7.8671
      - 7.8132
 
 .. groups end
 
 The bias block alone sets the chain gain's spread. In the 30 samples above
-(commit 322d212, extracted chain) its 17 devices give 0.297 dB of the whole
-0.301 dB, 98% of the variance. The mirror (XMN0, XMN1 and the Widlar rppd)
-gives 0.240 dB, the PMOS reference XMPD 0.128 dB and the VBS leg 0.061 dB.
-Every group of the LNA stays below 0.007 dB, the lattice core at 0.001 dB,
-the buffer's groups below 0.011 dB and the MIMs at 0.0002 dB. The groups'
-variances add up to 0.280 dB, against 0.301 dB for the same 30 samples and
-0.264 dB for the 300 samples of section 1. Since each sample's
-move is the sum of its groups' moves within 0.0033 dB, the groups act
+(the extracted chain of the fourth cut) its 17 devices give 0.296 dB of the
+whole 0.299 dB, 98% of the variance. The mirror (XMN0, XMN1 and the Widlar
+rppd) gives 0.239 dB, the PMOS reference XMPD 0.127 dB and the VBS leg
+0.059 dB. Every group of the LNA stays below 0.007 dB, the lattice core at
+0.0005 dB, the buffer's groups below 0.011 dB and the MIMs at 0.0002 dB.
+The groups' variances add up to 0.278 dB, against 0.299 dB for the same 30
+samples and 0.261 dB for the 300 samples of section 1. Since each sample's
+move is the sum of its groups' moves within 0.0040 dB, the groups act
 independently and linearly, and the gap between the summed variances and
-the whole is the chance correlation of independent draws over 30 samples
-(0.21 between the mirror's and the VBS leg's moves, 0.31 between the
-reference's and the VBS leg's, where 30 samples scatter by about 0.18).
+the whole is the chance correlation of independent draws over 30 samples.
+The same run on project commit 322d212, before the fourth cut, gave the
+same split (the bias block 98%, the mirror 64% and XMPD 18%), since the cut
+left the bias unchanged.
 
 The spread is a common-mode current spread. The LNA's input current moves
 by 3.5% (sigma) on both sides together, and its P less N difference by only
-0.23%. The bias groups move both sides alike, with no difference at all.
+0.31%. The bias groups move both sides alike, with no difference at all.
 The LNA's mean current explains 97% of the variance of s21_min_db, at
 0.084 dB for each percent. Sample 5 shows it, with VBP 8.5 mV above the copy
 with no mismatch, the LNA current 4.2% below it and s21_min_db 0.43 dB
@@ -378,7 +380,7 @@ needs, so XMPD's own offsets move VBP (3.3 mV sigma) while the reference
 current stays put. Every bleed finger of the LNA (40 at the drain and 30 at
 the cascode source, each side) and the VBS and VCAS feeds copy VBP, so both
 steps reach the whole chain's current at once. The VBS leg (XMPS and XMBS)
-moves the buffer's sinks and followers, by 1.0% with it varying alone.
+moves the buffer's sinks and followers.
 
 The LNA's, the lattice's and the buffer's own devices add mostly P less N
 differences, which leave Sdd21 almost unchanged, because Sdd21 follows the
