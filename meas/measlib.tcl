@@ -9,6 +9,15 @@ namespace eval measlib {
 # Number form of a measure line
 set measlib::number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
+# Frequency grid of a deck's sweep, in MHz
+proc measlib::grid {start_mhz stop_mhz step_mhz} {
+    set tags {}
+    for {set mhz $start_mhz} {$mhz <= $stop_mhz} {incr mhz $step_mhz} {
+        lappend tags $mhz
+    }
+    return $tags
+}
+
 # Read every "name = value" line of a log
 # Every line in which ngspice reports a failed measure stops the read, because
 # ngspice keeps a failed measure's old value and a stale figure would pass on.

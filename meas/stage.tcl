@@ -22,11 +22,7 @@ proc stage::grid {} {
     variable start_mhz
     variable step_mhz
     variable stop_mhz
-    set tags {}
-    for {set mhz $start_mhz} {$mhz <= $stop_mhz} {incr mhz $step_mhz} {
-        lappend tags $mhz
-    }
-    return $tags
+    return [measlib::grid $start_mhz $stop_mhz $step_mhz]
 }
 
 # Names the deck must print
