@@ -994,13 +994,17 @@ The circuit slips sit in ip/lna.sp and ip/lattice.sp, which the chain still
 simulates, because a slip in a drawn block's netlist reaches only that
 block's LVS.
 
-The switch bench, the whole chain's transient, is the longest. With every
-block extracted it took 642 to 665 s a corner in a run of `.ci/run` on a
-clean clone of this release, against about 90 s with the lattice core alone
-extracted, and 747 s when run alone at tt with `signoff sim` beside a
-mismatch run. That run of `.ci/run` took 17 min 7 s of wall time on 8
-cores, of which the spec check of signoff/narvik.toml took 767 s and its
-faults 180 s.
+The switch bench, the whole chain's transient, is the longest. Its record
+was shortened from 40 to 35 ns by cutting the lead-in before the first
+edge (doc/failures.rst, note 48), which saves 12 to 21% of its steps'
+time in side-by-side runs. In a run of `.ci/run` on a clean clone of this
+release, on 8 cores with nothing else running, it took 297 to 314 s a
+corner, and the whole run took 8 min 19 s of wall time, of which the spec
+check of signoff/narvik.toml took 365 s and its faults 90 s. The previous
+release's clean-clone runs took 14 min 51 s and 17 min 7 s, with the
+switch bench at 642 to 665 s a corner in the latter. Those runs and this
+one were not made side by side, so their difference is not the shortening's
+alone, which the side-by-side runs put at 12 to 21%.
 
 11. Comparison with published work
 ----------------------------------
