@@ -3,7 +3,7 @@ lna_core match bench: Sdd11 of the LNA with its coils into R0 and the lattice's 
 * lna_match.sp    LNA input match between 100 ohm and R0
 * ============================================================================
 
-* The LNA with its four coils and its own bias cell is driven from the
+* The LNA with its six coils and its own bias cell is driven from the
 * 100 ohm differential source through the pads, and loaded by R0 (80 ohm a
 * side) with the lattice's port capacitance of 100 fF a side: 90 fF of the
 * drawn core's port node, 5 fF of wire in ip/lattice.sp and 5 fF of link in

@@ -933,10 +933,11 @@ bias, and 0.09 dB of the band's noise figure against 0.1 dB. The link loads
 moved to the levels above unchanged. Every row of the specification still
 held on the extracted blocks. After the fourth cut, each block's extraction
 alone, with every other block on its schematic, costs the chain's Sdd21 at
-8 GHz and slow_hot_bcs 1.24 dB for the LNA's core, 1.02 dB for the buffer's
-core and nothing for the lattice core and the bias, against 1.59, 1.19 and
-0.08 dB before it, in scratch runs of the sparam deck (doc/failures.rst,
-note 42 gives the method).
+8 GHz and slow_hot_bcs 1.17 dB for the LNA's core, 0.98 dB for the buffer's
+core, 0.19 dB for the lattice core and nothing for the bias (1.81 dB with
+all of them), against 1.59, 1.19, 0.08 and 0 dB (2.88 dB) before it, in
+scratch copies of the sparam deck in which one block's extracted netlist
+replaces its schematic (the method of doc/failures.rst, note 42).
 
 .. figure:: layout_lna_core.png
 
@@ -995,7 +996,7 @@ simulates, because a slip in a drawn block's netlist reaches only that
 block's LVS.
 
 The switch bench, the whole chain's transient, is the longest. Its record
-was shortened from 40 to 35 ns by cutting the lead-in before the first
+was shortened from 40 to 35 ns by cutting the idle time before the first
 edge (doc/failures.rst, note 48), which saves 12 to 21% of its steps'
 time in side-by-side runs. In a run of `.ci/run` on a clean clone of this
 release, on 8 cores with nothing else running, it took 297 to 314 s a

@@ -578,8 +578,11 @@ it. The LNA's Rollett K at fast_cold fell to 0.99 near 9 GHz with 3 nH and
 to 0.84 with 3.5 nH, against 1.12 with 2.5 nH, with a 2.0 um feedback
 rppd. The drawn core's drain bar now stops short of the feedback rppd, which
 ends on a port pair of its own (FEEDBACKP and FEEDBACKN), and the coil sits
-in ip/lna.sp. It is built at 2.85 nH, the most that keeps K at 1.1 at every
-corner with the rppd of note 45.
+in ip/lna.sp. It is built at 2.85 nH, which keeps K at 1.12 at fast_cold
+with the rppd of note 45, where 3 nH with a 2.2 um rppd read 1.07. The LNA
+core's own row, its Sdd11 on the bench's R0 and 100 fF load, read -8.58 dB
+at slow_hot after the first step of note 43 and -7.55 dB with the feedback
+coil, against -8 dB, while the chain's Sdd11 reads -9.54 dB.
 
 45. Fourth cut, the feedback's length
 -------------------------------------
@@ -663,7 +666,7 @@ runs, a tail of 14 ns would have given 0.1734 degree at slow_cold and one of
 10 ns 0.1557, and a run with the edges 12 ns apart, at 4 and 16 ns, read
 0.1734.
 
-The lead-in before the first edge only lets the tone's start die away and
+The idle time before the first edge only lets the tone's start die away and
 holds the idle power, and it was cut. With the rising edge at 4 ns the
 settling figure read 0.1746 degree at slow_cold, and the window before the
 edge still held 0.002 degree of the tone's start at tt. The deck now has its

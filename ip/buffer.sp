@@ -8,8 +8,8 @@
 
 * link coil, lattice port to termination
 * The lattice's drawn port and the buffer's input make a pi section with it
-* at 80 ohm a side, whose cutoff stays above the band. With the LNA's output
-* coil it lifts the chain's Sdd21 at 8 GHz.
+* at 80 ohm a side, whose cutoff falls near 12 GHz by hand. With the LNA's
+* output coil it lifts the chain's Sdd21 at 8 GHz.
 XLINKP  INP     CORE_INP  coil        l=2.4n
 XLINKN  INN     CORE_INN  coil        l=2.4n
 

@@ -17,8 +17,9 @@ XCORE   INP_A INN_A DRAINP DRAINN FEEDBACKP FEEDBACKN COILP COILN OUTP OUTN VCAS
 
 * feedback coil, drain to the feedback rppd
 * It weakens the feedback toward 8 GHz, which lifts the LNA's gain there and
-* lowers its noise referred to the input. More than 2.85 nH takes the LNA's
-* Rollett K below 1.1 near 9 GHz at fast_cold.
+* lowers its noise referred to the input. With the 2.25 um rppd it holds the
+* LNA's Rollett K at 1.12 near 9 GHz at fast_cold, and 3 nH with a 2.2 um
+* rppd took it to 1.07.
 XLFP    DRAINP  FEEDBACKP coil        l=2.85n
 XLFN    DRAINN  FEEDBACKN coil        l=2.85n
 

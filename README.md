@@ -399,7 +399,7 @@ steps and each step evaluates every extracted finger of the chain. Its
 settling figure is read from 5 ns after each edge against the final value
 of the window from 14 to 15 ns after it, where the phase still creeps, so
 the gap between the edges and the record after the second stay 15 ns and
-the largest step stays 2 ps. Only the lead-in before the first edge was
+the largest step stays 2 ps. Only the idle time before the first edge was
 cut, from 10 to 5 ns, which took the record from 40 to 35 ns
 (doc/failures.rst, note 48). The table below gives both decks at tt,
 slow_hot and slow_cold on the extracted blocks of the chain before its
