@@ -12,9 +12,10 @@ bias block bench, currents that VBP and VBS set in one bleed finger and one sink
 VSUPPLY  VDD    0      {vdd}
 VGROUND  VSS    0      0
 IBENCH   VDD    IBIAS  100u
+VSTANDBY STANDBY 0     0
 
 * device under test
-XBIAS    IBIAS  VCAS  VBP  VBS  VDD  VSS  bias
+XBIAS    IBIAS  STANDBY  VCAS  VBP  VBS  VFOLLOW  VDD  VSS  bias
 
 * one LNA bleed finger on VBP, drain held at the LNA drain's level
 XMBLEED  BLEED  VBP   VDD  VDD  sg13_lv_pmos  w=3.6u  l=0.18u  ng=1

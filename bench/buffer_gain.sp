@@ -24,6 +24,7 @@ buffer gain bench: Sdd21 of the buffer alone from an R0 source into the 100 ohm 
 * supply and bench current
 VDD       VDD          0             {vdd}
 IBIAS     VDD          IBIAS         100u
+VSTANDBY  STANDBY      0             0
 
 * antiphase R0/2 sources, differential EMF of 1 V
 VSOURCEP  SOURCE_P     0             dc 0 ac 0.5 0
@@ -35,8 +36,8 @@ RSOURCEN  SOURCE_N     INN           80
 CPORTP    INP          0             100f
 CPORTN    INN          0             100f
 
-XBIAS     IBIAS VCAS VBP VBS VDD 0                    bias
-XBUFFER   INP INN PAD_OUTP PAD_OUTN VBS VDD 0          buffer
+XBIAS     IBIAS STANDBY VCAS VBP VBS VFOLLOW VDD 0     bias
+XBUFFER   INP INN PAD_OUTP PAD_OUTN VBS VFOLLOW VDD 0  buffer
 
 * output pads and 50 ohm loads
 CPADOUTP  PAD_OUTP     0             80f

@@ -16,8 +16,9 @@ lna_core match bench: Sdd11 of the LNA with its coils into R0 and the lattice's 
 * supply and bench current
 VDD       VDD       0         {vdd}
 IBIAS     VDD       IBIAS     100u
+VSTANDBY  STANDBY   0         0
 
-XBIAS     IBIAS VCAS VBP VBS VDD 0                   bias
+XBIAS     IBIAS STANDBY VCAS VBP VBS VFOLLOW VDD 0    bias
 
 * antiphase 50 ohm sources, differential EMF of 1 V
 VSOURCEP  SOURCE_P  0         dc 0  ac 0.5  0

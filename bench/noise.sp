@@ -18,6 +18,7 @@ narvik noise bench: input-referred noise of both states from 2 to 8 GHz
 * supply and bench current
 VDD       VDD          0             {vdd}
 IBIAS     VDD          IBIAS         100u
+VSTANDBY  STANDBY      0             0
 
 * state pin through 100 ohm
 VSTATE    STATE_SOURCE 0             {vdd * state_sel}
@@ -35,7 +36,7 @@ RSOURCEN  SOURCE_N     PAD_INN       50            noisy=0
 CPADINP   PAD_INP      0             80f
 CPADINN   PAD_INN      0             80f
 
-XNARVIK   PAD_INP PAD_INN PAD_OUTP PAD_OUTN STATE IBIAS VDD 0 narvik
+XNARVIK   PAD_INP PAD_INN PAD_OUTP PAD_OUTN STATE STANDBY IBIAS VDD 0 narvik
 
 * output pads and noiseless loads
 CPADOUTP  PAD_OUTP     0             80f

@@ -16,10 +16,11 @@
 * supply and bias
 VDD     VDD     0       {vdd}
 IBENCH  VDD     IBIAS   100u
+VSTBY   STANDBY 0       0
 
-XBIAS   IBIAS   VCAS    VBP     VBS     VDD     0       bias
+XBIAS   IBIAS   STANDBY VCAS    VBP     VBS     VFOLLOW VDD     0       bias
 XLNA    INP     INN     OUTP    OUTN    VCAS    VBP     VDD     0       lna
-XBUFFER BINP    BINN    BOUTP   BOUTN   VBS     VDD     0       buffer
+XBUFFER BINP    BINN    BOUTP   BOUTN   VBS     VFOLLOW VDD     0       buffer
 
 * port 1, two 50 ohm sources
 V1P     S1P     0       dc 0    ac 1 0

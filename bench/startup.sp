@@ -19,6 +19,7 @@ VDD       VDD          0             dc {vdd} pwl(0 0 1u {vdd} 5u {vdd} 5.001u {
 
 * bench current, ramped with the supply
 IBIAS     VDD          IBIAS         dc 100u pwl(0 0 1u 100u)
+VSTANDBY  STANDBY      0             0
 
 * state low
 VSTATE    STATE_SOURCE 0             0
@@ -30,7 +31,7 @@ RSOURCEN  PAD_INN      0             50
 CPADINP   PAD_INP      0             80f
 CPADINN   PAD_INN      0             80f
 
-XNARVIK   PAD_INP PAD_INN PAD_OUTP PAD_OUTN STATE IBIAS VDD 0 narvik
+XNARVIK   PAD_INP PAD_INN PAD_OUTP PAD_OUTN STATE STANDBY IBIAS VDD 0 narvik
 
 * output pads and loads
 CPADOUTP  PAD_OUTP     0             80f

@@ -26,6 +26,7 @@ narvik switch bench: 5 GHz tone through the chain across two state edges
 * supply and bench current
 VDD       VDD          0             {vdd}
 IBIAS     VDD          IBIAS         100u
+VSTANDBY  STANDBY      0             0
 
 * state pin, 50 ps edges through 100 ohm
 VSTATE    STATE_SOURCE 0             pulse(0 {vdd} {rise_at} {edge} {edge} {fall_at - rise_at - edge} 1)
@@ -41,7 +42,7 @@ RSOURCEN  SOURCE_N     PAD_INN       50
 CPADINP   PAD_INP      0             80f
 CPADINN   PAD_INN      0             80f
 
-XNARVIK   PAD_INP PAD_INN PAD_OUTP PAD_OUTN STATE IBIAS VDD 0 narvik
+XNARVIK   PAD_INP PAD_INN PAD_OUTP PAD_OUTN STATE STANDBY IBIAS VDD 0 narvik
 
 * output pads and 50 ohm loads
 CPADOUTP  PAD_OUTP     0             80f

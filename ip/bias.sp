@@ -14,8 +14,13 @@
 * The Widlar leg's rppd makes the reference rise where the LNA's gm times
 * resistance falls: by 12% hot with bcs passives and 5% at slow_hot, against
 * 3% at tt, where alone the supply power is held. It falls 6% at slow_cold.
+*
+* STANDBY high pulls IBIAS, PY, VCAS and VBS to VSS and VBP to VDD, so the
+* Widlar leg, the replica amplifier and every copy carry nothing. The bench
+* current keeps flowing, into the IBIAS switch. VFOLLOW is the buffer's
+* follower-gate supply, VDD when active and VSS in standby.
 
-.subckt bias IBIAS VCAS VBP VBS VDD VSS
+.subckt bias IBIAS STANDBY VCAS VBP VBS VFOLLOW VDD VSS
 
 * bench current diode, half of the VBS diode
 XMN0    IBIAS   IBIAS   VSS   VSS     sg13_lv_nmos  w=4u      l=0.3u   ng=1
@@ -47,5 +52,19 @@ XRC     VCS     VSS     VSS   rppd    w=0.5u        l=11.5u
 * buffer sink reference, two reference fingers into the VBS diode
 XMPS    VBS     VBP     VDD   VDD     sg13_lv_pmos  w=7.2u    l=0.18u  ng=2
 XMBS    VBS     VBS     VSS   VSS     sg13_lv_nmos  w=8u      l=0.3u   ng=2
+
+* follower-gate supply, STANDBY inverted
+* It feeds only the buffer's 20 kOhm gate resistors, so a small inverter
+* carries their gate current.
+XMFN    VFOLLOW STANDBY VSS   VSS     sg13_lv_nmos  w=1u      l=0.13u  ng=1
+XMFP    VFOLLOW STANDBY VDD   VDD     sg13_lv_pmos  w=2u      l=0.13u  ng=1
+
+* standby switches
+* IBIAS's switch sinks the bench current at a few tens of mV.
+XMSI    IBIAS   STANDBY VSS   VSS     sg13_lv_nmos  w=2u      l=0.13u  ng=1
+XMSY    PY      STANDBY VSS   VSS     sg13_lv_nmos  w=0.5u    l=0.13u  ng=1
+XMSC    VCAS    STANDBY VSS   VSS     sg13_lv_nmos  w=1u      l=0.13u  ng=1
+XMSS    VBS     STANDBY VSS   VSS     sg13_lv_nmos  w=1u      l=0.13u  ng=1
+XMSP    VBP     VFOLLOW VDD   VDD     sg13_lv_pmos  w=2u      l=0.13u  ng=1
 
 .ends bias

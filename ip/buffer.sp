@@ -4,7 +4,7 @@
 
 .include ../models/coil.sp
 
-.subckt buffer INP INN OUTP OUTN VBS VDD VSS
+.subckt buffer INP INN OUTP OUTN VBS VFOLLOW VDD VSS
 
 * link coil, lattice port to termination
 * The lattice's drawn port and the buffer's input make a pi section with it
@@ -14,7 +14,7 @@ XLINKP  INP     CORE_INP  coil        l=2.4n
 XLINKN  INN     CORE_INN  coil        l=2.4n
 
 * drawn core
-XCORE   CORE_INP CORE_INN OUTP OUTN VBS VDD VSS  buffer_core
+XCORE   CORE_INP CORE_INN OUTP OUTN VBS VFOLLOW VDD VSS  buffer_core
 
 * wire loads of the links to the coils
 XWIP    CORE_INP  VSS     cparasitic  c=8f

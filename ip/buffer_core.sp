@@ -13,7 +13,7 @@
 * capacitance from its extraction, so this subcircuit carries no estimates of
 * them.
 
-.subckt buffer_core INP INN OUTP OUTN VBS VDD VSS
+.subckt buffer_core INP INN OUTP OUTN VBS VFOLLOW VDD VSS
 
 * input termination, R0/2 per side
 * The terminations are also the lattice's only DC path to 0 V.
@@ -25,9 +25,10 @@ XTERMN     INN      VSS      VSS      rppd          w=10u   l=2.8u   b=0
 XCOUPLEP   GATEP    INP               cap_cmim      w=40u   l=40u
 XCOUPLEN   GATEN    INN               cap_cmim      w=40u   l=40u
 
-* gate bias, 20 kOhm from VDD
-XBIASP     VDD      GATEP    VSS      rppd          w=0.5u  l=40u    b=0
-XBIASN     VDD      GATEN    VSS      rppd          w=0.5u  l=40u    b=0
+* gate bias, 20 kOhm from the follower-gate supply
+* VFOLLOW sits at VDD when active and falls to VSS in standby.
+XBIASP     VFOLLOW  GATEP    VSS      rppd          w=0.5u  l=40u    b=0
+XBIASN     VFOLLOW  GATEN    VSS      rppd          w=0.5u  l=40u    b=0
 
 * follower, 2 um fingers
 * Widest that keeps Sdd11 at slow_hot below -8 dB, since its gate-drain

@@ -2,10 +2,10 @@
 * narvik.sp    Receive chain with the 180-degree lattice bit
 * ============================================================================
 
-.subckt narvik INP INN OUTP OUTN STATE IBIAS VDD VSS
+.subckt narvik INP INN OUTP OUTN STATE STANDBY IBIAS VDD VSS
 
 * bias network
-XBIAS     IBIAS VCAS VBP VBS VDD VSS                         bias
+XBIAS     IBIAS STANDBY VCAS VBP VBS VFOLLOW VDD VSS         bias
 
 * low-noise amplifier
 XLNA      INP INN LATTICE_AP LATTICE_AN VCAS VBP VDD VSS     lna
@@ -14,7 +14,7 @@ XLNA      INP INN LATTICE_AP LATTICE_AN VCAS VBP VDD VSS     lna
 XLATTICE  LATTICE_AP LATTICE_AN LATTICE_BP LATTICE_BN STATE VDD VSS lattice
 
 * output buffer
-XBUFFER   LATTICE_BP LATTICE_BN OUTP OUTN VBS VDD VSS        buffer
+XBUFFER   LATTICE_BP LATTICE_BN OUTP OUTN VBS VFOLLOW VDD VSS buffer
 
 * wire loads of the links between blocks
 XLINK_LATTICE_IN   LATTICE_AP LATTICE_AN VSS   link_load

@@ -12,9 +12,13 @@ narvik model bench: buffer port admittances with its bias
 .include ../../ip/bias.sp
 .include ../../ip/narvik.sp
 
+* standby input, 0 active and 1 in standby
+.param standby_sel = 0
+
 * supply and bench current
-VDD    VDD  0      {vdd}
-IBIAS  VDD  IBIAS  100u
+VDD    VDD      0      {vdd}
+IBIAS  VDD      IBIAS  100u
+VSTBY  STANDBY  0      {vdd * standby_sel}
 
 * held ports
 VINP   INP   0  dc 0  ac 0
@@ -22,8 +26,8 @@ VINN   INN   0  dc 0  ac 0
 VOUTP  OUTP  0  dc 0  ac 0
 VOUTN  OUTN  0  dc 0  ac 0
 
-XBIAS    IBIAS VCAS VBP VBS VDD 0          bias
-XBUFFER  INP INN OUTP OUTN VBS VDD 0       buffer
+XBIAS    IBIAS STANDBY VCAS VBP VBS VFOLLOW VDD 0  bias
+XBUFFER  INP INN OUTP OUTN VBS VFOLLOW VDD 0                buffer
 
 * links from the lattice and to the pads
 XLINK_IN   INP  INN  0                    link_load

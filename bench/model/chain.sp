@@ -21,6 +21,7 @@ narvik model bench: chain Sdd21 and Sdd11 at 2, 5 and 8 GHz, both states
 * supply and bench current
 VDD       VDD          0             {vdd}
 IBIAS     VDD          IBIAS         100u
+VSTANDBY  STANDBY      0             0
 
 * state pin through 100 ohm
 VSTATE    STATE_SOURCE 0             {vdd * state_sel}
@@ -36,7 +37,7 @@ RSOURCEN  SOURCE_N     PAD_INN       50
 CPADINP   PAD_INP      0             80f
 CPADINN   PAD_INN      0             80f
 
-XNARVIK   PAD_INP PAD_INN PAD_OUTP PAD_OUTN STATE IBIAS VDD 0 narvik
+XNARVIK   PAD_INP PAD_INN PAD_OUTP PAD_OUTN STATE STANDBY IBIAS VDD 0 narvik
 
 * output pads and 50 ohm loads
 CPADOUTP  PAD_OUTP     0             80f

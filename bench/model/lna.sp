@@ -14,9 +14,13 @@ narvik model bench: LNA port admittances with its bias
 .include ../../ip/bias.sp
 .include ../../ip/narvik.sp
 
+* standby input, 0 active and 1 in standby
+.param standby_sel = 0
+
 * supply and bench current
-VDD    VDD  0      {vdd}
-IBIAS  VDD  IBIAS  100u
+VDD    VDD      0      {vdd}
+IBIAS  VDD      IBIAS  100u
+VSTBY  STANDBY  0      {vdd * standby_sel}
 
 * held ports
 VINP   INP   0  dc 0  ac 0
@@ -24,8 +28,8 @@ VINN   INN   0  dc 0  ac 0
 VOUTP  OUTP  0  dc 0  ac 0
 VOUTN  OUTN  0  dc 0  ac 0
 
-XBIAS  IBIAS VCAS VBP VBS VDD 0            bias
-XLNA   INP INN OUTP OUTN VCAS VBP VDD 0    lna
+XBIAS  IBIAS STANDBY VCAS VBP VBS VFOLLOW VDD 0  bias
+XLNA   INP INN OUTP OUTN VCAS VBP VDD 0                 lna
 
 * link to the lattice
 XLINK  OUTP OUTN 0                        link_load
