@@ -53,12 +53,24 @@ proc model_runs::prepare_deck {deck root header netlist} {
 
 # Run one deck in the run folder
 # ngspice's exit code alone misses some failures, so the log is read for
-# errors too, and every table that the deck should write must be there.
-proc model_runs::run_deck {deck root folder header netlist tables} {
-    set name [file rootname [file tail $deck]]
+# errors too, and every table that the deck should write must be there. The
+# extra lines (.ic cards) go in before the control block, and name, when
+# given, names the run's deck and log in place of the deck's own name.
+proc model_runs::run_deck {deck root folder header netlist tables {extra {}} {name {}}} {
+    if {$name eq ""} {
+        set name [file rootname [file tail $deck]]
+    }
+    set text [prepare_deck $deck $root $header $netlist]
+    if {[llength $extra] > 0} {
+        set at [string first "\n.control" $text]
+        if {$at < 0} {
+            error "model_runs: $deck has no control block for its extra lines"
+        }
+        set text "[string range $text 0 $at][join $extra \n][string range $text $at end]"
+    }
     set path [file join $folder $name.sp]
     set channel [open $path w]
-    puts $channel [prepare_deck $deck $root $header $netlist]
+    puts $channel $text
     close $channel
 
     foreach table $tables {
