@@ -88,7 +88,7 @@ proc standby::read_table {path columns} {
             error "standby: $path has a row of [llength $fields] fields, expected [llength $names]"
         }
         foreach name $names field $fields {
-            if {![string is double -strict $field]} {
+            if {![regexp "^${measlib::number}\$" $field]} {
                 error "standby: unparsed field '$field' in $path"
             }
             dict lappend table $name [expr {double($field)}]
