@@ -13,6 +13,7 @@
 
 source [file join [file dirname [info script]] model_parameters.tcl]
 source [file join [file dirname [info script]] .. meas measlib.tcl]
+source [file join [file dirname [info script]] .. meas standby.tcl]
 
 namespace eval model_bench {
     variable band_mhz   {2000 8000}
@@ -34,7 +35,9 @@ proc model_bench::run_model {root folder parameters} {
 }
 
 # Parse the sweep's lines into a dict "STATE MHZ" -> {sdd21 sdd11}
-# Every state and frequency must be there once, with the closing line.
+# Standby lines go under "standby STATE MHZ" -> sdd21, and the wake-up time
+# under wake_ns. Every state and frequency must be there once, with the
+# closing line.
 proc model_bench::read_sweep {output} {
     set sweep [dict create]
     set latency {}
@@ -51,6 +54,14 @@ proc model_bench::read_sweep {output} {
                 error "model_bench: the sweep printed state $state at $mhz MHz twice"
             }
             dict set sweep "$state $mhz" [list [list $s21_re $s21_im] [list $s11_re $s11_im]]
+        } elseif {[regexp "^model standby state (\[01\]) frequency (\[0-9\]+) s21 ($number) ($number) gain_db ($number)\$" \
+                $line -> state mhz s21_re s21_im gain]} {
+            if {[dict exists $sweep "standby $state $mhz"]} {
+                error "model_bench: the sweep printed standby state $state at $mhz MHz twice"
+            }
+            dict set sweep "standby $state $mhz" [list $s21_re $s21_im]
+        } elseif {[regexp "^model wake_ns ($number)\$" $line -> wake]} {
+            dict set sweep wake_ns $wake
         } elseif {[regexp "^model latency_ns ($number)\$" $line -> latency]} {
         } elseif {$line eq "model done"} {
             set done 1
@@ -68,6 +79,14 @@ proc model_bench::read_sweep {output} {
                 error "model_bench: the sweep lacks state $state at $mhz MHz"
             }
         }
+        foreach mhz {2000 5000 8000} {
+            if {![dict exists $sweep "standby $state $mhz"]} {
+                error "model_bench: the sweep lacks standby state $state at $mhz MHz"
+            }
+        }
+    }
+    if {![dict exists $sweep wake_ns]} {
+        error "model_bench: the sweep printed no wake-up time"
     }
     return $sweep
 }
@@ -144,6 +163,32 @@ proc model_bench::figures {sweep chain} {
     return $figures
 }
 
+# Standby |Sdd21| of the model against the transistor chain's, in dB
+proc model_bench::standby_figures {sweep chain} {
+    variable check_mhz
+    set figures [dict create]
+    set worst 0.0
+    foreach state {0 1} {
+        foreach row [dict get $chain $state] {
+            lassign $row frequency sdd21
+            set mhz [expr {round($frequency / 1e6)}]
+            if {$mhz ni $check_mhz} {
+                error "model_bench: the standby chain run has $mhz MHz, off the check grid"
+            }
+            set error_db [expr {[lattice::decibels [dict get $sweep "standby $state $mhz"]] - [lattice::decibels $sdd21]}]
+            dict set figures standby_err_s${state}_f${mhz}_db $error_db
+            dict set figures standby_s${state}_f${mhz}_db [lattice::decibels $sdd21]
+            set worst [expr {max($worst, abs($error_db))}]
+        }
+    }
+    if {[dict size $figures] != 4 * [llength $check_mhz]} {
+        error "model_bench: the standby chain run lacks a state or a frequency"
+    }
+    dict set figures standby_gain_err_db $worst
+    dict set figures wake_ns [dict get $sweep wake_ns]
+    return $figures
+}
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -183,12 +228,25 @@ proc model_bench::main {} {
     foreach block {lna buffer} {
         set tables {}
         foreach port {inp inn outp outn} {
-            lappend tables ${block}_$port.txt
+            lappend tables ${block}_$port.txt ${block}_standby_$port.txt
         }
         model_runs::run_deck [file join $decks $block.sp] $root $folder $header $netlist $tables
     }
     model_runs::run_deck [file join $decks latency.sp] $root $folder $header $netlist {latency.txt}
-    model_runs::run_deck [file join $decks chain.sp] $root $folder $header $netlist {chain_s0.txt chain_s1.txt}
+    model_runs::run_deck [file join $decks chain.sp] $root $folder $header $netlist \
+        {chain_s0.txt chain_s1.txt chain_standby_s0.txt chain_standby_s1.txt}
+
+    # wake-up time from the standby bench's node transient
+    set log [model_runs::run_deck [file join $root bench standby.sp] $root $folder $header $netlist \
+                 {active.txt nodes.txt}]
+    set edge_s [dict get [measlib::require [measlib::read_log $log] {standby_fall_s}] standby_fall_s]
+    set columns [standby::columns]
+    set wake_ns 0.0
+    dict for {name time} [standby::settle_times $standby::nodes \
+            [standby::read_table [file join $folder nodes.txt] $columns] \
+            [standby::read_table [file join $folder active.txt] $columns] $edge_s] {
+        set wake_ns [expr {max($wake_ns, $time)}]
+    }
 
     # core and lattice elements
     set elements [model_parameters::core_elements $folder]
@@ -206,6 +264,8 @@ proc model_bench::main {} {
     # two-port tables
     set lna    [model_parameters::admittance $folder lna    {inp inn outp outn}]
     set buffer [model_parameters::admittance $folder buffer {inp inn outp outn}]
+    set lna_standby    [model_parameters::admittance $folder lna_standby    {inp inn outp outn}]
+    set buffer_standby [model_parameters::admittance $folder buffer_standby {inp inn outp outn}]
 
     # latency and terminations
     set latencies [model_parameters::latency [file join $folder latency.txt] $tone_hz $vdd]
@@ -220,6 +280,7 @@ proc model_bench::main {} {
     # parameter file
     set lines [list "kind switched" \
         [format "latency_ns %.9g" [expr {([lindex $latencies 0] + [lindex $latencies 1]) / 2.0 * 1e9}]] \
+        [format "wake_ns %.9g" $wake_ns] \
         "source_ohm $source_ohm" "load_ohm $load_ohm" "pad_farad $pad_farad" "lna 1" "buffer 1"]
     foreach arm {s1 s2 x1 x2} {
         lappend lines [format "coil %s %.9g" $arm [dict get $fits $arm henry]]
@@ -246,7 +307,8 @@ proc model_bench::main {} {
         lappend lines [format "frequency %d %.9g" $index [lindex $entry 0]]
         incr index
     }
-    foreach name {lna buffer} table [list $lna $buffer] {
+    foreach name {lna buffer lna_standby buffer_standby} \
+            table [list $lna $buffer $lna_standby $buffer_standby] {
         set index 0
         foreach entry $table {
             set matrix [lindex $entry 1]
@@ -267,12 +329,16 @@ proc model_bench::main {} {
     model_parameters::write $parameters [list \
         "narvik model parameters at corner $corner" \
         "Written by model/model_bench.tcl from the model bench's block runs in this folder." \
-        "Coils and extra island capacitance are fitted to the lattice block, arm by arm."] $lines
+        "Coils and extra island capacitance are fitted to the lattice block, arm by arm." \
+        "The wake-up time is the standby bench's, from its node transient in this folder."] $lines
 
     # model and agreement
     set sweep   [run_model $root $folder $parameters]
     set chain   [model_parameters::chain $folder]
     set figures [figures $sweep $chain]
+    dict for {name value} [standby_figures $sweep [model_parameters::standby_chain $folder]] {
+        dict set figures $name $value
+    }
 
     # figures
     measlib::emit latency_rise_ns [expr {[lindex $latencies 0] * 1e9}]

@@ -409,6 +409,17 @@ proc model_parameters::chain {folder} {
     return $result
 }
 
+# Chain Sdd21 on transistors in standby, each state
+# Returns a dict "STATE" -> list of {frequency sdd21}.
+proc model_parameters::standby_chain {folder} {
+    set result [dict create]
+    foreach state {0 1} {
+        set rows [model_runs::read_table [file join $folder chain_standby_s$state.txt] frequency {sdd21}]
+        dict set result $state $rows
+    }
+    return $result
+}
+
 # Value of a two-terminal element line of a deck, with SPICE's suffixes
 proc model_parameters::deck_value {deck name} {
     set channel [open $deck r]

@@ -23,6 +23,10 @@
 // known-answer test.
 //
 // After an edge of STATE the chain moves to the new state one latency later.
+// STANDBY high puts the chain to sleep at once: the LNA and the buffer then
+// stamp their standby admittances, from block runs with STANDBY high, while
+// the lattice keeps following STATE, since its drivers stay powered. The
+// chain wakes one wake-up time after STANDBY falls.
 // The parameters come from the file named by +narvik_params=FILE, which the
 // model bench writes from block runs at one corner.
 
@@ -30,8 +34,10 @@
 
 module narvik_model (
     input  logic state,
+    input  logic standby,
     input  real  frequency_hz,
     output logic applied_state,
+    output logic awake,
     output real  gain_db,
     output real  phase_deg
 );
@@ -77,6 +83,7 @@ module narvik_model (
 
     string  kind;
     real    latency_ns;
+    real    wake_ns;
     real    source_ohm;
     real    load_ohm;
     real    pad_farad;
@@ -103,10 +110,15 @@ module narvik_model (
     real    lna_im       [0:GRID-1][0:3][0:3];
     real    buffer_re    [0:GRID-1][0:3][0:3];
     real    buffer_im    [0:GRID-1][0:3][0:3];
+    real    lna_standby_re    [0:GRID-1][0:3][0:3];
+    real    lna_standby_im    [0:GRID-1][0:3][0:3];
+    real    buffer_standby_re [0:GRID-1][0:3][0:3];
+    real    buffer_standby_im [0:GRID-1][0:3][0:3];
 
     // what the file has given
     integer given_coil   [0:ARMS-1];
     integer given_count;
+    integer given_table  [0:3];
     event   parameters_read;
 
     // ------------------------------------------------------------------------
@@ -188,6 +200,7 @@ module narvik_model (
         end
         kind           = "";
         latency_ns     = -1.0;
+        wake_ns        = -1.0;
         source_ohm     = -1.0;
         load_ohm       = -1.0;
         pad_farad      = -1.0;
@@ -195,6 +208,9 @@ module narvik_model (
         buffer_present = -1;
         grid_count     = 0;
         given_count    = 0;
+        for (index = 0; index < 4; index++) begin
+            given_table[index] = 0;
+        end
         for (index = 0; index < ARMS; index++) begin
             given_coil[index] = 0;
         end
@@ -215,6 +231,9 @@ module narvik_model (
                 needed = 1;
             end else if (key == "latency_ns") begin
                 count = $fscanf(channel, "%g", latency_ns);
+                needed = 1;
+            end else if (key == "wake_ns") begin
+                count = $fscanf(channel, "%g", wake_ns);
                 needed = 1;
             end else if (key == "source_ohm") begin
                 count = $fscanf(channel, "%g", source_ohm);
@@ -276,11 +295,25 @@ module narvik_model (
                 needed = 5;
                 lna_re[index][row][column] = first;
                 lna_im[index][row][column] = second;
+                given_table[0]++;
             end else if (key == "buffer_y") begin
                 count  = $fscanf(channel, "%d %d %d %g %g", index, row, column, first, second);
                 needed = 5;
                 buffer_re[index][row][column] = first;
                 buffer_im[index][row][column] = second;
+                given_table[1]++;
+            end else if (key == "lna_standby_y") begin
+                count  = $fscanf(channel, "%d %d %d %g %g", index, row, column, first, second);
+                needed = 5;
+                lna_standby_re[index][row][column] = first;
+                lna_standby_im[index][row][column] = second;
+                given_table[2]++;
+            end else if (key == "buffer_standby_y") begin
+                count  = $fscanf(channel, "%d %d %d %g %g", index, row, column, first, second);
+                needed = 5;
+                buffer_standby_re[index][row][column] = first;
+                buffer_standby_im[index][row][column] = second;
+                given_table[3]++;
             end else begin
                 $fatal(1, "narvik_model: unknown key %s in %s", key, path);
             end
@@ -291,9 +324,9 @@ module narvik_model (
         $fclose(channel);
 
         // completeness
-        if (latency_ns < 0.0 || source_ohm <= 0.0 || load_ohm <= 0.0 || pad_farad < 0.0
+        if (latency_ns < 0.0 || wake_ns < 0.0 || source_ohm <= 0.0 || load_ohm <= 0.0 || pad_farad < 0.0
                 || lna_present < 0 || buffer_present < 0) begin
-            $fatal(1, "narvik_model: %s lacks a latency, termination, pad or block line", path);
+            $fatal(1, "narvik_model: %s lacks a latency, wake-up, termination, pad or block line", path);
         end
         if (kind == "ideal") begin
             if (ideal_henry <= 0.0 || ideal_farad <= 0.0) begin
@@ -314,6 +347,15 @@ module narvik_model (
         end
         if ((lna_present || buffer_present) && grid_count < 2) begin
             $fatal(1, "narvik_model: %s has blocks but no frequency grid", path);
+        end
+
+        // a present block needs its active and standby tables in full
+        for (index = 0; index < 4; index++) begin
+            if (((index % 2 == 0) ? lna_present : buffer_present)
+                    && given_table[index] != grid_count * 16) begin
+                $fatal(1, "narvik_model: %s has %0d lines of block table %0d, not %0d",
+                       path, given_table[index], index, grid_count * 16);
+            end
         end
     endtask
 
@@ -479,7 +521,8 @@ module narvik_model (
         real    weight;
         real    low_re, low_im, high_re, high_im;
 
-        first = (which == 0) ? INP : BP;
+        // tables 0 and 2 are the LNA's, active and standby, 1 and 3 the buffer's
+        first = (which % 2 == 0) ? INP : BP;
         if (frequency < grid_hz[0] * (1.0 - 1e-9) || frequency > grid_hz[grid_count - 1] * (1.0 + 1e-9)) begin
             $fatal(1, "narvik_model: %g Hz lies outside the block tables", frequency);
         end
@@ -490,13 +533,24 @@ module narvik_model (
         weight = (frequency - grid_hz[k]) / (grid_hz[k + 1] - grid_hz[k]);
         for (row = 0; row < 4; row++) begin
             for (column = 0; column < 4; column++) begin
-                if (which == 0) begin
-                    low_re  = lna_re[k][row][column];      low_im  = lna_im[k][row][column];
-                    high_re = lna_re[k + 1][row][column];  high_im = lna_im[k + 1][row][column];
-                end else begin
-                    low_re  = buffer_re[k][row][column];      low_im  = buffer_im[k][row][column];
-                    high_re = buffer_re[k + 1][row][column];  high_im = buffer_im[k + 1][row][column];
-                end
+                case (which)
+                    0: begin
+                        low_re  = lna_re[k][row][column];      low_im  = lna_im[k][row][column];
+                        high_re = lna_re[k + 1][row][column];  high_im = lna_im[k + 1][row][column];
+                    end
+                    1: begin
+                        low_re  = buffer_re[k][row][column];      low_im  = buffer_im[k][row][column];
+                        high_re = buffer_re[k + 1][row][column];  high_im = buffer_im[k + 1][row][column];
+                    end
+                    2: begin
+                        low_re  = lna_standby_re[k][row][column];      low_im  = lna_standby_im[k][row][column];
+                        high_re = lna_standby_re[k + 1][row][column];  high_im = lna_standby_im[k + 1][row][column];
+                    end
+                    default: begin
+                        low_re  = buffer_standby_re[k][row][column];      low_im  = buffer_standby_im[k][row][column];
+                        high_re = buffer_standby_re[k + 1][row][column];  high_im = buffer_standby_im[k + 1][row][column];
+                    end
+                endcase
                 y_re[first + row][first + column] = y_re[first + row][first + column] + low_re + weight * (high_re - low_re);
                 y_im[first + row][first + column] = y_im[first + row][first + column] + low_im + weight * (high_im - low_im);
             end
@@ -573,7 +627,7 @@ module narvik_model (
     // Chain in one state at one frequency
     // ------------------------------------------------------------------------
 
-    task automatic evaluate(input integer chain_state, input real frequency);
+    task automatic evaluate(input integer chain_state, input integer chain_awake, input real frequency);
         real    omega;
         integer row;
         integer column;
@@ -617,7 +671,7 @@ module narvik_model (
 
         // LNA
         if (lna_present) begin
-            stamp_table(0, frequency);
+            stamp_table(chain_awake ? 0 : 2, frequency);
         end
 
         // lattice arms
@@ -636,7 +690,7 @@ module narvik_model (
 
         // buffer
         if (buffer_present) begin
-            stamp_table(1, frequency);
+            stamp_table(chain_awake ? 1 : 3, frequency);
         end
 
         // loads
@@ -661,11 +715,32 @@ module narvik_model (
         applied_state <= #(latency_ns) state;
     end
 
+    // Asleep at once on any edge of STANDBY, awake one wake-up time after a
+    // fall. A wake event checks that STANDBY has stayed low since the last
+    // fall, so a short pulse during the wake-up restarts it.
+    real  fall_ns = 0.0;
+    logic wake_event = 1'b0;
+
+    always @(standby) begin
+        awake = 1'b0;
+        if (standby === 1'b0) begin
+            fall_ns = $realtime;
+            wake_event <= #(wake_ns) ~wake_event;
+        end
+    end
+
+    always @(wake_event) begin
+        if (standby === 1'b0 && $realtime - fall_ns >= wake_ns * (1.0 - 1e-9)) begin
+            awake = 1'b1;
+        end
+    end
+
     // outputs
-    // While the applied state is unknown the outputs are not a number.
-    always @(applied_state or frequency_hz or parameters_read) begin
-        if (applied_state === 1'b0 || applied_state === 1'b1) begin
-            evaluate(applied_state, frequency_hz);
+    // While the applied state or the wake is unknown the outputs are not a
+    // number.
+    always @(applied_state or awake or frequency_hz or parameters_read) begin
+        if ((applied_state === 1'b0 || applied_state === 1'b1) && (awake === 1'b0 || awake === 1'b1)) begin
+            evaluate(applied_state, awake, frequency_hz);
             gain_db        = 10.0 * $log10(sdd21_re * sdd21_re + sdd21_im * sdd21_im);
             phase_deg      = $atan2(sdd21_im, sdd21_re) * 180.0 / PI;
             return_loss_db = 10.0 * $log10(sdd11_re * sdd11_re + sdd11_im * sdd11_im);

@@ -77,7 +77,7 @@ proc equation_parameters {path} {
     set design $lattice::design
     dict with design {}
     set oxide [expr {$l * 5.0e-6}]
-    set lines [list "kind switched" "latency_ns 1.0" \
+    set lines [list "kind switched" "latency_ns 1.0" "wake_ns 10.0" \
         "source_ohm [expr {$r0 / 2.0}]" "load_ohm [expr {$r0 / 2.0}]" \
         "pad_farad 0" "lna 0" "buffer 0"]
     foreach arm {s1 s2 x1 x2} series {1 1 0 0} {
@@ -234,6 +234,45 @@ test sweep-unparsed {sweep reader stops on a line it cannot read} -body {
 test sweep-unfinished {sweep reader stops when the model did not finish} -body {
     model_bench::read_sweep "model state 0 frequency 1000 s21 1 0 s11 0 0 gain_db 0 phase_deg 0"
 } -returnCodes error -match glob -result {*did not finish*}
+
+# Sweep text with every active line, and the standby lines named
+proc sweep_text {standby_states} {
+    set lines {}
+    foreach state {0 1} {
+        for {set mhz 1000} {$mhz <= 10000} {incr mhz 100} {
+            lappend lines "model state $state frequency $mhz s21 1 0 s11 0 0 gain_db 0 phase_deg 0"
+        }
+    }
+    foreach state $standby_states {
+        foreach mhz {2000 5000 8000} {
+            lappend lines "model standby state $state frequency $mhz s21 0.01 0 gain_db -40"
+        }
+    }
+    lappend lines "model latency_ns 2.0" "model wake_ns 410.0" "model done"
+    return [join $lines \n]
+}
+
+test sweep-standby {sweep reader keeps the standby lines and the wake-up time} -body {
+    set sweep [model_bench::read_sweep [sweep_text {0 1}]]
+    list [dict get $sweep "standby 1 8000"] [dict get $sweep wake_ns]
+} -result {{0.01 0} 410.0}
+
+test sweep-no-standby {sweep reader stops when a standby state is missing} -body {
+    model_bench::read_sweep [sweep_text {0}]
+} -returnCodes error -match glob -result {*lacks standby state 1 at 2000 MHz*}
+
+test standby-figures {standby agreement is the worst |Sdd21| difference in dB} -body {
+    set sweep [model_bench::read_sweep [sweep_text {0 1}]]
+    set chain [dict create]
+    foreach state {0 1} {
+        set rows {}
+        foreach mhz {2000 5000 8000} {
+            lappend rows [list [expr {$mhz * 1e6}] [list [expr {$state ? 0.0125 : 0.01}] 0.0]]
+        }
+        dict set chain $state $rows
+    }
+    format %.4f [dict get [model_bench::standby_figures $sweep $chain] standby_gain_err_db]
+} -result 1.9382
 
 test spice-number {SPICE numbers with suffixes} -body {
     list [model_parameters::spice_number 80f] [model_parameters::spice_number 50] \

@@ -45,6 +45,16 @@ foreach driven inp inn outp outn
   wrdata buffer_{$driven}.txt i(vinp) i(vinn) i(voutp) i(voutn)
   alter @v{$driven}[acmag] = 0
 end
+
+* the same tables in standby
+alterparam standby_sel = 1
+reset
+foreach driven inp inn outp outn
+  alter @v{$driven}[acmag] = 1
+  ac lin 37 1e9 10e9
+  wrdata buffer_standby_{$driven}.txt i(vinp) i(vinn) i(voutp) i(voutn)
+  alter @v{$driven}[acmag] = 0
+end
 .endc
 
 .end

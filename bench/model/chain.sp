@@ -16,12 +16,13 @@ narvik model bench: chain Sdd21 and Sdd11 at 2, 5 and 8 GHz, both states
 .include ../../ip/buffer.sp
 .include ../../ip/buffer_core.sp
 
-.param state_sel = 0
+.param state_sel   = 0
+.param standby_sel = 0
 
 * supply and bench current
 VDD       VDD          0             {vdd}
 IBIAS     VDD          IBIAS         100u
-VSTANDBY  STANDBY      0             0
+VSTANDBY  STANDBY      0             {vdd * standby_sel}
 
 * state pin through 100 ohm
 VSTATE    STATE_SOURCE 0             {vdd * state_sel}
@@ -60,6 +61,16 @@ foreach state 0 1
   let sdd21 = 2 * (v(pad_outp) - v(pad_outn))
   let sdd11 = 2 * (v(pad_inp) - v(pad_inn)) - 1
   wrdata chain_s{$state}.txt sdd21 sdd11
+end
+
+* both states in standby, state 1 first
+alterparam standby_sel = 1
+foreach state 1 0
+  alterparam state_sel = $state
+  reset
+  ac lin 3 2e9 8e9
+  let sdd21 = 2 * (v(pad_outp) - v(pad_outn))
+  wrdata chain_standby_s{$state}.txt sdd21
 end
 .endc
 
