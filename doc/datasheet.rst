@@ -614,15 +614,44 @@ so it holds the link coils.
 7. Control interface
 --------------------
 
-phase_ctrl shifts a 3-bit state in on the rising edge of sclk while load is
-low, most significant bit first. A rising edge of sclk with load high copies
-the shift register to state and holds the shift register, so every element
-of an array switches on the same edge and a daisy chain keeps its alignment.
-rst_n clears the shift register, state and sdo at once. sdo is launched from
-a flop on the falling edge of sclk, so the next element of a chain, which
-takes sdi on the rising edge, keeps half a period of hold margin against
-sclk skew between elements. An array of N elements takes 3N sclk edges to
-shift and one more to load.
+phase_ctrl holds a 4-bit word, which it shifts in on the rising edge of
+sclk while load is low, most significant bit first. A rising edge of sclk
+with load high copies the shift register to the output register and holds
+the shift register, so every element of an array switches on the same edge
+and a daisy chain keeps its alignment. rst_n clears the shift register, the
+output register and sdo at once, which leaves narvik active in state 0. sdo
+is launched from a flop on the falling edge of sclk, so the next element of
+a chain, which takes sdi on the rising edge, keeps half a period of hold
+margin against sclk skew between elements. An array of N elements takes 4N
+sclk edges to shift and one more to load.
+
+The bits of the word are given in the table below. Bits 2 to 0 are the
+phase word, of which narvik takes the 180-degree bit. Bits 1 and 0 are held
+for a 90-degree and a 45-degree bit and reach no pin of narvik.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit
+     - output
+     - function
+     - after rst_n
+   * - 3
+     - standby
+     - narvik's STANDBY, 1 for standby
+     - 0, active
+   * - 2
+     - state[2], phase_bit
+     - narvik's STATE, the 180-degree bit
+     - 0, state 0
+   * - 1
+     - state[1]
+     - reserved for a 90-degree bit
+     - 0
+   * - 0
+     - state[0]
+     - reserved for a 45-degree bit
+     - 0
 
 The chain follows STATE one latency later. The model bench measures that
 latency at each corner on the lattice block from its extraction (section 8),
@@ -631,11 +660,11 @@ zero gain on its way to the other sign. It lies between 0.94 and 1.17 ns
 (table of section 8), and the output phase settles within 0.16 degree of its
 final value 5 ns after the edge (section 5).
 
-phase_ctrl was taken through the kit's stock OpenROAD flow by
-`flow/flow.tcl` at the slow and fast Liberty corners with a 5% derate, in
-the sign-off run's flow bench. The constraints in `flow/constraint.sdc` give
-the port budgets in the table below, against a 100 MHz sclk with 0.2 ns of
-setup and 0.05 ns of hold uncertainty.
+phase_ctrl was taken through the kit's stock OpenROAD flow at the slow and
+fast Liberty corners with a 5% derate, in a run of `tclsh flow/flow.tcl`,
+the flow bench's command, on 2 cores. The constraints in
+`flow/constraint.sdc` give the port budgets in the table below, against a
+100 MHz sclk with 0.2 ns of setup and 0.05 ns of hold uncertainty.
 
 .. list-table::
    :header-rows: 1
@@ -656,7 +685,7 @@ setup and 0.05 ns of hold uncertainty.
      - 3.0 ns
      - -1.5 ns
      - rising edge of sclk
-   * - state[2:0], phase_bit
+   * - state[2:0], phase_bit, standby
      - 5.0 ns
      - 0.0 ns
      - rising edge of sclk
@@ -670,29 +699,34 @@ The routed block's figures are given in the next table.
      - slow corner
      - fast corner
    * - worst setup slack
-     - 0.673 ns
-     - 0.758 ns
+     - 0.723 ns
+     - 0.777 ns
    * - worst hold slack
-     - 0.431 ns
-     - 0.150 ns
+     - 0.437 ns
+     - 0.152 ns
 
-The block has 27 cells in a 140 um by 140 um die, with no routing, antenna
-or kit DRC violation. The worst setup path is the release of rst_n at the
-sdo flop, a half-period recovery check, and the worst hold path runs from
-the shift register's bit 2 to state[2] at the fast corner. The kit's
+The block has 32 cells with 713 um2 of standard-cell area in a 140 um by
+140 um die, with no routing, antenna or kit DRC violation. The worst setup
+path is the release of rst_n at the sdo flop, a half-period recovery check,
+and the worst hold path runs from the output register's bit 3 back to its
+own input through the load multiplexer at the fast corner. The kit's
 density rules were not run on the block, since it has no fill, and the
 flow's LVS step was not run.
 
-Three benches in Icarus check the register with the model, in the sign-off
-run's logic bench. The state bench loads 15 patterns at each of 2, 5 and
-8 GHz and checks 225 times that the register holds the loaded pattern and
-that the model's output turns by 180 degrees one latency after bit 2 changes
-and stays where it is when only bits 0 and 1 change. The chain bench shifts
-every 6-bit pattern through two elements with sclk 1 ns late at the second,
-with no skew, and with sclk 1 ns late at the first, 1152 bits in all. The
-reset bench checks 152 times that every output is known and at state 0 from
-rst_n on. All three pass with no failure and no unknown output. They use the
-model's ideal-lattice parameters, whose latency is 2.0 ns.
+Three benches in Icarus check the register with the model, in the logic
+bench of `signoff sim signoff/narvik.toml logic`. The state bench loads 16
+words at each of 2, 5 and 8 GHz and checks 240 times that state, phase_bit
+and standby hold the loaded word, that the model's output turns by
+180 degrees one latency after bit 2 changes, and that it stays where it is
+when only bits 3, 1 and 0 change. Bits 3 and 2 together take each of their
+16 steps once, so standby rises and falls with bit 2 held at either level
+and bit 2 with standby held. The chain bench shifts every 8-bit frame, the
+two elements' words, through two elements with sclk 1 ns late at the
+second, with no skew, and with sclk 1 ns late at the first, and checks each
+element's standby and state, 6144 bits in all. The reset bench checks 152
+times that every output is known, that the state is 0 and that standby is
+low from rst_n on. All three pass with no failure and no unknown output.
+They use the model's ideal-lattice parameters, whose latency is 2.0 ns.
 
 8. Behavioural model
 --------------------

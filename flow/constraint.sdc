@@ -46,8 +46,8 @@ set_input_delay -clock sclk -min 0.3 [get_ports {load rst_n}]  ;# controller's s
 set_output_delay -clock sclk -max  3.0 [get_ports sdo]  ;# 1.5 ns wire and skew, 1.5 ns sdi path there
 set_output_delay -clock sclk -min -1.5 [get_ports sdo]  ;# next element's sclk up to 1.5 ns late
 
-# state outputs
+# state and standby outputs
 # No register takes them. Every element settles within half a period of
 # the load edge, so the whole array switches together.
-set_output_delay -clock sclk -max 5.0 [get_ports {state[*] phase_bit}]  ;# half a period
-set_output_delay -clock sclk -min 0.0 [get_ports {state[*] phase_bit}]  ;# no capturing register
+set_output_delay -clock sclk -max 5.0 [get_ports {state[*] phase_bit standby}]  ;# half a period
+set_output_delay -clock sclk -min 0.0 [get_ports {state[*] phase_bit standby}]  ;# no capturing register

@@ -119,9 +119,12 @@ proc flow::kit_drc {gds folder} {
     file mkdir $folder
 
     # run_drc.py exits 1 on markers, so its status is held to the count.
+    # Its --density_thr sets KLayout's threads for every deck, not only for
+    # density, and defaults to all cores. At eight threads KLayout crashed
+    # on leaving the extra-rules deck.
     set log [file join $folder run_drc.log]
     set status [catch {exec $python $deck --path=$gds --topcell=phase_ctrl \
-        --run_dir=$folder --mp=1 --no_density --antenna >& $log}]
+        --run_dir=$folder --mp=1 --density_thr=1 --no_density --antenna >& $log}]
     set report [file join $folder [file rootname [file tail $gds]]_phase_ctrl_full.lyrdb]
     set markers [tables::marker_count $report]
     if {$status && $markers == 0} {

@@ -31,6 +31,12 @@ module chain_tb;
     logic [2:0] aligned_second;
     logic [2:0] early_first;
     logic [2:0] early_second;
+    logic       late_first_standby;
+    logic       late_second_standby;
+    logic       aligned_first_standby;
+    logic       aligned_second_standby;
+    logic       early_first_standby;
+    logic       early_second_standby;
 
     always #(PERIOD_NS / 2.0) sclk = ~sclk;
 
@@ -41,40 +47,40 @@ module chain_tb;
     // late chain
     phase_ctrl late_head (
         .sclk(sclk),      .rst_n(rst_n), .sdi(sdi),       .load(load),
-        .sdo(late_link),  .state(late_first),  .phase_bit()
+        .sdo(late_link),  .state(late_first),  .phase_bit(), .standby(late_first_standby)
     );
     phase_ctrl late_tail (
         .sclk(sclk_late), .rst_n(rst_n), .sdi(late_link), .load(load),
-        .sdo(),           .state(late_second), .phase_bit()
+        .sdo(),           .state(late_second), .phase_bit(), .standby(late_second_standby)
     );
 
     // aligned chain
     phase_ctrl aligned_head (
         .sclk(sclk),         .rst_n(rst_n), .sdi(sdi),          .load(load),
-        .sdo(aligned_link),  .state(aligned_first),  .phase_bit()
+        .sdo(aligned_link),  .state(aligned_first),  .phase_bit(), .standby(aligned_first_standby)
     );
     phase_ctrl aligned_tail (
         .sclk(sclk),         .rst_n(rst_n), .sdi(aligned_link), .load(load),
-        .sdo(),              .state(aligned_second), .phase_bit()
+        .sdo(),              .state(aligned_second), .phase_bit(), .standby(aligned_second_standby)
     );
 
     // early chain
     phase_ctrl early_head (
         .sclk(sclk_late), .rst_n(rst_n), .sdi(sdi),        .load(load),
-        .sdo(early_link), .state(early_first),  .phase_bit()
+        .sdo(early_link), .state(early_first),  .phase_bit(), .standby(early_first_standby)
     );
     phase_ctrl early_tail (
         .sclk(sclk),      .rst_n(rst_n), .sdi(early_link), .load(load),
-        .sdo(),           .state(early_second), .phase_bit()
+        .sdo(),           .state(early_second), .phase_bit(), .standby(early_second_standby)
     );
 
     // tallies
     int checks   = 0;
     int failures = 0;
 
-    task automatic check_chain(input string chain, input logic [5:0] landed,
-                               input logic [5:0] pattern);
-        for (int position = 0; position < 6; position++) begin
+    task automatic check_chain(input string chain, input logic [7:0] landed,
+                               input logic [7:0] pattern);
+        for (int position = 0; position < 8; position++) begin
             checks++;
             if (landed[position] !== pattern[position]) begin
                 failures++;
@@ -90,9 +96,10 @@ module chain_tb;
         $fatal(1, "chain bench ran past its watchdog");
     end
 
-    // every 6-bit pattern, second element's bits first
+    // every 8-bit pattern, second element's word first
+    // Each element's word lands as standby over its state.
     initial begin
-        logic [5:0] pattern;
+        logic [7:0] pattern;
 
         rst_n = 1'b0;
         sdi   = 1'b0;
@@ -100,11 +107,11 @@ module chain_tb;
         #(2.3 * PERIOD_NS);
         rst_n = 1'b1;
 
-        for (int value = 0; value < 64; value++) begin
-            pattern = value[5:0];
+        for (int value = 0; value < 256; value++) begin
+            pattern = value[7:0];
 
             // shift
-            for (int position = 5; position >= 0; position--) begin
+            for (int position = 7; position >= 0; position--) begin
                 @(negedge sclk);
                 sdi  = pattern[position];
                 load = 1'b0;
@@ -117,9 +124,12 @@ module chain_tb;
             load = 1'b0;
 
             // bit for bit
-            check_chain("late",    {late_second,    late_first},    pattern);
-            check_chain("aligned", {aligned_second, aligned_first}, pattern);
-            check_chain("early",   {early_second,   early_first},   pattern);
+            check_chain("late",    {late_second_standby,    late_second,
+                                    late_first_standby,     late_first},    pattern);
+            check_chain("aligned", {aligned_second_standby, aligned_second,
+                                    aligned_first_standby,  aligned_first}, pattern);
+            check_chain("early",   {early_second_standby,   early_second,
+                                    early_first_standby,    early_first},   pattern);
         end
 
         $display("SUMMARY chain checks %0d failures %0d", checks, failures);

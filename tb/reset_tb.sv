@@ -1,5 +1,5 @@
 // ============================================================================
-// reset_tb.sv    Known outputs and state 0 after rst_n
+// reset_tb.sv    Known outputs, state 0 and no standby after rst_n
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -20,6 +20,7 @@ module reset_tb;
     logic       sdo;
     logic [2:0] state;
     logic       phase_bit;
+    logic       standby;
     real        frequency_hz = 5.0e9;
     logic       applied_state;
     real        gain_db;
@@ -32,7 +33,8 @@ module reset_tb;
         .load      (load),
         .sdo       (sdo),
         .state     (state),
-        .phase_bit (phase_bit)
+        .phase_bit (phase_bit),
+        .standby   (standby)
     );
 
     narvik_model dut (
@@ -81,6 +83,10 @@ module reset_tb;
                 unknown_outputs++;
                 $display("UNKNOWN reset %0.3f ns: phase_bit is %b %s", $realtime, phase_bit, when);
             end
+            if ($isunknown(standby)) begin
+                unknown_outputs++;
+                $display("UNKNOWN reset %0.3f ns: standby is %b %s", $realtime, standby, when);
+            end
         end
         if (model_armed && $isunknown(applied_state)) begin
             unknown_outputs++;
@@ -91,11 +97,12 @@ module reset_tb;
     always #(SAMPLE_NS) begin
         look("at a sample");
         if (expect_zero) begin
-            check(state === 3'b000, $sformatf("state is %b, not 0", state));
+            check(state === 3'b000 && phase_bit === 1'b0 && standby === 1'b0,
+                  $sformatf("state %b, phase_bit %b, standby %b, not 0", state, phase_bit, standby));
         end
     end
 
-    always @(sdo or state or phase_bit or applied_state) begin
+    always @(sdo or state or phase_bit or standby or applied_state) begin
         look("at a change");
     end
 
@@ -155,8 +162,9 @@ module reset_tb;
         control_armed = 1'b1;
         expect_zero   = 1'b1;
         look("just after rst_n fell");
-        check(state === 3'b000 && phase_bit === 1'b0 && sdo === 1'b0,
-              $sformatf("rst_n fell and left state %b, phase_bit %b, sdo %b", state, phase_bit, sdo));
+        check(state === 3'b000 && phase_bit === 1'b0 && standby === 1'b0 && sdo === 1'b0,
+              $sformatf("rst_n fell and left state %b, phase_bit %b, standby %b, sdo %b",
+                        state, phase_bit, standby, sdo));
         #(latency_ns);
         model_armed = 1'b1;
         check(applied_state === 1'b0,
@@ -177,15 +185,16 @@ module reset_tb;
         // idle after release
         repeat (5) @(posedge sclk);
 
-        // first pattern after reset
+        // first word after reset, standby and state 1
         expect_zero = 1'b0;
-        load_pattern(3'b101);
+        load_pattern(4'b1101);
         #(MARGIN_NS);
-        check(state === 3'b101 && phase_bit === 1'b1,
-              $sformatf("state %b after loading 101 out of reset", state));
+        check(state === 3'b101 && phase_bit === 1'b1 && standby === 1'b1,
+              $sformatf("state %b, phase_bit %b, standby %b after loading 1101 out of reset",
+                        state, phase_bit, standby));
         #(latency_ns);
         check(applied_state === 1'b1,
-              $sformatf("applied_state %b one latency after loading 101", applied_state));
+              $sformatf("applied_state %b one latency after loading 1101", applied_state));
 
         // reset again while sclk is high
         @(posedge sclk);
@@ -193,8 +202,9 @@ module reset_tb;
         rst_n       = 1'b0;
         #(MARGIN_NS);
         expect_zero = 1'b1;
-        check(state === 3'b000 && phase_bit === 1'b0 && sdo === 1'b0,
-              $sformatf("second reset left state %b, phase_bit %b, sdo %b", state, phase_bit, sdo));
+        check(state === 3'b000 && phase_bit === 1'b0 && standby === 1'b0 && sdo === 1'b0,
+              $sformatf("second reset left state %b, phase_bit %b, standby %b, sdo %b",
+                        state, phase_bit, standby, sdo));
         #(latency_ns);
         check(applied_state === 1'b0,
               $sformatf("applied_state %b one latency after the second reset", applied_state));
@@ -206,8 +216,8 @@ module reset_tb;
     end
 
     // shift and load, ending on the load edge
-    task automatic load_pattern(input logic [2:0] pattern);
-        for (int position = 2; position >= 0; position--) begin
+    task automatic load_pattern(input logic [3:0] pattern);
+        for (int position = 3; position >= 0; position--) begin
             @(negedge sclk);
             sdi  = pattern[position];
             load = 1'b0;

@@ -1,5 +1,5 @@
 // ============================================================================
-// state_tb.sv    Loaded state against the chain model's phase
+// state_tb.sv    Loaded word against the chain model's phase
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -22,12 +22,14 @@ module state_tb;
     localparam real GAIN_TOLERANCE_DB   = 0.001;
 
     // Load order, first pattern in the top bits
-    // Bit 2 rises and falls alone and with the other bits, bits 0 and 1
-    // change alone, together and not at all, with bit 2 at 0 and at 1.
-    localparam int          LOADS = 15;
-    localparam logic [44:0] ORDER = {
-        3'b000, 3'b001, 3'b011, 3'b010, 3'b110, 3'b111, 3'b101, 3'b100,
-        3'b000, 3'b111, 3'b100, 3'b100, 3'b011, 3'b011, 3'b000
+    // Bits 3 and 2 together take each of their 16 steps once, from 00 to 00,
+    // so standby and the 180-degree bit rise and fall alone, together and
+    // against each other, and hold. Bits 0 and 1 change alone, together and
+    // not at all, and one load repeats the pattern before it.
+    localparam int          LOADS = 16;
+    localparam logic [63:0] ORDER = {
+        4'b0001, 4'b0101, 4'b0111, 4'b1011, 4'b1010, 4'b1110, 4'b1110, 4'b0000,
+        4'b1000, 4'b0000, 4'b1101, 4'b0101, 4'b1101, 4'b1011, 4'b0100, 4'b0011
     };
 
     // control and model
@@ -38,6 +40,7 @@ module state_tb;
     logic       sdo;
     logic [2:0] state;
     logic       phase_bit;
+    logic       standby;
     real        frequency_hz;
     logic       applied_state;
     real        gain_db;
@@ -50,7 +53,8 @@ module state_tb;
         .load      (load),
         .sdo       (sdo),
         .state     (state),
-        .phase_bit (phase_bit)
+        .phase_bit (phase_bit),
+        .standby   (standby)
     );
 
     narvik_model dut (
@@ -88,15 +92,21 @@ module state_tb;
             && $abs(after_db - before_db) <= GAIN_TOLERANCE_DB;
     endfunction
 
+    // register outputs against one word
+    function automatic bit holds(input logic [3:0] pattern);
+        return state === pattern[2:0] && phase_bit === pattern[2] && standby === pattern[3];
+    endfunction
+
     // narvik after one load edge
-    task automatic follow(input logic [2:0] pattern, input logic [2:0] previous,
+    task automatic follow(input logic [3:0] pattern, input logic [3:0] previous,
                           input real before_deg, input real before_db,
                           output real after_deg, output real after_db);
         real turn_deg;
 
         #(MARGIN_NS);
-        check(state === pattern && phase_bit === pattern[2],
-              $sformatf("register holds %b, loaded %b", state, pattern));
+        check(holds(pattern),
+              $sformatf("register holds standby %b, phase_bit %b, state %b, loaded %b",
+                        standby, phase_bit, state, pattern));
 
         // just before one latency
         #(latency_ns - 2.0 * MARGIN_NS);
@@ -122,12 +132,12 @@ module state_tb;
     endtask
 
     // shift and load one pattern
-    task automatic load_pattern(input logic [2:0] pattern, input logic [2:0] previous,
+    task automatic load_pattern(input logic [3:0] pattern, input logic [3:0] previous,
                                 inout real settled_deg, inout real settled_db);
         real before_deg;
         real before_db;
 
-        for (int position = 2; position >= 0; position--) begin
+        for (int position = 3; position >= 0; position--) begin
             @(negedge sclk);
             sdi  = pattern[position];
             load = 1'b0;
@@ -136,8 +146,9 @@ module state_tb;
         // hold while the next pattern shifted in
         @(negedge sclk);
         load = 1'b1;
-        check(state === previous && phase_bit === previous[2],
-              $sformatf("register moved to %b while shifting, held %b", state, previous));
+        check(holds(previous),
+              $sformatf("register moved to standby %b, phase_bit %b, state %b while shifting, held %b",
+                        standby, phase_bit, state, previous));
         check(applied_state === previous[2] && same(settled_deg, phase_deg, settled_db, gain_db),
               $sformatf("narvik moved while shifting (%0.4f to %0.4f degrees)",
                         settled_deg, phase_deg));
@@ -165,8 +176,8 @@ module state_tb;
 
     // patterns at each frequency
     initial begin
-        logic [2:0] previous;
-        logic [2:0] pattern;
+        logic [3:0] previous;
+        logic [3:0] pattern;
         real        settled_deg;
         real        settled_db;
 
@@ -188,14 +199,14 @@ module state_tb;
         end
         #(latency_ns + PERIOD_NS);
 
-        previous = 3'b000;
+        previous = 4'b0000;
         for (int band = 0; band < 3; band++) begin
             frequency_hz = frequencies[band];
             #(PERIOD_NS);
             settled_deg = phase_deg;
             settled_db  = gain_db;
             for (int index = 0; index < LOADS; index++) begin
-                pattern = ORDER[3 * (LOADS - 1 - index) +: 3];
+                pattern = ORDER[4 * (LOADS - 1 - index) +: 4];
                 label = $sformatf("%0.0f GHz load %0d of %b after %b",
                                     frequency_hz / 1.0e9, index, pattern, previous);
                 load_pattern(pattern, previous, settled_deg, settled_db);

@@ -239,6 +239,17 @@ test logic-runner-7 {watchdog stop fails the run} -body {
     list $status [figure_lines $output] [string match "*chain stopped*" $output]
 } -result {1 {} 1}
 
+test logic-runner-8 {planted exchange of standby and bit 2 fails the state and chain benches} -body {
+    set copy [project_copy exchanged]
+    exec patch -d $copy -p1 -i [file join $::root tests faults phase_ctrl_standby_bits.patch]
+    lassign [run_runner $copy] status output
+    regexp -line {^state\s+\d+ checks\s+(\d+) failed} $output -> state
+    regexp -line {^chain\s+\d+ checks\s+(\d+) failed} $output -> chain
+    regexp -line {^reset\s+\d+ checks\s+(\d+) failed} $output -> reset
+    regexp -line {^failures = (\d+)$} $output -> failures
+    list $status [expr {$state > 0}] [expr {$chain > 0}] $reset [expr {$failures == $state + $chain}]
+} -result {0 1 1 0 1}
+
 foreach copy $copies {
     file delete -force $copy
 }
