@@ -23,6 +23,7 @@ module reset_tb;
     logic       standby;
     real        frequency_hz = 5.0e9;
     logic       applied_state;
+    logic       awake;
     real        gain_db;
     real        phase_deg;
 
@@ -39,8 +40,10 @@ module reset_tb;
 
     narvik_model dut (
         .state         (phase_bit),
+        .standby       (standby),
         .frequency_hz  (frequency_hz),
         .applied_state (applied_state),
+        .awake         (awake),
         .gain_db       (gain_db),
         .phase_deg     (phase_deg)
     );

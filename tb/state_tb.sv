@@ -43,6 +43,7 @@ module state_tb;
     logic       standby;
     real        frequency_hz;
     logic       applied_state;
+    logic       awake;
     real        gain_db;
     real        phase_deg;
 
@@ -59,8 +60,10 @@ module state_tb;
 
     narvik_model dut (
         .state         (phase_bit),
+        .standby       (standby),
         .frequency_hz  (frequency_hz),
         .applied_state (applied_state),
+        .awake         (awake),
         .gain_db       (gain_db),
         .phase_deg     (phase_deg)
     );
@@ -107,6 +110,12 @@ module state_tb;
         check(holds(pattern),
               $sformatf("register holds standby %b, phase_bit %b, state %b, loaded %b",
                         standby, phase_bit, state, pattern));
+
+        // The model sleeps at once on a standby word and wakes only one
+        // wake-up time after standby falls, which model_sweep times.
+        if (pattern[3] === 1'b1) begin
+            check(awake === 1'b0, "standby loaded and the model is awake");
+        end
 
         // just before one latency
         #(latency_ns - 2.0 * MARGIN_NS);
