@@ -737,3 +737,13 @@ arm. The slip is now written 18 nH for 1.8 nH, a slipped decimal point,
 which read 29.78 and 30.77 degrees at tt and slow_cold on the transistors
 and 29.87 and 30.90 degrees in the model, in scratch runs of the sparam and
 model benches on a patched copy of the project.
+
+50. Kit DRC crash in the flow bench
+-----------------------------------
+
+The flow bench's first run of the 4-bit phase_ctrl stopped with no
+6_final_phase_ctrl_full.lyrdb. KLayout crashed with signal 11 while closing,
+after the extra-rules deck had finished. The kit's run_drc.py passes its
+--density_thr to KLayout as the thread count of every deck, and without it
+takes every core, so the deck ran on 8 threads although --mp was 1. The
+flow script now passes --density_thr=1, and the run found 0 markers.
