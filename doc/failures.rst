@@ -12,7 +12,8 @@ register's benches and flow, notes 34 to 36 from the model, notes 37 to 39
 from the third cut aimed at the noise figure across the band, notes 40 and
 41 from drawing the LNA's core and the buffer, notes 42 to 47 from the
 fourth cut, designed against the extracted chain, note 48 from its shorter
-switch bench and note 49 from its planted faults. The circuit notes' figures
+switch bench, note 49 from its planted faults and note 50 from drawing the
+standby devices. The circuit notes' figures
 up to note 39 are from schematic runs at the corner named, most of them
 scratch copies of the project's benches or runs of one block in a bench that
 the project does not keep. The figures in README.md come from the project's
@@ -737,3 +738,20 @@ arm. The slip is now written 18 nH for 1.8 nH, a slipped decimal point,
 which read 29.78 and 30.77 degrees at tt and slow_cold on the transistors
 and 29.87 and 30.90 degrees in the model, in scratch runs of the sparam and
 model benches on a patched copy of the project.
+
+50. Standby switch of 0.5 um
+----------------------------
+
+The first drawing of the standby devices in layout/bias.tcl failed the
+kit's DRC with 19 markers, all but one on XMSY, the PY switch of one
+0.5 um finger. The kit's generator puts Metal2 on each strip, and on so
+short a finger that Metal2 comes 0.105 um from the gate pads' Metal2
+against the 0.21 um of M2.b, and each strip's Metal2 stays under the
+0.144 um2 of M2.d. The generator's cell alone gives such markers at that
+width. The source bridge, 0.4 um tall, also came 0.165 um from the gate
+pads' Metal1 (M1.b). Fingers under 1 um are now generated without Metal2
+on their strips, the bridge is held 0.18 um from the gate pads, and
+XMSY's drain takes a Via1 of its own under a Metal2 bar 0.2 um tall that
+runs over the ring for the area rule. The last marker was the lowest new
+Metal3 track, 0.2 um from the stack on XRC's top end (M3.b), and the
+tracks were raised by 0.05 um. The schematic's 0.5 um is kept.

@@ -10,8 +10,10 @@
 # Metal4 between them. Magic's GDS goes to build/layout/bias_magic.gds, and
 # layout/extblock.py adds the resistors' EXTBlock to it.
 #
-# Both rows end well short of the MIM's width on the right, which leaves room
-# for standby switches on every bias net.
+# Right of XRC, under the MIM's right end, stand the standby switches in two
+# short NMOS rows and the follower-gate inverter, whose PMOS and the VBP
+# switch share an NWell on the PMOS row's line. STANDBY enters at the bottom
+# edge and VFOLLOW leaves at the right edge, towards the buffer.
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -32,6 +34,17 @@ array set size {
     MPS  {pmos 3.6 0.18 2}
     MPA  {pmos 6.0 0.5  1}
     MPB  {pmos 6.0 0.5  1}
+}
+
+# follower-gate inverter and standby switches, as in ip/bias.sp
+array set size {
+    MFN  {nmos 1.0 0.13 1}
+    MFP  {pmos 2.0 0.13 1}
+    MSI  {nmos 2.0 0.13 1}
+    MSY  {nmos 0.5 0.13 1}
+    MSC  {nmos 1.0 0.13 1}
+    MSS  {nmos 1.0 0.13 1}
+    MSP  {pmos 2.0 0.13 1}
 }
 
 # resistors: width and length
@@ -85,8 +98,12 @@ proc vwire {layer x y1 y2} {
 proc mos {name x top} {
     global size device
     lassign $size($name) kind w l nf
+
+    # Strips of fingers under 1 um get no Metal2, which would come within
+    # 0.21 um of the gate pads (M2.b).
+    set strips [expr {$w < 1.0 ? {viasrc 0 viadrn 0} : {}}]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind w $w l $l nf $nf \
-                  guard 1 conn_gates [expr {$nf > 1}] doports 0]
+                  guard 1 conn_gates [expr {$nf > 1}] doports 0 {*}$strips]
     set y [expr {$top - $w / 2.0}]
     place $cell $x $y
     set device($name) [dict create x $x y $y w $w l $l nf $nf \
@@ -142,12 +159,14 @@ proc strip_via {name k y {types via2}} {
     stack $types [strip $name $k] $y
 }
 
-# Source strip k to the guard ring on Metal1, across the gap beside it
+# Source strip k to the guard ring on Metal1, across the gap beside it,
+# 0.18 um clear of the gate pads on a short finger
 proc bridge {name k side} {
     set x     [strip $name $k]
     set inner [expr {[ring_side $name $side] + ($side eq "left" ? 0.1 : -0.1)}]
     set y     [get $name y]
-    rect metal1 [expr {min($x, $inner)}] [expr {$y - 0.2}] [expr {max($x, $inner)}] [expr {$y + 0.2}]
+    set half  [expr {min(0.2, [get $name w] / 2.0 - 0.1)}]
+    rect metal1 [expr {min($x, $inner)}] [expr {$y - $half}] [expr {max($x, $inner)}] [expr {$y + $half}]
 }
 
 # Guard ring to a rail on Metal1
@@ -407,6 +426,101 @@ gate_via MBS top $y_ibias
 stack via3 [strip MBS 1] $y_ibias
 
 # ----------------------------------------------------------------------------
+# Standby switches and follower-gate inverter, right of XRC
+# ----------------------------------------------------------------------------
+
+# Upper switch row on the NMOS row's line: XMSI, XMSS and XMFN. The lower
+# row, XMSC and XMSY, sits half a pitch over, so that each upper ring stub
+# runs down between two lower rings. XMFP stands over XMFN's drain strip and
+# XMSP one gap to its left, in an NWell of their own 1.4 um clear of XRC.
+set x_msi [next $x_rc  RC  $gap MSI]
+set x_mss [next $x_msi MSI $gap MSS]
+set x_mfn [next $x_mss MSS $gap MFN]
+set s_top [expr {[lindex $vss_rail 1] + 0.5 + 0.67 + [tallest {MSC MSY}]}]
+
+mos MSI $x_msi $n_top
+mos MSS $x_mss $n_top
+mos MFN $x_mfn $n_top
+mos MSC [expr {($x_msi + $x_mss) / 2.0}] $s_top
+mos MSY [expr {($x_mss + $x_mfn) / 2.0}] $s_top
+mos MFP [expr {[strip MFN 0] + [pitch MFP] / 2.0}] $p_top
+mos MSP [expr {[get MFP x] - [half MFP] - $gap - [half MSP]}] $p_top
+rect nwell [expr {[ring_side MSP left] - 0.38}] [expr {$p_top - [tallest {MSP MFP}] - 1.05}] \
+    [expr {[ring_side MFP right] + 0.38}] [expr {$p_top + 1.05}]
+
+foreach name {MSI MSS MFN MSC MSY} {
+    ring_stub $name [lindex $vss_rail 1]
+}
+foreach name {MSP MFP} {
+    ring_stub $name [lindex $vdd_rail 0]
+}
+
+# sources on the rings, drains on the left strips but XMSS's
+bridge MSI 1 right
+bridge MSS 0 left
+bridge MFN 1 right
+bridge MSC 1 right
+bridge MSY 1 right
+bridge MSP 1 right
+bridge MFP 1 right
+
+# STANDBY: the lower row's gates on Metal3 above its fingers, the upper
+# row's on IBIAS's level and XMFP's on VBP's, joined by a Metal4 column
+# near the right edge that ends at the bottom edge
+set x_standby [expr {$right_edge - 0.5}]
+set y_standby [expr {$s_top + 0.545}]
+gate_via MSC top $y_standby
+gate_via MSY top $y_standby
+gate_via MSI top $y_ibias
+gate_via MSS top $y_ibias
+gate_via MFN top $y_ibias
+gate_via MFP top $y_vbp
+hwire metal3 [get MSC x] $x_standby $y_standby
+hwire metal3 $x_msi $x_standby $y_ibias
+hwire metal3 [get MFP x] $x_standby $y_vbp
+stack via3 $x_standby $y_standby
+stack via3 $x_standby $y_ibias
+stack via3 $x_standby $y_vbp
+vwire metal4 $x_standby 0.25 [expr {$y_vbp + 0.15}]
+
+# VFOLLOW: XMFN's drain up to XMFP's, then XMSP's gate and the right edge
+strip_via MFN 0 [get MFN y] {via2 via3}
+strip_via MFP 0 $y_pdrain {via2 via3}
+vwire metal4 [strip MFN 0] [get MFN y] [expr {$y_amp + 0.15}]
+stack via3 [strip MFN 0] $y_amp
+gate_via MSP top $y_amp
+hwire metal3 [get MSP x] $right_edge $y_amp
+
+# Switched nets on Metal3 tracks above XRC's top end, one a level, each
+# from its net's Metal4 column (IBIAS's rises at XMN0's gate) to a Metal4
+# drop onto its switch's drain. The levels climb as the drops move right,
+# so no drop crosses a track.
+set y_track [expr {$y_rc + $reach_rc + 0.65}]
+stack via3 [get MN0 x] $y_ibias
+vwire metal4 [get MN0 x] $y_ibias $y_track
+foreach {from name k} [list [get MN0 x] MSI 0  $x_vcas MSC 0  [strip MBS 1] MSS 1  [strip MN1 1] MSY 0] {
+    set to [strip $name $k]
+    if {$name ne "MSY"} {
+        stack {via2 via3} $to [get $name y]
+    }
+    vwire metal4 $to [get $name y] $y_track
+    stack via3 $from $y_track
+    stack via3 $to   $y_track
+    hwire metal3 $from $to $y_track
+    set y_track [expr {$y_track + 0.7}]
+}
+
+# XMSY's drain strip has no Metal2 of the generator's. Its Via1 and Via2
+# sit under a Metal2 bar 0.2 um tall, which keeps 0.21 um from the gate
+# pads and runs over the ring for the area rule (M2.d).
+set x_sy [strip MSY 0]
+set y_sy [get MSY y]
+rect metal2 [ring_side MSY left] [expr {$y_sy - 0.1}] [expr {$x_sy + 0.15}] [expr {$y_sy + 0.1}]
+rect via1 [expr {$x_sy - 0.1}] [expr {$y_sy - 0.1}] [expr {$x_sy + 0.1}] [expr {$y_sy + 0.1}]
+rect via2 [expr {$x_sy - 0.1}] [expr {$y_sy - 0.1}] [expr {$x_sy + 0.1}] [expr {$y_sy + 0.1}]
+stack via3 $x_sy $y_sy
+
+# ----------------------------------------------------------------------------
 # VBP MIM: bottom plate on the supply rail, top plate down to the VBP wire
 # ----------------------------------------------------------------------------
 
@@ -438,16 +552,24 @@ rect metal5 [expr {$x_top - 0.35}] [expr {$y_top - 0.35}] [expr {$x_top + 0.35}]
 rect via5   [expr {$x_top - 0.31}] [expr {$y_top - 0.31}] [expr {$x_top + 0.31}] [expr {$y_top + 0.31}]
 rect metal6 [expr {$x_top - 0.9}] [expr {$y_top - 0.65}] [expr {$x_top + 0.9}] [expr {$plate_bottom + 1.6}]
 
+# VBP on to XMSP's drain
+hwire metal3 $x_top [strip MSP 0] $y_vbp
+stack via3 [strip MSP 0] $y_vbp
+strip_via MSP 0 $y_pdrain {via2 via3}
+vwire metal4 [strip MSP 0] [expr {$y_pdrain - 0.15}] [expr {$y_vbp + 0.15}]
+
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
-port IBIAS metal3 [expr {([get MB x] + [get MN1 x]) / 2.0}] $y_ibias
-port VCAS  metal4 $x_vcas [expr {$n_top + 2.0}]
-port VBP   metal3 [expr {$x_top - 1.0}] $y_vbp
-port VBS   metal4 [strip MBS 1] [expr {$n_top + 2.0}]
-port VDD   metal1 0.4 $y_rail
-port VSS   metal1 0.4 0.4
+port IBIAS   metal3 [expr {([get MB x] + [get MN1 x]) / 2.0}] $y_ibias
+port VCAS    metal4 $x_vcas [expr {$n_top + 2.0}]
+port VBP     metal3 [expr {$x_top - 1.0}] $y_vbp
+port VBS     metal4 [strip MBS 1] [expr {$n_top + 2.0}]
+port STANDBY metal4 $x_standby 0.4
+port VFOLLOW metal3 [expr {$right_edge - 0.3}] $y_amp
+port VDD     metal1 0.4 $y_rail
+port VSS     metal1 0.4 0.4
 
 # ----------------------------------------------------------------------------
 # Output

@@ -5,7 +5,9 @@
 # Run from the project's root by `make layout-buffer_core`. It draws the P
 # half (right of the axis) once and places it twice, the N half mirrored
 # about the vertical axis. The top cell adds the two cross-drive wires, the
-# rails and the ports. Magic's GDS goes to build/layout/buffer_core_magic.gds,
+# rails and the ports. The gate bias resistors return to VFOLLOW, the
+# follower-gate supply, which runs on Metal4 over the bottom VDD rail and
+# across the axis. Magic's GDS goes to build/layout/buffer_core_magic.gds,
 # and layout/extblock.py adds the resistors' EXTBlock to it.
 #
 # Half floor plan, axis at x = 0:
@@ -290,9 +292,10 @@ resistor_end $bias_right $bias_y
 via via2 [expr {$bias_left - 0.1}] [expr {$bias_y - 0.1}] [expr {$bias_left + 0.1}] [expr {$bias_y + 0.1}]
 rect metal3 [expr {$bias_left - 0.15}] [expr {$bias_y - 0.15}] [expr {$bias_left + 0.15}] [expr {$f_gate + 0.145}]
 
-# gate bias resistor to the VDD rail
-via via2 [expr {$bias_right - 0.1}] [expr {$bias_y - 0.1}] [expr {$bias_right + 0.1}] [expr {$bias_y + 0.1}]
-rect metal3 [expr {$bias_right - 0.15}] [expr {$bias_y - 0.15}] $vdd_x1 [expr {$bias_y + 0.15}]
+# gate bias resistor down to VFOLLOW, with Metal3 grown for its area rule
+via {via2 via3} [expr {$bias_right - 0.1}] [expr {$bias_y - 0.1}] [expr {$bias_right + 0.1}] [expr {$bias_y + 0.1}]
+rect metal3 [expr {$bias_right - 0.2}] [expr {$bias_y - 0.2}] [expr {$bias_right + 0.2}] [expr {$bias_y + 0.2}]
+rect metal4 [expr {$bias_right - 0.15}] -4.6 [expr {$bias_right + 0.15}] [expr {$bias_y + 0.15}]
 
 # sink gate: cross MIM top plate to the sink's gate strap and the sink bias
 # resistor, along the cross MIM's edge, whose bottom plate is the opposite
@@ -329,6 +332,7 @@ rect metal3 $vdd_x0 -4.6 $vdd_x1 $rail_top
 rect metal1 0.0 -2.6 $vss_x1 -1.0
 rect metal2 0.0 -2.6 $vss_x1 -1.0
 rect metal3 0.0 -4.6 $vdd_x1 -3.0
+rect metal4 0.0 -4.6 [expr {$bias_right + 0.15}] -3.0
 via via1 [expr {$vss_x0 + 0.2}] -2.4 [expr {$vss_x1 - 0.2}] [expr {$rail_top - 0.2}]
 
 # ----------------------------------------------------------------------------
@@ -355,13 +359,14 @@ foreach {side track} [list 1 $track_a -1 $track_b] {
 rect metal2 [expr {-$sink_bias_left}] [expr {$sink_bias_y - 0.2}] $sink_bias_left [expr {$sink_bias_y + 0.2}]
 
 # ports
-port INP  metal5 $inner_x  1.0
-port INN  metal5 [expr {-$inner_x}] 1.0
-port OUTP metal6 $outer_x  [expr {$top_y1 - 1.5}]
-port OUTN metal6 [expr {-$outer_x}] [expr {$top_y1 - 1.5}]
-port VBS  metal2 0.0 $sink_bias_y
-port VDD  metal3 0.0 -3.8
-port VSS  metal2 0.0 -1.8
+port INP     metal5 $inner_x  1.0
+port INN     metal5 [expr {-$inner_x}] 1.0
+port OUTP    metal6 $outer_x  [expr {$top_y1 - 1.5}]
+port OUTN    metal6 [expr {-$outer_x}] [expr {$top_y1 - 1.5}]
+port VBS     metal2 0.0 $sink_bias_y
+port VFOLLOW metal4 0.0 -4.2
+port VDD     metal3 0.0 -3.8
+port VSS     metal2 0.0 -1.8
 
 # ----------------------------------------------------------------------------
 # Output
