@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches corners crossings mismatch mismatch-groups table test unit signoff cases plots layout layout-plot logic flow clean
+.PHONY: all benches corners crossings mismatch mismatch-groups table test unit signoff cases plots layout layout-plot footprint logic flow clean
 
 # main job: every bench at one corner, then the table
 all: benches table
@@ -102,6 +102,10 @@ layout-plot: layout
 	@for block in $(BLOCKS); do \
 	    klayout -zz -r layout/plot.py -rd gds=build/layout/$$block.gds -rd png=doc/layout_$$block.png || exit 1; \
 	done
+
+# coil footprint estimate and the drawn blocks' areas
+footprint: layout
+	tclsh meas/footprint.tcl
 
 # phase_ctrl's benches in Icarus, with the chain model
 logic:

@@ -13,8 +13,9 @@ low-pass lattice (series L, cross C) in state 0 and a high-pass lattice
 (series C, cross L) in state 1. Swapping the arm types of a symmetric
 lattice is the same as crossing its output wires, so the two states differ
 by 180 degrees at every frequency while the four arms and their two gate
-drivers are equal. A serial state register, phase_ctrl, holds the state of
-one element of the array.
+drivers are equal. A STANDBY pin turns the chain off when the array does
+not use the element. A serial register, phase_ctrl, holds the 4-bit control
+word of one element of the array.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematic or the extracted layout. Unless a figure says
@@ -45,30 +46,40 @@ otherwise.
   edge at the slow corners, where the specification holds it.
 * 37.4 mW from 1.2 V at tt, bench current included.
 * LNA core, bias, lattice core and buffer core drawn in Magic, each DRC
-  clean, LVS matched and free of antenna markers (section 9).
+  clean, LVS matched and free of antenna markers (section 10).
 * A timed real-number SystemVerilog model that agrees with the extracted
-  chain within 0.013 dB of Sdd21 at 2, 5 and 8 GHz at every corner.
+  chain within 0.013 dB of Sdd21 at 2, 5 and 8 GHz at every corner, and
+  within 0.014 dB of its standby Sdd21.
+* A standby mode on the STANDBY pin, phase_ctrl's bit 3, that takes the
+  supply current to 1.78 uA at most, the bench current aside, holds Sdd21
+  at -34.7 dB or lower from 2 to 8 GHz in either state, and wakes within
+  480 ns at the slow corners (section 8).
+* Input 1 dB compression point of -13.67 dBm or higher and third-order
+  intercept of -3.55 dBm or higher at 5 GHz, as available power from the
+  100 ohm differential source, at the corners where they are held.
+* An xschem symbol, ip/narvik.sym, for integrating the chain.
 
 2. Block diagram
 ----------------
 
 The chain and its control are drawn below. The six coils of the LNA
 (input LG, feedback LF and output LO, a pair each), the four of the
-lattice and the buffer's two link coils LK stay outside the drawn blocks,
-and phase_ctrl's bit 2 drives STATE.
+lattice and the buffer's two link coils LK stay outside the drawn blocks.
+phase_ctrl's bit 2 drives STATE and its bit 3 drives STANDBY, which stops
+the bias and, through the follower-gate supply VFOLLOW, the buffer.
 
 ::
 
-                 IBIAS
-                   |
-                [bias]---VCAS,VBP------------+-----------------------VBS---------+
+                 IBIAS   STANDBY
+                   |       |
+                [  bias   ]---VCAS,VBP-------+---------------------VBS,VFOLLOW---+
                                              |                                   |
     INP -[pad]-LG-[ lna, LF ]-LO=6pF=+--[ lattice ]--+-LK-+=2.4pF=[ buffer_core ]=6pF=[pad]- OUTP
     INN -[pad]-LG-[         ]-LO=6pF=+   4 coils     +-LK-+                        =[pad]- OUTN
                                      |   core: 8 switches, 8 Rg, 2 drivers
                             STATE ---+
                               ^
-    sclk, sdi, load, rst_n -->[ phase_ctrl ]--> sdo, state[2:0]
+    sclk, sdi, load, rst_n -->[ phase_ctrl ]--> sdo, state[2:0], standby
 
 3. Pins
 -------
@@ -90,9 +101,12 @@ The chain's pins are listed in the table below.
    * - STATE
      - input
      - phase state, CMOS level, 0 for state 0 and VDD for state 1
+   * - STANDBY
+     - input
+     - CMOS level, VDD for standby and 0 for active
    * - IBIAS
      - input
-     - bias current, 100 uA into the pin
+     - bias current, 100 uA into the pin, which keeps flowing in standby
    * - VDD
      - supply
      - 1.2 V nominal
@@ -119,16 +133,19 @@ phase_ctrl's pins are listed in the next table.
      - high at a rising edge of sclk copies the shift register to state and holds the shift register
    * - rst_n
      - input
-     - asynchronous clear to state 0, active low
+     - asynchronous clear of the word, active low, which leaves narvik active in state 0
    * - sdo
      - output
      - serial data to the next element, launched on the falling edge of sclk
    * - state[2:0]
      - output
-     - loaded state, bit 2 to narvik's STATE
+     - loaded phase word, bits 2 to 0 of the word, bit 2 to narvik's STATE
    * - phase_bit
      - output
      - state[2]
+   * - standby
+     - output
+     - bit 3 of the word, to narvik's STANDBY
 
 4. Operating conditions
 -----------------------
@@ -508,6 +525,50 @@ the input devices 14.1%, the feedback rppd 11.8%, the buffer's termination
 9.9% and its followers 8.9%, against 17.8%, 16.6%, 16.3%, 11.2% and 10.4%
 at 5 GHz. The noise bench prints every group's share at both frequencies.
 
+The linearity bench, bench/linearity.sp with meas/linearity.tcl, runs two
+transients of the whole chain in state 0 with every drawn block extracted.
+In the first the 5 GHz tone steps in level every 2 ns, from -40 dBm to
+-6 dBm in twelve steps, and the reader takes each step's gain from its last
+nanosecond. The input compression point is the level, interpolated between
+steps, at which the gain has fallen 1 dB below its value at -40 dBm. In the
+second two tones of -36 dBm each at 5.0 and 5.1 GHz start with a 1 ns ramp,
+and the reader takes the products at 4.9 and 5.2 GHz from the window from 2
+to 12 ns, which holds 50 and 51 whole periods of the tones. The intercept is
+the worse of the two sides, extrapolated from that level, which lies more
+than 20 dB below the compression point. Every level is the available power
+from the 100 ohm differential source. The figures of the sign-off run are
+given in the table below, extracted blocks, at the corners where the rows
+are held, together with the intercept at slow_cold, where no row holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input 1 dB compression
+     - input third-order intercept
+     - third-order products at -36 dBm
+   * - tt
+     - -12.73 dBm
+     - -3.55 dBm
+     - -65.7 and -64.9 dBc
+   * - slow_hot
+     - -12.50 dBm
+     - -3.40 dBm
+     - -65.9 and -65.2 dBc
+   * - slow_cold
+     - -13.67 dBm
+     - -4.56 dBm, not held
+     - -63.8 and -62.9 dBc
+
+The rows hold the compression point at -15 dBm at tt, slow_hot and
+slow_cold and the intercept at -5 dBm at tt and slow_hot. The gain already
+falls by 0.17 dB at -20 dBm at tt, so the chain compresses gradually. The
+two-tone window reads a third-order product more than 40 dB above the
+floor of the record and its transform at every corner, and the reader
+refuses a window that does not. The bench takes 9 to 10 minutes a corner
+on one thread with every block extracted, in a run of its three corners
+side by side. The model is linear.
+
 6. Typical curves
 -----------------
 
@@ -654,10 +715,10 @@ for a 90-degree and a 45-degree bit and reach no pin of narvik.
      - 0
 
 The chain follows STATE one latency later. The model bench measures that
-latency at each corner on the lattice block from its extraction (section 8),
+latency at each corner on the lattice block from its extraction (section 9),
 from the STATE pin's mid-swing to the instant when the output passes through
 zero gain on its way to the other sign. It lies between 0.94 and 1.17 ns
-(table of section 8), and the output phase settles within 0.16 degree of its
+(table of section 9), and the output phase settles within 0.16 degree of its
 final value 5 ns after the edge (section 5).
 
 phase_ctrl was taken through the kit's stock OpenROAD flow at the slow and
@@ -715,10 +776,11 @@ flow's LVS step was not run.
 
 Three benches in Icarus check the register with the model, in the logic
 bench of `signoff sim signoff/narvik.toml logic`. The state bench loads 16
-words at each of 2, 5 and 8 GHz and checks 240 times that state, phase_bit
+words at each of 2, 5 and 8 GHz and checks 264 times that state, phase_bit
 and standby hold the loaded word, that the model's output turns by
-180 degrees one latency after bit 2 changes, and that it stays where it is
-when only bits 3, 1 and 0 change. Bits 3 and 2 together take each of their
+180 degrees one latency after bit 2 changes, that it stays where it is
+when only bits 3, 1 and 0 change, and that the model is asleep once a word
+with bit 3 set is loaded. Bits 3 and 2 together take each of their
 16 steps once, so standby rises and falls with bit 2 held at either level
 and bit 2 with standby held. The chain bench shifts every 8-bit frame, the
 two elements' words, through two elements with sclk 1 ns late at the
@@ -728,7 +790,94 @@ times that every output is known, that the state is 0 and that standby is
 low from rst_n on. All three pass with no failure and no unknown output.
 They use the model's ideal-lattice parameters, whose latency is 2.0 ns.
 
-8. Behavioural model
+8. Standby mode
+---------------
+
+STANDBY high puts the chain in standby, and its falling edge wakes it. In
+standby an NMOS switch pulls IBIAS to VSS, so the mirror's Widlar leg and
+the replica amplifier carry nothing, and the bias drives VBP to VDD, which
+turns off every PMOS bleed, and VCAS and VBS to VSS. The buffer's
+follower-gate resistors return to the follower-gate supply VFOLLOW, which
+the bias drives to VDD when active and to VSS in standby, so the followers,
+their resistive loads and the sinks carry no current. The LNA's input
+devices then sit at their drains' level near 0 V. The state drivers stay
+powered, so STATE keeps working in standby and the chain wakes in the state
+last set. The bench current of 100 uA keeps flowing into IBIAS in standby,
+through its switch to VSS, since it comes from outside the block. The seven
+standby devices are drawn in the bias block, and the follower-gate supply
+joins the buffer's core on a port of its own, with neither block grown.
+
+The standby bench, `tclsh meas/standby.tcl`, runs the whole chain with
+every drawn block extracted. Its supply current is the mean current from
+VDD over 240 ns of a transient in standby, with the bench current on a
+supply of its own and so kept out of it. Its isolation is the highest
+Sdd21 in standby from 2 to 8 GHz, in both states. Its wake-up time is the
+time from STANDBY's falling edge until each of 20 judged nodes stays within
+1% of its active value in state 1, from a node transient at a 2 ns step in
+which STATE rises while the chain sleeps. The judged nodes are VDD less VBP,
+VCAS, VBS, the mirror's PY, TAIL, SW and IBIAS in the bias, the LNA's gates,
+drains and cascode sources, and the buffer's follower gates and sources,
+sink gates and VFOLLOW. Nodes that sit at 0 V when active have no 1% band,
+and a tone check covers them. At slow_cold a 3 ns transient with a 5 GHz
+tone starts from the judged nodes' values one wake-up time after the edge,
+with .ic cards and without uic, so that every piece of an extracted net
+starts at its value, and its gain and phase are compared with the same run
+from the active operating point. The figures of the sign-off run
+`signoff run signoff/narvik.toml` are given in the table below, extracted
+blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply current
+     - isolation
+     - wake-up
+   * - tt
+     - 0.053 uA
+     - -34.78 dB
+     - 414 ns
+   * - slow_hot
+     - 0.093 uA
+     - -35.00 dB
+     - 480 ns
+   * - slow_hot_bcs
+     - 0.093 uA
+     - -35.01 dB
+     - 326 ns
+   * - slow_cold
+     - 0.0016 uA
+     - -34.94 dB
+     - 470 ns
+   * - fast_cold
+     - 0.091 uA
+     - -34.69 dB
+     - 358 ns
+   * - fast_hot
+     - 1.77 uA
+     - -34.88 dB
+     - 338 ns
+
+The rows hold the supply current at 10 uA at every corner, the isolation
+at -20 dB at every corner and the wake-up at 1 us at slow_cold and
+slow_hot. The current is the leakage of the stopped devices and the state
+drivers, and is highest at fast_hot. The isolation is the same in both
+states, since the lattice is symmetric. The slowest judged nodes are the
+buffer's sink gates and follower sources, which settle through the 20 kOhm
+gate resistors. The tone from the woken nodes at slow_cold reads 0.116 dB
+and 0.086 degree from the active state's, against the rows' 0.5 dB and
+2 degrees, in state 1, which STATE set during standby.
+
+In the model a rising STANDBY puts the chain to sleep at once, and the LNA
+and the buffer then stamp their standby admittances, taken from block runs
+with STANDBY high at the same corner, while the lattice keeps following
+STATE. The chain wakes one wake-up time after STANDBY falls, the time of the
+standby bench's node transient at the same corner. The model's standby
+Sdd21 agrees with the transistor chain's within 0.014 dB at 2, 5 and 8 GHz
+in both states at every corner, against the 1 dB of the row
+model_standby_agreement (model and extracted blocks).
+
+9. Behavioural model
 --------------------
 
 `model/narvik_model.sv` is a timed real-number SystemVerilog model of the
@@ -829,10 +978,10 @@ the model's own phase difference to 29.87 and 30.90 degrees at tt and
 slow_cold and the transistors' to 29.78 and 30.77 degrees, in scratch runs
 of the sparam and model benches on a patched copy with every drawn block
 extracted (doc/failures.rst, note 49). The sign-off run's two fault entries
-run it at every corner (section 10).
+run it at every corner (section 11).
 
-9. Drawn blocks
----------------
+10. Drawn blocks
+----------------
 
 Four blocks are drawn in Magic, each by a short script in layout/ with the
 matching that it needs: the LNA's core (everything of the LNA but its six
@@ -860,7 +1009,9 @@ from those sign-off runs, are given in the table below.
    * - bias
      - 37.7 um by 60.0 um
      - 2261 um2
-     - replica pair side by side, reference and copies on the bleed's finger
+     - replica pair side by side, reference and copies on the bleed's
+       finger, the seven standby devices in the room right of the VCAS
+       replica
    * - lattice_core
      - 140.4 um by 54.8 um
      - 7694 um2
@@ -870,8 +1021,57 @@ from those sign-off runs, are given in the table below.
      - 28155 um2
      - one half drawn once and mirrored, the two cross-drive wires alike
 
-The drawn blocks come to 71134 um2. The coils are not drawn, so the chain's
-whole footprint is not given here. The LNA's core was redrawn in the fourth
+The drawn blocks come to 71134 um2, the same as before the standby devices
+were added. The coils are not drawn, so the chain's footprint is an
+estimate. `tclsh meas/footprint.tcl` sizes each coil as an octagonal spiral
+of the kit's inductor cells at their default trace width of 2 um and
+spacing of 2.1 um, by the modified Wheeler formula of Simple Accurate
+Expressions for Planar Spiral Inductances (section II), with the turn count
+that gives the smallest outer size and no less than the cells' least inner
+distance. At their own defaults the kit's inductor2 and inductor3 cells give
+33.2 and 215.5 pH by it, against the cells' estimates of 33.3 and
+221.5 pH. Each coil keeps a clear margin of 15 um on every side. The
+estimates are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coils
+     - value
+     - turns
+     - outer size
+     - area with margin, each
+   * - LNA input, 2
+     - 1.2 nH
+     - 3
+     - 81.4 um
+     - 12400 um2
+   * - LNA feedback, 2
+     - 2.85 nH
+     - 5
+     - 93.7 um
+     - 15301 um2
+   * - LNA output, 2
+     - 2.3 nH
+     - 5
+     - 83.6 um
+     - 12895 um2
+   * - lattice arms, 4
+     - 1.8 nH
+     - 4
+     - 83.3 um
+     - 12847 um2
+   * - buffer links, 2
+     - 2.4 nH
+     - 5
+     - 85.4 um
+     - 13326 um2
+
+The twelve coils come to about 159000 um2 with their margins, and the
+chain's footprint to about 0.23 mm2, estimated, of which the drawn blocks
+are 0.071 mm2. The estimate leaves out the wires between blocks, the pads
+and any ground shield, and no coil's Q, self-resonance or coupling was
+computed for it. The LNA's core was redrawn in the fourth
 cut with its feedback rppd shortened to 2.25 um and ended on its own port
 pair, at the same size.
 
@@ -989,7 +1189,7 @@ replaces its schematic (the method of doc/failures.rst, note 42).
 
    Drawn buffer core (`layout/plot.py`).
 
-10. Verification
+11. Verification
 ----------------
 
 `signoff run signoff/narvik.toml` judges 38 rows at the six corners, every
@@ -999,7 +1199,7 @@ specification is met. The run ends in SIGNOFF OPEN, not signed off, because
 noise_figure_band, a row of the project's own, is missed and stands on the
 pending list. The blocks' own configurations end in SIGNOFF PASS for the
 lattice core and the bias, and in SIGNOFF OPEN for the LNA's core and the
-buffer's core, whose rows are missed on their own benches (section 9). Six planted faults, each a patch
+buffer's core, whose rows are missed on their own benches (section 10). Six planted faults, each a patch
 applied to a copy, show that the checks catch a designer's slip. They are
 listed in the table below with what caught each in the sign-off runs.
 
@@ -1041,7 +1241,7 @@ switch bench at 642 to 665 s a corner in the latter. Those runs and this
 one were not made side by side, so their difference is not the shortening's
 alone, which the side-by-side runs put at 12 to 21%.
 
-11. Comparison with published work
+12. Comparison with published work
 ----------------------------------
 
 The table below sets narvik beside the two published designs behind it.
@@ -1127,7 +1327,7 @@ published circuits have loss or small gain, at the cost of 37.4 mW. The
 comparison is of simulations with simulations and with a measurement, and
 narvik has not been made.
 
-12. What was not run
+13. What was not run
 --------------------
 
 The following were not run, and nothing in this datasheet stands for them.
