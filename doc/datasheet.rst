@@ -1301,13 +1301,18 @@ lattice bench between 80 ohm terminations at tt.
      - not run
      - not given
      - not given
+   * - 1 dB compression
+     - -13.67 dBm at the input at least
+     - not run
+     - not given
+     - 4 dBm
    * - power
-     - 37.4 mW at tt
+     - 37.4 mW at tt, 1.78 uA in standby at most
      - none
      - none
      - 99 mW
    * - area
-     - 71134 um2 of drawn blocks, coils not drawn
+     - 71134 um2 of drawn blocks, about 0.23 mm2 with coils, estimated
      - 7694 um2 of core, coils not drawn
      - not given
      - 5.3 mm2 with ESD ring
@@ -1327,6 +1332,16 @@ published circuits have loss or small gain, at the cost of 37.4 mW. The
 comparison is of simulations with simulations and with a measurement, and
 narvik has not been made.
 
+The vector-sum paper's Table 1 also gives the 1 dB compression points of
+the parts that it compares, without saying whether at the input or the
+output. They are 31 dBm for a switched GaAs shifter, 2 dBm for a switched
+0.18 um CMOS shifter, -14 dBm for a vector-sum shifter in 0.25 um SiGe,
+1.8 dBm for one in 0.18 um CMOS and 4 dBm for the paper's own, and none for
+the second switched GaAs part. narvik's input compression point of
+-13.67 dBm at its worst corner lies with the SiGe vector-sum design's,
+since its LNA comes first, while the passive and GaAs parts have no active
+stage to compress.
+
 13. What was not run
 --------------------
 
@@ -1338,17 +1353,21 @@ The following were not run, and nothing in this datasheet stands for them.
   The fourth cut leans on twelve of them, so the chain's gain at 8 GHz and
   its flatness are only as good as that model, and no coil's area,
   self-resonance or coupling to its neighbours was checked.
-* The chain's footprint with its coils is not given, since no coil is
-  drawn.
+* The chain's footprint with its coils is an estimate from the modified
+  Wheeler formula on the kit's inductor geometry (section 10), since no
+  coil is drawn.
 * The feedback coil's value is bounded by the LNA's Rollett K from 0.1 to
   20 GHz on its own bench. No stability analysis of the whole chain, nor of
   the LNA with the lattice and buffer as its load, was run.
-* No linearity figure (compression or intercept point) was run, and the
-  model is linear.
+* The compression and intercept points were run at 5 GHz only, in state 0
+  only, and at the corners where their rows are held, and the model is
+  linear.
 * The noise figure comes from .noise, and no device makes noise in the
   transients.
-* narvik has no standby mode, so no standby current, isolation or wake-up
-  time is given.
+* The standby tone check ran at slow_cold only. The wake-up from standby
+  was run with a clean STANDBY edge, not with a supply that ramps, and no
+  transient of STANDBY toggling faster than the wake-up time was run on the
+  transistors.
 * The antenna deck ran on each drawn block alone, not on a chain drawn
   whole, and no block was checked for density.
 * Mismatch was run at tt alone, 30 samples in CI and 300 by `make mismatch`.
