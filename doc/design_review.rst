@@ -235,9 +235,9 @@ The signed-off chain, with its lattice core extracted and the LNA, bias and
 buffer on their schematics, was reviewed again from runs of its own benches,
 a scratch noise sweep from 2 to 8 GHz and a scratch transient with a tone
 stepped in level, and the extended plan was reviewed by hand calculation.
-The table below keeps those findings. R25, R27, R29, R32 and R34 belong to
-the standby mode and the linearity figures, which are not built yet, and
-each stands on the pending list until the row, test or run named covers it.
+The table below keeps those findings. R25, R27, R29, R31, R32 and R34
+belong to the standby mode and the linearity figures, which are now built,
+and the last column names the row, test or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +285,10 @@ each stands on the pending list until the row, test or run named covers it.
        compression point near -12 dBm at tt.
      - minor
      - Compression and intercept rows of the project's own, on the extracted
-       chain.
-     - not built yet; pending as ``linearity``
+       chain. The extracted chain reads -12.73 dBm at tt and -13.67 dBm at
+       slow_cold.
+     - bench ``linearity``, rows ``input_p1db`` and ``input_ip3``;
+       ``tests/linearity.test``
    * - R26
      - signoff checks no antenna rules on an analog block, and the LNA's input
        MIM puts a large plate on the input device's gate.
@@ -298,8 +300,10 @@ each stands on the pending list until the row, test or run named covers it.
      - In standby the bench current still flows into IBIAS, so the replica
        amplifier would draw 40 to 70 uA from VDD.
      - serious
-     - The mirror is stopped in standby by an NMOS that pulls IBIAS to VSS.
-     - not built yet; pending as ``standby``
+     - The mirror is stopped in standby by an NMOS that pulls IBIAS to VSS,
+       and the supply current reads 1.78 uA at most, at fast_hot.
+     - bench ``standby``, row ``standby_current``; fault
+       ``standby_follower_supply``
    * - R28
      - Once the buffer is drawn, a patch to its netlist reaches no chain
        simulation, so the cross-drive fault would pass its row.
@@ -313,26 +317,29 @@ each stands on the pending list until the row, test or run named covers it.
        active.
      - serious
      - The judged nodes are named, and 0 V nodes are left to a tone check.
-     - not built yet; pending as ``standby``
+     - rows ``wake_up``, ``wake_up_gain`` and ``wake_up_phase``;
+       ``tests/standby.test`` (a node at 0 V refused, a slow exponential
+       tail)
    * - R30
      - The band-edge aim left 0.3 dB for drawing, and about half of the 8 GHz
        noise comes from behind the LNA.
      - minor
      - The extraction budget is stated at 8 GHz and slow_hot_bcs and
        recorded one layout key at a time.
-     - the extraction record in ``doc/datasheet.rst``, section 9
+     - the extraction record in ``doc/datasheet.rst``, section 10
    * - R31
      - The drawn LNA and buffer lengthen every transient, so a linearity
        bench of two minutes a corner cannot hold.
      - minor
      - One switch run on the fully extracted chain was timed, and CI was
-       recounted.
-     - the times in ``doc/datasheet.rst``, section 10
+       recounted with the linearity bench at its three corners.
+     - the times in ``doc/datasheet.rst``, section 11
    * - R32
      - STANDBY on bit 1 would take a bit of the phase word.
      - minor
      - A 4-bit word with STANDBY on bit 3.
-     - not built yet; pending as ``standby``
+     - ``rtl/phase_ctrl.sv``, row ``logic_bench``; fault
+       ``phase_ctrl_standby_bits``
    * - R33
      - An unmirrored half that keeps its connections passes DRC and LVS.
      - minor
@@ -343,7 +350,9 @@ each stands on the pending list until the row, test or run named covers it.
        of an extracted net at 0 V.
      - minor
      - The restart uses .ic without uic.
-     - not built yet; pending as ``standby``
+     - ``bench/standby_tone.sp`` run by ``meas/standby.tcl``, rows
+       ``wake_up_gain`` and ``wake_up_phase``; ``tests/standby.test``
+       (the .ic cards)
 
 4. Budgets of the second cut
 ----------------------------
