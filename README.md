@@ -9,23 +9,32 @@ C, cross L) in state 1. Swapping the arm types of a symmetric lattice is the
 same as crossing its output wires, so the two states differ by exactly 180
 degrees at every frequency as long as the four arms and the two switch drivers
 are equal. The chain is differential from a 100 ohm differential source and is
-biased from a 100 uA bench current. A serial state register, phase_ctrl,
-holds each element's state, and a timed real-number SystemVerilog model
-stands for the chain in the array's logic benches. doc/datasheet.rst is the
-part's datasheet.
+biased from a 100 uA bench current. A STANDBY pin turns the chain off when
+the array does not use the element. A serial register, phase_ctrl, holds
+each element's 4-bit word, the phase word and the standby bit, and a timed
+real-number SystemVerilog model stands for the chain in the array's logic
+benches. doc/datasheet.rst is the part's datasheet, and ip/narvik.sym is an
+xschem symbol of the chain for integrators.
 
 ## 1. Block diagram
 
 ```
-             IBIAS
-               |
-            [bias]---VCAS,VBP-----------------+-------------------------VBS---------+
+             IBIAS   STANDBY <-- phase_ctrl bit 3
+               |       |
+            [  bias   ]---VCAS,VBP------------+---------------------VBS,VFOLLOW-----+
                                               |                                     |
 INP -[pad]-LG-[ lna, LF ]-LO=6pF=+--[ lattice ]--+-LK-+=2.4pF=[ buffer_core ]=6pF=[pad]-- OUTP
 INN -[pad]-LG-[         ]-LO=6pF=+   4 coils     +-LK-+ 80 ohm to VSS each      [pad]-- OUTN
                                  |   core: 8 switches, 8 Rg,       50 ohm per side
                         STATE ---+-->[driver] x2 (inside lattice_core)
+                          ^
+                          phase_ctrl bit 2
 ```
+
+In standby the bias stops its mirror and pulls the LNA's and the buffer's
+bias nets to their rails, and the buffer's follower-gate supply VFOLLOW
+falls to VSS, while the state drivers stay powered. The bench current keeps
+flowing into IBIAS.
 
 The LNA's bleed is split between the cascode drain and the cascode source, so
 the input device carries more current than the drain is loaded with. Each of
@@ -204,7 +213,7 @@ shares and the noise figure from 2 to 8 GHz.
 
 Two commands do all the set-up on a machine with ngspice 45, Magic, the IHP
 SG13G2 kit under PDK_ROOT, a Python with KLayout's klayout module
-(PYTHON_EXE, or python3), tclsh with tcllib, Icarus Verilog, the
+(PYTHON_EXE, or python3), tclsh with tcllib, Icarus Verilog, xschem, the
 OpenROAD flow under FLOW_HOME (/opt/orfs/flow) with OpenROAD, Yosys and
 KLayout, and the signoff command.
 
@@ -245,8 +254,7 @@ PASS. signoff/lna_core.toml and signoff/buffer_core.toml end in SIGNOFF
 OPEN, because each block's own row, set at its schematic figure less its
 extraction budget, is missed by the drawn block on the block's own bench and
 stands in `signoff/pending` with its figure (doc/failures.rst, notes 40,
-41, 44 and 47). The pending list also holds the standby mode and the
-linearity figures, which are not built yet.
+41, 44 and 47).
 
 Five planted faults in tests/faults/ are caught, each a patch that signoff
 applies to a copy: one LNA input coil written 12 nH for 1.2 nH in ip/lna.sp
@@ -266,18 +274,18 @@ above them, are included by the decks.
 
 | block | file | ports | contents |
 |---|---|---|---|
-| narvik | ip/narvik.sp | INP INN OUTP OUTN STATE IBIAS VDD VSS | top level, the wire loads of the links between blocks |
+| narvik | ip/narvik.sp | INP INN OUTP OUTN STATE STANDBY IBIAS VDD VSS | top level, the wire loads of the links between blocks; its xschem symbol is ip/narvik.sym |
 | lna | ip/lna.sp | INP INN OUTP OUTN VCAS VBP VDD VSS | lna_core, 1.2 nH series input coils, 2.85 nH feedback coils, 2.3 nH series output coils and the wire loads of the links to them |
 | lna_core | ip/lna_core.sp | INP INN DRAINP DRAINN FEEDBACKP FEEDBACKN COILP COILN OUTP OUTN VCAS VBP VDD VSS | 6 pF input MIM, 300 um CS NMOS and cascode, 40-finger PMOS bleed at the drain and 30-finger bleed at the cascode source, DC-coupled 2.25 um rppd feedback from FEEDBACK, which the feedback coil joins to DRAIN, 6 pF output MIM, bias decoupling; drawn in layout/lna_core.tcl |
 | lattice | ip/lattice.sp | AP AN BP BN STATE VDD VSS | lattice_core, four 1.8 nH coils and the wire loads outside the core |
 | lattice_core | ip/lattice_core.sp | AP AN BP BN S1A S1B S2A S2B X1A X1B X2A X2B STATE VDD VSS | eight 130 um switches with 20 fF MIMs, eight 6.2 kOhm gate rppd, eight 20 kOhm island rppd, two drivers; drawn in layout/lattice_core.tcl |
 | driver | ip/driver.sp | IN OUT VDD VSS | two-inverter chain |
-| bias | ip/bias.sp | IBIAS VCAS VBP VBS VDD VSS | NMOS mirror of the bench current with a Widlar leg, replica loop for the PMOS reference, VCAS replica, VBS diode; drawn in layout/bias.tcl |
-| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VDD VSS | buffer_core, 2.4 nH link coils from the lattice's output port and the wire loads of the links to them |
-| buffer_core | ip/buffer_core.sp | INP INN OUTP OUTN VBS VDD VSS | 80 ohm rppd to VSS per side, 2.4 pF coupling MIM, 140 um NMOS follower, 100 ohm rppd sink and 180 um NMOS sink driven through 2.4 pF from the other side's source, 6 pF output MIM; drawn in layout/buffer_core.tcl |
+| bias | ip/bias.sp | IBIAS STANDBY VCAS VBP VBS VFOLLOW VDD VSS | NMOS mirror of the bench current with a Widlar leg, replica loop for the PMOS reference, VCAS replica, VBS diode, standby switches and the follower-gate supply's inverter; drawn in layout/bias.tcl |
+| buffer | ip/buffer.sp | INP INN OUTP OUTN VBS VFOLLOW VDD VSS | buffer_core, 2.4 nH link coils from the lattice's output port and the wire loads of the links to them |
+| buffer_core | ip/buffer_core.sp | INP INN OUTP OUTN VBS VFOLLOW VDD VSS | 80 ohm rppd to VSS per side, 2.4 pF coupling MIM, 20 kOhm follower-gate rppd from VFOLLOW, 140 um NMOS follower, 100 ohm rppd sink and 180 um NMOS sink driven through 2.4 pF from the other side's source, 6 pF output MIM; drawn in layout/buffer_core.tcl |
 | coil | models/coil.sp | A B | lumped coil, Q of 12 at 5 GHz and 14.9 at 8 GHz, skin-effect ladder and oxide C |
-| phase_ctrl | rtl/phase_ctrl.sv | sclk rst_n sdi load sdo state[2:0] phase_bit | 3-bit shift register, output register, falling-edge sdo flop |
-| narvik_model | model/narvik_model.sv | state frequency_hz applied_state gain_db phase_deg | timed real-number model of the chain, parameters from +narvik_params=FILE |
+| phase_ctrl | rtl/phase_ctrl.sv | sclk rst_n sdi load sdo state[2:0] phase_bit standby | 4-bit shift register, output register, falling-edge sdo flop |
+| narvik_model | model/narvik_model.sv | state standby frequency_hz applied_state awake gain_db phase_deg | timed real-number model of the chain, active and standby, parameters from +narvik_params=FILE |
 
 Four blocks are drawn, each by a short Magic script in layout/ that uses the
 kit's device generators and the drawing procedures of layout/draw.tcl.
@@ -292,11 +300,13 @@ coils are not drawn.
 | block | size | area | matching |
 |---|---|---|---|
 | lna_core | 252.5 um by 130.8 um | 33024 um2 | one half drawn once and mirrored about the axis, each input device in its own guard ring, the feedback rppd pair straight and equal and ending on the FEEDBACK ports beside the DRAIN ports, the bleed fingers of the bias reference's geometry (3.6 by 0.18 um) and orientation |
-| bias | 37.7 um by 60.0 um | 2261 um2 | the replica amplifier's pair side by side, the PMOS reference and its copies on the bleed's finger |
+| bias | 37.7 um by 60.0 um | 2261 um2 | the replica amplifier's pair side by side, the PMOS reference and its copies on the bleed's finger, the standby devices right of the VCAS replica |
 | lattice_core | 140.4 um by 54.8 um | 7694 um2 | one arm drawn once and placed four times, mirrored about both axes, the drivers on the axis |
 | buffer_core | 238.2 um by 118.2 um | 28155 um2 | one half drawn once and mirrored, the two cross-drive wires with the same metals, length and vias |
 
-The drawn blocks come to 71134 um2. Each has a configuration of kind analog
+The drawn blocks come to 71134 um2, and with the twelve coils estimated
+from the kit's inductor geometry by `make footprint` the chain comes to
+about 0.23 mm2 (datasheet, section 10). Each has a configuration of kind analog
 in signoff/ at tt, slow_hot and fast_cold, with one row of its own from a
 bench that its drawing can move: the lattice bench's phase difference for
 lattice_core (at most 1 degree), the LNA's Sdd11 with its coils into an R0
@@ -315,9 +325,12 @@ which the lattice core's is below.
 
 ![Drawn lattice core](doc/layout_lattice_core.png)
 
-phase_ctrl shifts a 3-bit state in on the rising edge of sclk while load is
-low. A rising edge with load high copies it to the output register and holds
-the shift register, and rst_n clears both to state 0. Its sdo is launched
+phase_ctrl shifts a 4-bit word in on the rising edge of sclk while load is
+low, most significant bit first. Bit 3 drives STANDBY, bit 2 drives STATE,
+and bits 1 and 0 are kept for a 90-degree and a 45-degree bit. A rising
+edge with load high copies the word to the output register and holds the
+shift register, and rst_n clears both, which leaves narvik active in
+state 0. Its sdo is launched
 from a flop on the falling edge of sclk, so that the next element of a daisy
 chain, which samples sdi on the rising edge, keeps half a period of hold
 margin against clock skew between elements. `flow/flow.tcl` takes it through
@@ -374,7 +387,9 @@ script.
 | current | operating point of the bias, one bleed finger on VBP and one sink finger on VBS held at the chain's levels (signoff/bias.toml) | bleed_ua, sink_ua |
 | startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
 | stage | .ac of both states, 2 to 8 GHz in 100 MHz steps, the sparam bench's sources, pads and loads, the differential voltage at each block's boundaries | gain_flatness_db, s21_min_db and s21_max_db of the worse state, gain_flatness_s0_db and gain_flatness_s1_db, and at 2, 5 and 8 GHz stage_STAGE_sN_fMHZ_db for the input network, LNA core, output coil, lattice, buffer and source, and s21_sN_fMHZ_db |
-| model | command `model/model_bench.tcl`: the decks of bench/model/ at the corner (core and lattice admittances, LNA and buffer four-ports, lattice transient, chain at 2, 5 and 8 GHz), the model's parameters, the model in Icarus | dphi_err_deg, gain_err_db, phase_err_deg, s21_min_db, latency_rise_ns, latency_fall_ns, and the fitted coils |
+| model | command `model/model_bench.tcl`: the decks of bench/model/ at the corner (core and lattice admittances, LNA and buffer four-ports active and in standby, lattice transient, chain at 2, 5 and 8 GHz active and in standby), the standby bench's node transient for the wake-up time, the model's parameters, the model in Icarus | dphi_err_deg, gain_err_db, phase_err_deg, s21_min_db, standby_gain_err_db, wake_ns, latency_rise_ns, latency_fall_ns, and the fitted coils |
+| standby | command `meas/standby.tcl`: bench/standby.sp (the active operating point, a 2 us transient from standby with STATE rising at 50 ns and STANDBY falling at 400 ns, .ac of both states in standby), and at slow_cold bench/standby_tone.sp twice, from the active point and from .ic cards of the woken nodes | standby_current_ua, standby_isolation_db, wake_up_ns and one wake_NODE_ns a judged node, wake_tone_gain_err_db, wake_tone_phase_err_deg |
+| linearity | .tran of the whole chain in state 0, a 5 GHz tone stepped in level every 2 ns from -40 to -6 dBm, then two tones of -36 dBm at 5.0 and 5.1 GHz read over 2 to 12 ns; at tt, slow_hot and slow_cold | p1db_dbm, iip3_dbm, im3_low_dbc, im3_high_dbc, and each step's level and gain drop |
 | logic | command `tb/logic.tcl`, no corners: phase_ctrl with the model (tb/state_tb.sv), three two-element daisy chains (tb/chain_tb.sv) and a reset test (tb/reset_tb.sv) in Icarus | failures, unknown_outputs |
 | flow | command `flow/flow.tcl`, no corners: phase_ctrl through the stock OpenROAD flow, the kit's KLayout DRC and a slack check at the slow and fast corners | violations, setup_slack_ns, hold_slack_ns |
 | antenna | command `meas/antenna.tcl`, no corners: the kit's KLayout antenna deck on each drawn block | antenna_violations, and one count a block |
