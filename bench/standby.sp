@@ -80,11 +80,13 @@ wrdata active.txt v(vdd) v(ibias)
 + v(xnarvik.xbuffer.xcore.sinkgatep) v(xnarvik.xbuffer.xcore.sinkgaten)
 
 * standby, state edge and wake-up without a tone
-* A 2 ns step resolves the wake-up well inside its 1 us limit.
+* A 4 ns step resolves the wake-up well inside its 1 us limit, and the
+* record runs 1.2 us past the edge, so a node that took the whole limit
+* would still show the 200 ns hold that the reader asks for.
 alterparam standby_first = 1
 alterparam state_first   = 0
 reset
-tran 2n 2u 0 2n
+tran 4n 1.6u 0 4n
 let standby_fall_s = 400n
 print standby_fall_s
 meas tran standby_supply_a avg i(vdd) from=150n to=390n
