@@ -33,45 +33,23 @@ proc linearity::expected {} {
 # Returns three lists. A missing file, a header other than the deck's, a row
 # of other than three numbers, or a time that does not rise stops the read.
 proc linearity::read_table {path} {
-    if {![file readable $path]} {
-        error "linearity: no table at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    set header [regexp -all -inline {\S+} [string tolower [lindex $lines 0]]]
+    set table [measlib::read_columns $path {emf output}]
+    set header [concat time [lrange [dict keys $table] 1 end]]
     if {$header ne {time emf output}} {
-        error "linearity: $path has header '[lindex $lines 0]', expected 'time emf output'"
+        error "linearity: $path has header '$header', expected 'time emf output'"
     }
-
-    set times   {}
-    set sources {}
-    set outputs {}
-    set last    -Inf
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "linearity: $path has a row of [llength $fields] fields, expected 3"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
-                error "linearity: unparsed field '$field' in $path"
-            }
-        }
-        lassign $fields time source output
+    set times [dict get $table scale]
+    if {[llength $times] < 2} {
+        error "linearity: $path has no rows"
+    }
+    set last -Inf
+    foreach time $times {
         if {$time <= $last} {
             error "linearity: time $time in $path does not rise"
         }
         set last $time
-        lappend times   [expr {double($time)}]
-        lappend sources [expr {double($source)}]
-        lappend outputs [expr {double($output)}]
     }
-    if {[llength $times] < 2} {
-        error "linearity: $path has no rows"
-    }
-    return [list $times $sources $outputs]
+    return [list $times [dict get $table emf] [dict get $table output]]
 }
 
 # ----------------------------------------------------------------------------

@@ -63,6 +63,51 @@ proc measlib::require {values names} {
     return $result
 }
 
+# Read a wrdata table with a header of vector names
+# Returns a dict of column name to list of values, with the first column
+# under the name "scale". Every named column must be there, and every field
+# a number; a missing file, a short row or an empty table stops the read.
+proc measlib::read_columns {path columns} {
+    if {![file readable $path]} {
+        error "measlib: no table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set header [regexp -all -inline {\S+} [string tolower [lindex $lines 0]]]
+    if {[llength $header] < 2} {
+        error "measlib: $path has no header of vector names"
+    }
+    set names [linsert [lrange $header 1 end] 0 scale]
+    foreach column $columns {
+        if {[string tolower $column] ni $names} {
+            error "measlib: $path lacks the column $column"
+        }
+    }
+
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "measlib: $path has a row of [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![regexp "^${measlib::number}\$" $field]} {
+                error "measlib: unparsed field '$field' in $path"
+            }
+            dict lappend table $name [expr {double($field)}]
+        }
+    }
+    if {[llength [dict get $table scale]] == 0} {
+        error "measlib: $path has no rows"
+    }
+    return $table
+}
+
 # Print one figure
 proc measlib::emit {name value} {
     puts [format "%s = %.9g" $name $value]

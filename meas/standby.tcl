@@ -57,47 +57,8 @@ namespace eval standby {
 # ----------------------------------------------------------------------------
 
 # Read a wrdata table with a header of vector names
-# Returns a dict of column name to list of values; the first column is the
-# scale, under the name "scale". Every named column must be there.
 proc standby::read_table {path columns} {
-    if {![file readable $path]} {
-        error "standby: no table at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    set header [regexp -all -inline {\S+} [string tolower [lindex $lines 0]]]
-    if {[llength $header] < 2} {
-        error "standby: $path has no header of vector names"
-    }
-    set names [linsert [lrange $header 1 end] 0 scale]
-    foreach column $columns {
-        if {[string tolower $column] ni $names} {
-            error "standby: $path lacks the column $column"
-        }
-    }
-
-    set table [dict create]
-    foreach name $names {
-        dict set table $name {}
-    }
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "standby: $path has a row of [llength $fields] fields, expected [llength $names]"
-        }
-        foreach name $names field $fields {
-            if {![regexp "^${measlib::number}\$" $field]} {
-                error "standby: unparsed field '$field' in $path"
-            }
-            dict lappend table $name [expr {double($field)}]
-        }
-    }
-    if {[llength [dict get $table scale]] == 0} {
-        error "standby: $path has no rows"
-    }
-    return $table
+    return [measlib::read_columns $path $columns]
 }
 
 # Columns that the judged nodes need
