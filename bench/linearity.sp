@@ -31,18 +31,17 @@ narvik linearity bench: stepped 5 GHz tone and two tones, state 0
 .func side_volts(dbm) = {0.5 * sqrt(0.8 * pow(10, dbm / 10))}
 
 * staircase levels
+* One small-signal step, then steps that bracket the 1 dB point at every
+* corner that the rows name, from -13.7 to -12.5 dBm on the extracted chain.
 .param level_00   = {side_volts(-40)}
 .param level_01   = {side_volts(-20)}
-.param level_02   = {side_volts(-17)}
+.param level_02   = {side_volts(-16)}
 .param level_03   = {side_volts(-15)}
 .param level_04   = {side_volts(-14)}
 .param level_05   = {side_volts(-13)}
 .param level_06   = {side_volts(-12)}
 .param level_07   = {side_volts(-11)}
 .param level_08   = {side_volts(-10)}
-.param level_09   = {side_volts(-9)}
-.param level_10   = {side_volts(-8)}
-.param level_11   = {side_volts(-6)}
 .param tone_volts = {side_volts(tone_dbm) * two_tone}
 .param stair_on   = {1 - two_tone}
 
@@ -65,10 +64,7 @@ BSTAIR    STAIR        0             V = {stair_on} * pwl(time,
 + 10.0005n, {level_05},  11.9995n, {level_05},
 + 12.0005n, {level_06},  13.9995n, {level_06},
 + 14.0005n, {level_07},  15.9995n, {level_07},
-+ 16.0005n, {level_08},  17.9995n, {level_08},
-+ 18.0005n, {level_09},  19.9995n, {level_09},
-+ 20.0005n, {level_10},  21.9995n, {level_10},
-+ 22.0005n, {level_11},  24n,      {level_11})
++ 16.0005n, {level_08},  18n,      {level_08})
 
 * two-tone envelope, a 1 ns raised-cosine start
 * An abrupt start rings long enough to move the intercept read from 1 ns by
@@ -102,7 +98,7 @@ option numdgt=12
 save v(source_p) v(source_n) v(pad_outp) v(pad_outn)
 
 * schedule for the reader
-let step_count       = 12
+let step_count       = 9
 let step_s           = 2n
 let settle_s         = 1n
 let two_tone_start_s = 2n
@@ -112,7 +108,7 @@ print step_count step_s settle_s two_tone_start_s two_tone_s
 * staircase
 * A 4 ps largest step gives the compression and intercept points of a 1 ps
 * one within 0.03 dB at a third of the steps.
-tran 4p 24n 0 4p
+tran 4p 18n 0 4p
 let emf    = v(source_p) - v(source_n)
 let output = v(pad_outp) - v(pad_outn)
 wrdata linearity_steps.txt emf output

@@ -103,13 +103,18 @@ wrdata nodes.txt v(vdd) v(ibias)
 
 * isolation in standby, both states
 * A loop over a vector would lose it to the next analysis's plot, so the
-* loop runs over a control variable.
-foreach state 0 1
-  alterparam state_first = $state
-  reset
-  ac lin 61 2e9 8e9
-  let sdd21_db = db(2 * (v(pad_outp) - v(pad_outn)))
-  meas ac isolation_s{$state}_db max sdd21_db from=2e9 to=8e9
+* loop runs over a control variable. The model bench sets nodes_only, since
+* it needs the node transient alone.
+if $?nodes_only
+  echo isolation not run
+else
+  foreach state 0 1
+    alterparam state_first = $state
+    reset
+    ac lin 61 2e9 8e9
+    let sdd21_db = db(2 * (v(pad_outp) - v(pad_outn)))
+    meas ac isolation_s{$state}_db max sdd21_db from=2e9 to=8e9
+  end
 end
 .endc
 

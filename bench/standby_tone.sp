@@ -50,7 +50,10 @@ RLOADN    PAD_OUTN     0             50
 
 .control
 save v(pad_outp) v(pad_outn)
-tran 2p 3n 0 2p
+
+* A 4 ps step gave the errors of a 2 ps one within 0.002 dB and 0.002
+* degree at slow_cold on the schematic, at half the time.
+tran 4p 3n 0 4p
 
 * tone phasor over ten whole cycles
 let output      = v(pad_outp) - v(pad_outn)

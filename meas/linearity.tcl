@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] measlib.tcl]
 namespace eval linearity {
     variable tone_hz          5.0e9
     variable upper_hz         5.1e9
-    variable step_count       12
+    variable step_count       9
     variable step_s           2e-9
     variable settle_s         1e-9
     variable two_tone_start_s 2e-9

@@ -237,8 +237,9 @@ proc model_bench::main {} {
         {chain_s0.txt chain_s1.txt chain_standby_s0.txt chain_standby_s1.txt}
 
     # wake-up time from the standby bench's node transient
+    # The extra control block sets nodes_only, which skips the isolation runs.
     set log [model_runs::run_deck [file join $root bench standby.sp] $root $folder $header $netlist \
-                 {active.txt nodes.txt}]
+                 {active.txt nodes.txt} [list .control "set nodes_only" .endc]]
     set edge_s [dict get [measlib::require [measlib::read_log $log] {standby_fall_s}] standby_fall_s]
     set columns [standby::columns]
     set wake_ns 0.0

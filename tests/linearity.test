@@ -54,7 +54,7 @@ proc write_table {path stop sample a3 {rows_to -1}} {
 }
 
 # EMF of the staircase at a time
-set staircase {-40 -20 -16 -14 -13.5 -13 -12.5 -12 -11.5 -11 -10 -8}
+set staircase {-40 -20 -15 -13.5 -13 -12.5 -12 -11 -10}
 proc stair_emf {time} {
     set step [expr {min(int($time / 2e-9), [llength $::staircase] - 1)}]
     set peak [peak_of [lindex $::staircase $step]]
@@ -75,7 +75,7 @@ proc make_run {name args} {
         stair_a3   [cubic_a3 $::p1db_answer] \
         tone_a3    [cubic_a3 $::p1db_answer] \
         tone_dbm   -36 \
-        step_count 12 \
+        step_count 9 \
         steps_to   -1 \
         tones      1] $args]
     set folder [makeDirectory linearity_$name]
@@ -85,7 +85,7 @@ proc make_run {name args} {
         puts $channel [format "%s = %.12e" $key $value]
     }
     close $channel
-    write_table [file join $folder linearity_steps.txt] 24e-9 stair_emf \
+    write_table [file join $folder linearity_steps.txt] 18e-9 stair_emf \
         [dict get $options stair_a3] [dict get $options steps_to]
     if {[dict get $options tones]} {
         write_table [file join $folder linearity_two_tone.txt] 12e-9 \
@@ -135,7 +135,7 @@ test linearity-1.3 {small-signal gain and source levels} -body {
     set figures [run_figures $clean]
     set checks {}
     foreach {name expected} [list small_signal_db [expr {20.0 * log10($a1)}] two_tone_dbm -36.0 \
-            level_dbm_s00 -40.0 level_dbm_s11 -8.0] {
+            level_dbm_s00 -40.0 level_dbm_s08 -10.0] {
         lappend checks [expr {abs([dict get $figures $name] - $expected) < 0.02}]
     }
     set checks
@@ -173,7 +173,7 @@ test linearity-2.2 {a row of two fields is refused} -body {
 } -returnCodes error -match glob -result {*row of 2 fields*}
 
 test linearity-2.3 {a staircase cut short of its last window is refused} -body {
-    set folder [make_run cut_short steps_to 5500]
+    set folder [make_run cut_short steps_to 4200]
     run_figures $folder
 } -returnCodes error -match glob -result {*outside the record*}
 
