@@ -483,7 +483,8 @@ extracted samples the chain gain at tt spreads with a sigma of 0.26 dB about
 within 0.004 dB. The schematics give a sigma of 0.25 dB, so the gain's
 spread does not come from the multi-finger devices. Section 2 of
 doc/mismatch.rst finds where it does come from, in 30 extracted samples of
-this release with one group of devices varying at a time. The
+the fourth cut, before the standby devices were added, with one group of
+devices varying at a time, which was not run again. The
 bias block's 17 devices give 98% of the variance, mostly through the mirror
 XMN0 and XMN1 and the PMOS reference XMPD, which move VBP and with it the
 current of every bleed, so both sides of the LNA move together.
@@ -1377,4 +1378,6 @@ The following were not run, and nothing in this datasheet stands for them.
   against its netlist (the flow's LVS step fails as installed), and the
   kit's density rules were not run on it.
 * The corner crossings of README section 2 were run by `make crossings`
-  outside CI, on the circuit of this release.
+  outside CI, on the fourth cut before the standby devices were added, and
+  not again on this release. The split of the gain's spread by device group
+  (`make mismatch-groups`) was not run again either.

@@ -13,9 +13,9 @@ from the third cut aimed at the noise figure across the band, notes 40 and
 41 from drawing the LNA's core and the buffer, notes 42 to 47 from the
 fourth cut, designed against the extracted chain, note 48 from its shorter
 switch bench, note 49 from its planted faults, note 50 from drawing the
-standby devices and note 51 from the flow of the 4-bit register. The circuit
-notes' figures
-up to note 39 are from schematic runs at the corner named, most of them
+standby devices, note 51 from the flow of the 4-bit register and note 52
+from the time of CI with the standby and linearity benches. The circuit
+notes' figures up to note 39 are from schematic runs at the corner named, most of them
 scratch copies of the project's benches or runs of one block in a bench that
 the project does not keep. The figures in README.md come from the project's
 own benches.
@@ -766,3 +766,21 @@ after the extra-rules deck had finished. The kit's run_drc.py passes its
 --density_thr to KLayout as the thread count of every deck, and without it
 takes every core, so the deck ran on 8 threads although --mp was 1. The
 flow script now passes --density_thr=1, and the run found 0 markers.
+
+52. CI time with the standby and linearity benches
+--------------------------------------------------
+
+The first whole `signoff run signoff/narvik.toml` with the standby and
+linearity benches took 1133 s for its rows and 862 s for its faults, which
+with the rest of CI comes to more than its 30 minutes on 8 cores. signoff
+starts the benches in the order of their first rows, so the linearity
+bench, whose rows came last, started only after the switch bench's six
+corners, about 700 s into the run. The faults run two or three at a time,
+and the model bench, which the coil slip fault reruns at every corner, had
+gained the standby node transient and its isolation runs. The linearity rows
+now come first of the project's own, the staircase has nine steps in place
+of twelve, the model bench's standby run skips the isolation runs, the
+standby node transient takes a 4 ns step over 1.6 us in place of 2 ns over
+2 us, and the wake-up tone a 4 ps step. A second run, with only the
+linearity rows moved and the node transient shortened, took 978 s and
+714 s.

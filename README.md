@@ -179,9 +179,11 @@ noise figure from 2 to 8 GHz is in the datasheet.
 A 300-sample mismatch run at tt (`make mismatch`, outside CI) is recorded in
 doc/mismatch.rst, with every block extracted and beside the same samples on
 the schematics. Section 2 of that file splits the chain gain's spread
-between groups of devices (`make mismatch-groups`, outside CI). The corner
+between groups of devices (`make mismatch-groups`, outside CI), from a run
+of the fourth cut before the standby devices were added. The corner
 crossings inside the specification's ranges were run once with
-`make crossings`, outside CI, on the extracted blocks of this release.
+`make crossings`, outside CI, on the extracted blocks of the fourth cut,
+before the standby devices were added, and were not run again.
 Every row of the specification holds at each of them. The supply power
 reaches 40.1 mW at fast_cold_wcs (1.32 V), where the specification does not
 hold it, since it holds 40 mW at 1.2 V and the typical corner only. The
