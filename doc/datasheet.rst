@@ -51,7 +51,7 @@ otherwise.
   chain within 0.013 dB of Sdd21 at 2, 5 and 8 GHz at every corner, and
   within 0.014 dB of its standby Sdd21.
 * A standby mode on the STANDBY pin, phase_ctrl's bit 3, that takes the
-  supply current to 1.78 uA at most, the bench current aside, holds Sdd21
+  supply current to 1.77 uA at most, the bench current aside, holds Sdd21
   at -34.7 dB or lower from 2 to 8 GHz in either state, and wakes within
   480 ns at the slow corners (section 8).
 * Input 1 dB compression point of -13.67 dBm or higher and third-order
@@ -529,7 +529,7 @@ at 5 GHz. The noise bench prints every group's share at both frequencies.
 The linearity bench, bench/linearity.sp with meas/linearity.tcl, runs two
 transients of the whole chain in state 0 with every drawn block extracted.
 In the first the 5 GHz tone steps in level every 2 ns, from -40 dBm to
--6 dBm in twelve steps, and the reader takes each step's gain from its last
+-10 dBm in nine steps, and the reader takes each step's gain from its last
 nanosecond. The input compression point is the level, interpolated between
 steps, at which the gain has fallen 1 dB below its value at -40 dBm. In the
 second two tones of -36 dBm each at 5.0 and 5.1 GHz start with a 1 ns ramp,
@@ -566,9 +566,9 @@ slow_cold and the intercept at -5 dBm at tt and slow_hot. The gain already
 falls by 0.17 dB at -20 dBm at tt, so the chain compresses gradually. The
 two-tone window reads a third-order product more than 40 dB above the
 floor of the record and its transform at every corner, and the reader
-refuses a window that does not. The bench takes 9 to 10 minutes a corner
-on one thread with every block extracted, in a run of its three corners
-side by side. The model is linear.
+refuses a window that does not. The bench took 297 to 323 s a corner on
+one thread with every block extracted, in a whole sign-off run on 8 cores.
+The model is linear.
 
 6. Typical curves
 -----------------
@@ -622,11 +622,11 @@ so it holds the link coils.
      - -2.43
      - 1.55
      - 0.43
-     - -2.44
+     - -2.43
    * - input network, pad to the LNA core
      - 0.11
      - 2.82
-     - 5.68
+     - 5.67
      - 0.18
      - 2.88
      - 5.83
@@ -814,7 +814,7 @@ VDD over 240 ns of a transient in standby, with the bench current on a
 supply of its own and so kept out of it. Its isolation is the highest
 Sdd21 in standby from 2 to 8 GHz, in both states. Its wake-up time is the
 time from STANDBY's falling edge until each of 20 judged nodes stays within
-1% of its active value in state 1, from a node transient at a 2 ns step in
+1% of its active value in state 1, from a node transient at a 4 ns step in
 which STATE rises while the chain sleeps. The judged nodes are VDD less VBP,
 VCAS, VBS, the mirror's PY, TAIL, SW and IBIAS in the bias, the LNA's gates,
 drains and cascode sources, and the buffer's follower gates and sources,
@@ -837,7 +837,7 @@ blocks.
    * - tt
      - 0.053 uA
      - -34.78 dB
-     - 414 ns
+     - 416 ns
    * - slow_hot
      - 0.093 uA
      - -35.00 dB
@@ -845,19 +845,19 @@ blocks.
    * - slow_hot_bcs
      - 0.093 uA
      - -35.01 dB
-     - 326 ns
+     - 328 ns
    * - slow_cold
      - 0.0016 uA
      - -34.94 dB
-     - 470 ns
+     - 472 ns
    * - fast_cold
      - 0.091 uA
      - -34.69 dB
-     - 358 ns
+     - 360 ns
    * - fast_hot
      - 1.77 uA
      - -34.88 dB
-     - 338 ns
+     - 340 ns
 
 The rows hold the supply current at 10 uA at every corner, the isolation
 at -20 dB at every corner and the wake-up at 1 us at slow_cold and
@@ -865,8 +865,8 @@ slow_hot. The current is the leakage of the stopped devices and the state
 drivers, and is highest at fast_hot. The isolation is the same in both
 states, since the lattice is symmetric. The slowest judged nodes are the
 buffer's sink gates and follower sources, which settle through the 20 kOhm
-gate resistors. The tone from the woken nodes at slow_cold reads 0.116 dB
-and 0.086 degree from the active state's, against the rows' 0.5 dB and
+gate resistors. The tone from the woken nodes at slow_cold reads 0.114 dB
+and 0.083 degree from the active state's, against the rows' 0.5 dB and
 2 degrees, in state 1, which STATE set during standby.
 
 In the model a rising STANDBY puts the chain to sleep at once, and the LNA
@@ -1193,15 +1193,17 @@ replaces its schematic (the method of doc/failures.rst, note 42).
 11. Verification
 ----------------
 
-`signoff run signoff/narvik.toml` judges 38 rows at the six corners, every
-locked row of the specification and the rows of the project's own, and
-every drawn block is simulated from its extraction. Every row of the
+`signoff run signoff/narvik.toml` judges 46 rows and two stretch rows at
+the six corners, every locked row of the specification and the rows of the
+project's own, among them the standby, linearity and model standby rows,
+and every drawn block is simulated from its extraction. Every row of the
 specification is met. The run ends in SIGNOFF OPEN, not signed off, because
 noise_figure_band, a row of the project's own, is missed and stands on the
 pending list. The blocks' own configurations end in SIGNOFF PASS for the
 lattice core and the bias, and in SIGNOFF OPEN for the LNA's core and the
-buffer's core, whose rows are missed on their own benches (section 10). Six planted faults, each a patch
-applied to a copy, show that the checks catch a designer's slip. They are
+buffer's core, whose rows are missed on their own benches (section 10).
+Eight planted faults, each a patch applied to a copy, show that the checks
+catch a designer's slip. They are
 listed in the table below with what caught each in the sign-off runs.
 
 .. list-table::
@@ -1224,10 +1226,16 @@ listed in the table below with what caught each in the sign-off runs.
      - LVS of signoff/lna_core.toml
    * - phase_ctrl_sdo_rising
      - sdo launched on the rising edge of sclk
-     - logic_bench, 190 failures
+     - logic_bench, 1022 failures
+   * - phase_ctrl_standby_bits
+     - bits 2 and 3 of the word exchanged in phase_ctrl
+     - logic_bench, 906 failures
+   * - standby_follower_supply
+     - the buffer's follower-gate supply tied to VDD in ip/narvik.sp
+     - standby_current, 6441 to 13201 uA
 
-The circuit slips sit in ip/lna.sp and ip/lattice.sp, which the chain still
-simulates, because a slip in a drawn block's netlist reaches only that
+The circuit slips sit in ip/lna.sp, ip/lattice.sp and ip/narvik.sp, which
+the chain still simulates, because a slip in a drawn block's netlist reaches only that
 block's LVS.
 
 The switch bench, the whole chain's transient, is the longest. Its record
@@ -1308,7 +1316,7 @@ lattice bench between 80 ohm terminations at tt.
      - not given
      - 4 dBm
    * - power
-     - 37.4 mW at tt, 1.78 uA in standby at most
+     - 37.4 mW at tt, 1.77 uA in standby at most
      - none
      - none
      - 99 mW

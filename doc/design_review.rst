@@ -301,7 +301,7 @@ and the last column names the row, test or run that covers each.
        amplifier would draw 40 to 70 uA from VDD.
      - serious
      - The mirror is stopped in standby by an NMOS that pulls IBIAS to VSS,
-       and the supply current reads 1.78 uA at most, at fast_hot.
+       and the supply current reads 1.77 uA at most, at fast_hot.
      - bench ``standby``, row ``standby_current``; fault
        ``standby_follower_supply``
    * - R28

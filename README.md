@@ -72,49 +72,57 @@ the 30 mismatch samples at tt show a spread.
 <!-- results begin: written by doc/datasheet_table.tcl -->
 | row | limit | unit | tt | slow_hot | slow_hot_bcs | slow_cold | fast_cold | fast_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| phase_difference | at most 6 | deg | 0.00038 | 0.00028 | 0.00035 | 0.00034 | 0.00048 | 0.00033 | met | extracted blocks |
-| phase_difference_mismatch | at most 6 | deg | 0.07052, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
-| gain_difference | at most 1 | dB | 2.8e-05 | 1.8e-05 | 2.7e-05 | 2.4e-05 | 4.1e-05 | 2.7e-05 | met | extracted blocks |
-| chain_gain | at least 0 | dB |  | 4.355 | 3.57 |  |  |  | met | extracted blocks |
-| input_match | at most -7 | dB | -11.5 | -9.538 | -10.73 | -9.948 | -12.23 | -11.29 | met | extracted blocks |
+| phase_difference | at most 6 | deg | 0.00037 | 0.00026 | 0.00033 | 0.00034 | 0.0004 | 0.00036 | met | extracted blocks |
+| phase_difference_mismatch | at most 6 | deg | 0.04754, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
+| gain_difference | at most 1 | dB | 2.9e-05 | 1.8e-05 | 2.7e-05 | 2.4e-05 | 4.1e-05 | 2.7e-05 | met | extracted blocks |
+| chain_gain | at least 0 | dB |  | 4.355 | 3.569 |  |  |  | met | extracted blocks |
+| input_match | at most -7 | dB | -11.5 | -9.539 | -10.73 | -9.949 | -12.23 | -11.3 | met | extracted blocks |
 | noise_figure | at most 6 | dB |  | 5.332 | 5.65 |  |  |  | met | extracted blocks |
-| settling | at most 2 | deg |  | 0.0369 |  | 0.06236 |  |  | met | extracted blocks |
+| settling | at most 2 | deg |  | 0.03688 |  | 0.06221 |  |  | met | extracted blocks |
 | supply_power | at most 40 | mW | 37.44 |  |  |  |  |  | met | extracted blocks |
 | function_typical | at least 174, at most 186 | deg | 180 |  |  |  |  |  | met | extracted blocks |
 | function_corners | at least 174, at most 186 | deg | 180 | 180 | 180 | 180 | 180 | 180 | met | extracted blocks |
 | lna_stability_k | at least 1 |  | 1.19 | 1.231 | 1.266 | 1.204 | 1.116 | 1.229 | met | extracted blocks |
 | lna_stability_delta | at most 1 |  | 0.9428 | 0.9415 | 0.942 | 0.9426 | 0.9503 | 0.9425 | met | extracted blocks |
-| model_agreement | at most 1.5 | deg | 4.555e-06 | 1.587e-05 | 2.265e-05 | 8.814e-06 | 6.67e-07 | 8.185e-06 | met | model and extracted blocks |
+| model_agreement | at most 1.5 | deg | 4.553e-06 | 1.585e-05 | 2.264e-05 | 8.812e-06 | 6.683e-07 | 8.183e-06 | met | model and extracted blocks |
 | logic_bench | at most 0 |  | 0 |  |  |  |  |  | met | RTL in Icarus, with the model |
 | logic_reset | at most 0 |  | 0 |  |  |  |  |  | met | RTL in Icarus, with the model |
 | flow_violations | at most 0 |  | 0 |  |  |  |  |  | met | routed phase_ctrl |
-| flow_setup_slack | at least 0 | ns | 0.6732 |  |  |  |  |  | met | routed phase_ctrl |
-| flow_hold_slack | at least 0 | ns | 0.15 |  |  |  |  |  | met | routed phase_ctrl |
-| phase_difference_wide | at most 3 | deg | 0.00039 | 0.00028 | 0.00037 | 0.00034 | 0.00054 | 0.00035 | met (stretch) | extracted blocks |
+| flow_setup_slack | at least 0 | ns | 0.7232 |  |  |  |  |  | met | routed phase_ctrl |
+| flow_hold_slack | at least 0 | ns | 0.1523 |  |  |  |  |  | met | routed phase_ctrl |
+| phase_difference_wide | at most 3 | deg | 0.00041 | 0.00026 | 0.00036 | 0.00034 | 0.00052 | 0.00036 | met (stretch) | extracted blocks |
 | noise_figure_typical | at most 4.5 | dB | 4.473 |  |  |  |  |  | met (stretch) | extracted blocks |
-| lna_stability_k_cm | at least 1 |  | 1.223 | 1.286 | 1.326 | 1.237 | 1.206 | 1.28 | met | extracted blocks |
-| lna_stability_delta_cm | at most 1 |  | 0.9378 | 0.9373 | 0.9368 | 0.9381 | 0.9459 | 0.937 | met | extracted blocks |
-| buffer_stability_k | at least 1 |  | 2.618 | 2.509 | 3.159 | 2.395 | 2.835 | 3.017 | met | extracted blocks |
-| buffer_stability_delta | at most 1 |  | 0.8794 | 0.8996 | 0.877 | 0.9028 | 0.855 | 0.869 | met | extracted blocks |
-| buffer_stability_k_cm | at least 1 |  | 6.685 | 6.642 | 7.699 | 6.452 | 6.751 | 7.392 | met | extracted blocks |
-| buffer_stability_delta_cm | at most 1 |  | 0.6645 | 0.6553 | 0.6586 | 0.6541 | 0.6766 | 0.6688 | met | extracted blocks |
+| input_p1db | at least -15 | dBm | -12.73 | -12.5 |  | -13.67 |  |  | met | extracted blocks |
+| input_ip3 | at least -5 | dBm | -3.549 | -3.399 |  |  |  |  | met | extracted blocks |
+| lna_stability_k_cm | at least 1 |  | 1.223 | 1.287 | 1.327 | 1.237 | 1.205 | 1.28 | met | extracted blocks |
+| lna_stability_delta_cm | at most 1 |  | 0.9378 | 0.9374 | 0.9368 | 0.9381 | 0.9461 | 0.937 | met | extracted blocks |
+| buffer_stability_k | at least 1 |  | 2.619 | 2.51 | 3.16 | 2.396 | 2.836 | 3.018 | met | extracted blocks |
+| buffer_stability_delta | at most 1 |  | 0.8794 | 0.8996 | 0.877 | 0.9028 | 0.855 | 0.8691 | met | extracted blocks |
+| buffer_stability_k_cm | at least 1 |  | 6.686 | 6.643 | 7.7 | 6.453 | 6.752 | 7.393 | met | extracted blocks |
+| buffer_stability_delta_cm | at most 1 |  | 0.6646 | 0.6554 | 0.6587 | 0.6541 | 0.6766 | 0.6688 | met | extracted blocks |
 | chain_gain_fast_hot | at least 0 | dB |  |  |  |  |  | 4.458 | met | extracted blocks |
 | noise_figure_fast_hot | at most 6 | dB |  |  |  |  |  | 5.475 | met | extracted blocks |
 | antenna_violations | at most 0 |  | 0 | 0 | 0 | 0 | 0 | 0 | met | GDS of the drawn blocks |
 | noise_figure_band | at most 6 | dB |  | 6.75 | 6.873 |  |  | 6.732 | missed | extracted blocks |
 | gain_flatness | at most 4 | dB | 2.443 | 3.788 | 2.518 | 3.313 | 1.515 | 2.55 | met | extracted blocks |
-| gain_difference_mismatch | at most 1 | dB | 0.002013, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
-| chain_gain_mismatch | at least 0 | dB | 5.595, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
+| gain_difference_mismatch | at most 1 | dB | 0.002033, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
+| chain_gain_mismatch | at least 0 | dB | 6.128, worst of 30 samples |  |  |  |  |  | met | extracted blocks |
 | lattice_equation_phase | at most 0.5 | deg | 0.3272 |  |  |  |  |  | met | extracted blocks |
 | lattice_equation_gain | at most 0.3 | dB | 0.1643 |  |  |  |  |  | met | extracted blocks |
 | startup_time | at most 2 | us | 1.2 | 1.3 | 1.2 | 1.3 | 1.2 | 1.2 | met | extracted blocks |
-| startup_point | at most 1 | % | 6.085e-06 | 1.349e-05 | 1.387e-05 | 5.769e-06 | 7.161e-06 | 1.181e-05 | met | extracted blocks |
-| bias_loop_overshoot | at most 25 | % | 6.926 | 4.696 | 8.988 | 4.352 | 8.782 | 9.698 | met | extracted blocks |
-| model_gain_agreement | at most 0.5 | dB | 0.01028 | 0.007881 | 0.01027 | 0.009113 | 0.01272 | 0.01093 | met | model and extracted blocks |
-| model_phase_difference | at most 6 | deg | 0.0003305 | 0.0002011 | 0.0002677 | 0.0002752 | 0.0004159 | 0.0002839 | met | model |
+| startup_point | at most 1 | % | 7.881e-06 | 5.334e-06 | 5.29e-06 | 1.317e-05 | 6.044e-06 | 8.998e-06 | met | extracted blocks |
+| bias_loop_overshoot | at most 25 | % | 6.318 | 4.04 | 8.008 | 3.826 | 8.322 | 8.992 | met | extracted blocks |
+| model_gain_agreement | at most 0.5 | dB | 0.01028 | 0.007884 | 0.01027 | 0.009115 | 0.01272 | 0.01093 | met | model and extracted blocks |
+| model_phase_difference | at most 6 | deg | 0.0003304 | 0.0002011 | 0.0002676 | 0.0002752 | 0.0004158 | 0.0002838 | met | model |
+| model_standby_agreement | at most 1 | dB | 0.01024 | 0.007645 | 0.01055 | 0.009039 | 0.01366 | 0.013 | met | model and extracted blocks |
+| standby_current | at most 10 | uA | 0.05285 | 0.09318 | 0.09321 | 0.001587 | 0.09114 | 1.771 | met | extracted blocks |
+| standby_isolation | at most -20 | dB | -34.78 | -35 | -35.01 | -34.94 | -34.69 | -34.88 | met | extracted blocks |
+| wake_up | at most 1000 | ns |  | 480 |  | 472 |  |  | met | extracted blocks |
+| wake_up_gain | at most 0.5 | dB |  |  |  | 0.1144 |  |  | met | extracted blocks |
+| wake_up_phase | at most 2 | deg |  |  |  | 0.08342 |  |  | met | extracted blocks |
 <!-- results end -->
 
-The rows named lna_stability_k_cm and after are the project's own. Every
+The rows named input_p1db and after are the project's own. Every
 row of the specification is met on the extracted blocks. One row of the
 project's own is not: noise_figure_band, the worst noise figure from 2 to
 8 GHz, misses its 6.0 dB at 8 GHz at the three hot corners after the
@@ -135,8 +143,8 @@ so it holds the link coils.
 <!-- stage begin: written by doc/stage_table.tcl -->
 | stage | tt, 2 GHz | tt, 5 GHz | tt, 8 GHz | slow_hot_bcs, 2 GHz | slow_hot_bcs, 5 GHz | slow_hot_bcs, 8 GHz |
 |---|---|---|---|---|---|---|
-| source mismatch | 1.51 | 0.27 | -2.43 | 1.55 | 0.43 | -2.44 |
-| input network, pad to the LNA core | 0.11 | 2.82 | 5.68 | 0.18 | 2.88 | 5.83 |
+| source mismatch | 1.51 | 0.27 | -2.43 | 1.55 | 0.43 | -2.43 |
+| input network, pad to the LNA core | 0.11 | 2.82 | 5.67 | 0.18 | 2.88 | 5.83 |
 | LNA core, input to drain | 11.64 | 8.98 | 11.38 | 10.36 | 7.58 | 10.47 |
 | output coil, drain to the lattice | -0.15 | 1.21 | -2.38 | -0.19 | 1.67 | -2.71 |
 | lattice, port to port | -1.34 | -1.23 | 0.82 | -1.85 | -1.62 | 1.12 |
@@ -258,13 +266,15 @@ extraction budget, is missed by the drawn block on the block's own bench and
 stands in `signoff/pending` with its figure (doc/failures.rst, notes 40,
 41, 44 and 47).
 
-Five planted faults in tests/faults/ are caught, each a patch that signoff
+Eight planted faults in tests/faults/ are caught, each a patch that signoff
 applies to a copy: one LNA input coil written 12 nH for 1.2 nH in ip/lna.sp
 (chain_gain), one cross arm's coil written 18 nH for 1.8 nH in
 ip/lattice.sp (both the model's phase row and the transistors'
-phase_difference), one arm of the drawn core placed unmirrored (LVS of the
-core), one input device of the drawn LNA core drawn with narrower fingers
-(LVS of lna_core), and phase_ctrl's sdo launched on the rising edge of sclk
+phase_difference), the buffer's follower-gate supply tied to VDD in
+ip/narvik.sp (standby_current), one arm of the drawn core placed unmirrored
+(LVS of the core), one input device of the drawn LNA core drawn with
+narrower fingers (LVS of lna_core), phase_ctrl's sdo launched on the rising
+edge of sclk (logic_bench), and bits 2 and 3 of phase_ctrl's word exchanged
 (logic_bench). The circuit slips sit in files that the chain still
 simulates, since a slip in a drawn block's netlist reaches only its LVS.
 
