@@ -58,11 +58,11 @@ proc ideal_run {} {
     close $channel
     set ideal [join {
         ".param vdd=1.2"
-        ".subckt buffer INP INN OUTP OUTN VBS VDD VSS"
+        ".subckt buffer INP INN OUTP OUTN VBS VFOLLOW VDD VSS"
         "RWIREP INP OUTP 1e-6"
         "RWIREN INN OUTN 1e-6"
         ".ends buffer"
-        ".subckt bias IBIAS VCAS VBP VBS VDD VSS"
+        ".subckt bias IBIAS STANDBY VCAS VBP VBS VFOLLOW VDD VSS"
         "RIDLE IBIAS VSS 1k"
         ".ends bias"
     } \n]
