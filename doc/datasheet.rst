@@ -32,7 +32,7 @@ corners of section 4 with every drawn block extracted unless it says
 otherwise.
 
 * Phase difference between the states within 0.0006 degree of 180 from
-  2 to 8 GHz, and within 0.081 degree over 300 mismatch samples at tt.
+  2 to 8 GHz, and within 0.064 degree over 300 mismatch samples at tt.
 * Chain gain of at least 3.57 dB from 2 to 8 GHz at the slow corners at
   85 C, where the specification holds it, and 6.46 dB at tt, with under
   0.0001 dB between the states.
@@ -42,7 +42,7 @@ otherwise.
   the specification holds it, and 4.47 dB at tt. Toward 8 GHz it rises to
   6.87 dB at slow_hot_bcs, which misses the project's own 6.0 dB row.
 * Differential input match of -9.54 dB or better from 2 to 8 GHz.
-* Output phase within 0.063 degree of its final value 5 ns after a state
+* Output phase within 0.062 degree of its final value 5 ns after a state
   edge at the slow corners, where the specification holds it.
 * 37.4 mW from 1.2 V at tt, bench current included.
 * LNA core, bias, lattice core and buffer core drawn in Magic, each DRC
@@ -226,17 +226,17 @@ LNA and the buffer alone, extracted too.
      - Worst corner
      - Netlist
    * - Phase difference less 180, 2 to 8 GHz
-     - 0.00028
-     - 0.00038
-     - 0.00048
-     - 0.00033
+     - 0.00026
+     - 0.00037
+     - 0.0004
+     - 0.00036
      - deg
      - at most 6
      - fast_cold
      - extracted blocks
    * - Gain difference between states, 2 to 8 GHz
      - 1.8e-05
-     - 2.8e-05
+     - 2.9e-05
      - 4.1e-05
      - 2.7e-05
      - dB
@@ -244,7 +244,7 @@ LNA and the buffer alone, extracted too.
      - fast_cold
      - extracted blocks
    * - Gain, lowest Sdd21 of either state, 2 to 8 GHz
-     - 3.57
+     - 3.569
      -
      - 4.355
      - 4.458
@@ -255,17 +255,17 @@ LNA and the buffer alone, extracted too.
    * - Input match, highest Sdd11 of either state, 2 to 8 GHz
      - -12.23
      - -11.5
-     - -9.538
-     - -11.29
+     - -9.539
+     - -11.3
      - dB
      - at most -7
      - slow_hot
      - extracted blocks
    * - Phase difference less 180, 1 to 10 GHz
-     - 0.00028
-     - 0.00039
-     - 0.00054
-     - 0.00035
+     - 0.00026
+     - 0.00041
+     - 0.00052
+     - 0.00036
      - deg
      - at most 3 (stretch)
      - fast_cold
@@ -289,9 +289,9 @@ LNA and the buffer alone, extracted too.
      - slow_hot_bcs
      - extracted blocks
    * - Phase settling error from 5 ns after a state edge
-     - 0.0369
+     - 0.03688
      -
-     - 0.06236
+     - 0.06221
      -
      - deg
      - at most 2
@@ -334,9 +334,9 @@ LNA and the buffer alone, extracted too.
      - fast_cold
      - extracted blocks
    * - LNA Rollett K, common mode, 0.1 to 20 GHz
-     - 1.206
+     - 1.205
      - 1.223
-     - 1.326
+     - 1.327
      - 1.28
      -
      - at least 1
@@ -345,17 +345,17 @@ LNA and the buffer alone, extracted too.
    * - LNA delta, common mode, 0.1 to 20 GHz
      - 0.9368
      - 0.9378
-     - 0.9459
+     - 0.9461
      - 0.937
      -
      - at most 1
      - fast_cold
      - extracted blocks
    * - Buffer Rollett K, differential, 0.1 to 20 GHz
-     - 2.395
-     - 2.618
-     - 3.159
-     - 3.017
+     - 2.396
+     - 2.619
+     - 3.16
+     - 3.018
      -
      - at least 1
      - slow_cold
@@ -364,23 +364,23 @@ LNA and the buffer alone, extracted too.
      - 0.855
      - 0.8794
      - 0.9028
-     - 0.869
+     - 0.8691
      -
      - at most 1
      - slow_cold
      - extracted blocks
    * - Buffer Rollett K, common mode, 0.1 to 20 GHz
-     - 6.452
-     - 6.685
-     - 7.699
-     - 7.392
+     - 6.453
+     - 6.686
+     - 7.7
+     - 7.393
      -
      - at least 1
      - slow_cold
      - extracted blocks
    * - Buffer delta, common mode, 0.1 to 20 GHz
      - 0.6541
-     - 0.6645
+     - 0.6646
      - 0.6766
      - 0.6688
      -
@@ -397,34 +397,34 @@ LNA and the buffer alone, extracted too.
      - slow_hot
      - extracted blocks
    * - Operating-point error after start-up
-     - 5.769e-06
-     - 6.085e-06
-     - 1.387e-05
-     - 1.181e-05
+     - 5.29e-06
+     - 7.881e-06
+     - 1.317e-05
+     - 8.998e-06
      - %
      - at most 1
-     - slow_hot_bcs
+     - slow_cold
      - extracted blocks
    * - Bias overshoot after a 50 mV supply step
-     - 4.352
-     - 6.926
-     - 8.988
-     - 9.698
+     - 3.826
+     - 6.318
+     - 8.322
+     - 8.992
      - %
      - at most 25
      - fast_hot
      - extracted blocks
    * - Model against transistors, phase difference at 5 GHz
-     - 6.67e-07
-     - 4.555e-06
-     - 2.265e-05
-     - 8.185e-06
+     - 6.683e-07
+     - 4.553e-06
+     - 2.264e-05
+     - 8.183e-06
      - deg
      - at most 1.5
      - slow_hot_bcs
      - model and extracted blocks
    * - Model against transistors, Sdd21 at 2, 5 and 8 GHz
-     - 0.007881
+     - 0.007884
      - 0.01028
      - 0.01272
      - 0.01093
@@ -434,39 +434,111 @@ LNA and the buffer alone, extracted too.
      - model and extracted blocks
    * - Model phase difference less 180, 2 to 8 GHz
      - 0.0002011
-     - 0.0003305
-     - 0.0004159
-     - 0.0002839
+     - 0.0003304
+     - 0.0004158
+     - 0.0002838
      - deg
      - at most 6
      - fast_cold
      - model
-   * - Phase difference less 180, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.02035, sigma 0.01504, mean + 3 sigma 0.06547)
-     - 0.00078
-     - 0.02035
-     - 0.08004
+   * - Model against transistors, standby Sdd21 at 2, 5 and 8 GHz
+     - 0.007645
+     - 0.01024
+     - 0.01366
+     - 0.013
+     - dB
+     - at most 1
+     - fast_cold
+     - model and extracted blocks
+   * - Supply current in standby, bench current aside
+     - 0.001587
+     - 0.05285
+     - 0.09321
+     - 1.771
+     - uA
+     - at most 10
+     - fast_hot
+     - extracted blocks
+   * - Sdd21 in standby, worse state, 2 to 8 GHz
+     - -35.01
+     - -34.78
+     - -34.69
+     - -34.88
+     - dB
+     - at most -20
+     - fast_cold
+     - extracted blocks
+   * - Wake-up, every judged node within 1% of its active value
+     - 472
+     -
+     - 480
+     -
+     - ns
+     - at most 1000
+     - slow_hot
+     - extracted blocks
+   * - Gain from the woken nodes against the active state's, 5 GHz
+     -
+     -
+     -
+     -
+     - dB
+     - at most 0.5
+     - slow_cold
+     - extracted blocks
+   * - Phase from the woken nodes against the active state's, 5 GHz
+     -
+     -
+     -
+     -
+     - deg
+     - at most 2
+     - slow_cold
+     - extracted blocks
+   * - Input 1 dB compression point at 5 GHz
+     - -13.67
+     - -12.73
+     - -12.5
+     -
+     - dBm
+     - at least -15
+     - slow_cold
+     - extracted blocks
+   * - Input third-order intercept, 5.0 and 5.1 GHz
+     - -3.549
+     - -3.549
+     - -3.399
+     -
+     - dBm
+     - at least -5
+     - tt
+     - extracted blocks
+   * - Phase difference less 180, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.01952, sigma 0.0135, mean + 3 sigma 0.06002)
+     - 0.000774
+     - 0.01952
+     - 0.06369
      -
      - deg
      - at most 6
-     - tt sample 165
+     - tt sample 210
      - extracted blocks
-   * - Gain difference between states, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.0009907, sigma 0.000529, mean + 3 sigma 0.002578)
-     - 0.000166
-     - 0.0009907
-     - 0.003758
+   * - Gain difference between states, 2 to 8 GHz, mismatch at tt, 300 samples (mean 0.001009, sigma 0.0005184, mean + 3 sigma 0.002564)
+     - 0.000158
+     - 0.001009
+     - 0.002606
      -
      - dB
      - at most 1
-     - tt sample 289
+     - tt sample 273
      - extracted blocks
-   * - Gain, lowest Sdd21 of either state, 2 to 8 GHz, mismatch at tt, 300 samples (mean 6.419, sigma 0.2611, mean - 3 sigma 5.635)
-     - 5.595
-     - 6.419
-     - 7.141
+   * - Gain, lowest Sdd21 of either state, 2 to 8 GHz, mismatch at tt, 300 samples (mean 6.444, sigma 0.2359, mean - 3 sigma 5.737)
+     - 5.836
+     - 6.444
+     - 7.226
      -
      - dB
      - at least 0
-     - tt sample 22
+     - tt sample 292
      - extracted blocks
 
 .. characteristics-end
@@ -476,11 +548,11 @@ resolution of the measure lines, because the drawn blocks are
 mirror-symmetric and every corner moves the four arms alike. Only mismatch
 separates them. doc/mismatch.rst holds the whole 300-sample record, beside
 300 samples of the same seeds on the schematics, where the phase difference
-spreads 3.2 times as far (0.30 degree worst) because a schematic's
+spreads 3.4 times as far (0.21 degree worst) because a schematic's
 multi-finger device takes one mismatch draw for all its fingers. Over the
-extracted samples the chain gain at tt spreads with a sigma of 0.26 dB about
-6.42 dB, down to 5.60 dB, while the difference between the states stays
-within 0.004 dB. The schematics give a sigma of 0.25 dB, so the gain's
+extracted samples the chain gain at tt spreads with a sigma of 0.24 dB about
+6.44 dB, down to 5.84 dB, while the difference between the states stays
+within 0.003 dB. The schematics give a sigma of 0.25 dB, so the gain's
 spread does not come from the multi-finger devices. Section 2 of
 doc/mismatch.rst finds where it does come from, in 30 extracted samples of
 the fourth cut, before the standby devices were added, with one group of
@@ -1286,7 +1358,7 @@ lattice bench between 80 ohm terminations at tt.
      - 0 to 10 GHz
      - 2.8 to 3.2 GHz
    * - phase error
-     - 0.0006 degree at the corners, 0.080 degree over 300 mismatch samples
+     - 0.0006 degree at the corners, 0.064 degree over 300 mismatch samples
      - 6e-05 degree
      - under 1 degree
      - 1.5 degrees absolute, 1 degree RMS

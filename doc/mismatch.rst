@@ -26,22 +26,22 @@ gain, and the 3-sigma bound lies on the same side of the mean.
      - worst
    * - phase difference less 180 (deg)
      - 300
-     - 0.02035
-     - 0.01504
-     - 0.06547
-     - 0.08004
+     - 0.01952
+     - 0.0135
+     - 0.06002
+     - 0.06369
    * - gain difference (dB)
      - 300
-     - 0.0009907
-     - 0.000529
-     - 0.002578
-     - 0.003758
+     - 0.001009
+     - 0.0005184
+     - 0.002564
+     - 0.002606
    * - chain gain, lowest Sdd21 (dB)
      - 300
-     - 6.419
-     - 0.2611
-     - 5.635
-     - 5.595
+     - 6.444
+     - 0.2359
+     - 5.737
+     - 5.836
 
 The table below gives the same figures from 300 samples of the same seeds
 with every block on its schematic (``--schematic``), where the drawn blocks'
@@ -58,22 +58,22 @@ schematics carry no wire or plate loads.
      - worst
    * - phase difference less 180 (deg)
      - 300
-     - 0.07462
-     - 0.04798
-     - 0.2186
-     - 0.2968
+     - 0.06693
+     - 0.04577
+     - 0.2042
+     - 0.2059
    * - gain difference (dB)
      - 300
-     - 0.003194
-     - 0.00165
-     - 0.008144
-     - 0.009915
+     - 0.003011
+     - 0.001608
+     - 0.007836
+     - 0.0114
    * - chain gain, lowest Sdd21 (dB)
      - 300
-     - 8.072
-     - 0.2468
-     - 7.332
-     - 7.165
+     - 8.074
+     - 0.2475
+     - 7.331
+     - 7.082
 
 An extracted block lists each finger of a multi-finger device as a device of
 its own, with its own mismatch draw. The kit draws its absolute length and
@@ -355,7 +355,8 @@ rppd) gives 0.239 dB, the PMOS reference XMPD 0.127 dB and the VBS leg
 0.059 dB. Every group of the LNA stays below 0.007 dB, the lattice core at
 0.0005 dB, the buffer's groups below 0.011 dB and the MIMs at 0.0002 dB.
 The groups' variances add up to 0.278 dB, against 0.299 dB for the same 30
-samples and 0.261 dB for the 300 samples of section 1. Since each sample's
+samples and 0.261 dB for the 300 samples of the fourth cut, where section 1
+now gives 0.236 dB with the standby devices in the bias. Since each sample's
 move is the sum of its groups' moves within 0.0040 dB, the groups act
 independently and linearly, and the gap between the summed variances and
 the whole is the chance correlation of independent draws over 30 samples.
