@@ -1313,14 +1313,44 @@ block's LVS.
 The switch bench, the whole chain's transient, is the longest. Its record
 was shortened from 40 to 35 ns by cutting the idle time before the first
 edge (doc/failures.rst, note 48), which saves 12 to 21% of its steps'
-time in side-by-side runs. In a run of `.ci/run` on a clean clone of this
-release, on 8 cores with nothing else running, it took 297 to 314 s a
-corner, and the whole run took 8 min 19 s of wall time, of which the spec
-check of signoff/narvik.toml took 365 s and its faults 90 s. The previous
-release's clean-clone runs took 14 min 51 s and 17 min 7 s, with the
-switch bench at 642 to 665 s a corner in the latter. Those runs and this
-one were not made side by side, so their difference is not the shortening's
-alone, which the side-by-side runs put at 12 to 21%.
+time in side-by-side runs. In a run of `.ci/run` on a clean clone of the
+previous release, on 8 cores with nothing else running, it took 297 to
+314 s a corner, and the whole run took 8 min 19 s of wall time, of which the
+spec check of signoff/narvik.toml took 365 s and its faults 90 s.
+
+This release adds the standby and linearity benches, the model's standby
+runs and two faults. In the whole `signoff run signoff/narvik.toml` of this
+release, on 8 cores with nothing else running, the spec check took 932 s
+and the faults 653 s. Its benches took the times in the table below, a
+corner each on one thread, with the six corners of the switch bench running
+side by side with the others, which is why the switch bench took about
+twice its time alone. Two earlier runs of this release took 1133 s and
+862 s, and 978 s and 714 s, before the changes of doc/failures.rst, note 52.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corners
+     - time a corner
+   * - switch
+     - all six
+     - 567 to 604 s
+   * - linearity
+     - tt, slow_hot, slow_cold
+     - 290 to 323 s
+   * - model
+     - all six
+     - 93 to 127 s
+   * - standby
+     - all six
+     - 43 to 54 s, and 122 s at slow_cold with the tone
+
+signoff starts the benches in the order of their first rows and runs the
+faults two or three at a time, so the longest single chain is the model
+bench of the coil slip fault at its six corners. The clean-clone time of
+`.ci/run` for this release adds the tests and the blocks' own
+configurations to that run.
 
 12. Comparison with published work
 ----------------------------------
