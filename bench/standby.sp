@@ -13,6 +13,10 @@ narvik standby bench: current, isolation and node wake-up of the chain
 .include ../ip/buffer.sp
 .include ../ip/buffer_core.sp
 
+* The 1% band of the wake-up needs no tighter tolerance than 1e-3, which
+* takes about a third off the node transient's time.
+.option reltol=1e-3
+
 * One netlist serves three runs. With standby_first = 0 and state_first = 1
 * the pins hold the active state 1 throughout, for the reference operating
 * point. With standby_first = 1 the chain starts in standby, STATE rises at
@@ -25,8 +29,7 @@ narvik standby bench: current, isolation and node wake-up of the chain
 .param edge          = 1n
 
 * supply, with the bench current on a supply of its own
-* The bench current keeps flowing in standby, into the IBIAS switch, so it
-* is kept out of the supply current that the row judges.
+* The bench current keeps flowing in standby, into the IBIAS switch.
 VDD       VDD          0             {vdd}
 VBENCH    BENCH        0             {vdd}
 IBIAS     BENCH        IBIAS         100u
@@ -89,7 +92,6 @@ reset
 tran 4n 1.6u 0 4n
 let standby_fall_s = 400n
 print standby_fall_s
-meas tran standby_supply_a avg i(vdd) from=150n to=390n
 linearize
 wrdata nodes.txt v(vdd) v(ibias)
 + v(xnarvik.vbp) v(xnarvik.vcas) v(xnarvik.vbs) v(xnarvik.vfollow)

@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] mismatch_stats.tcl]
 namespace eval characteristics {
     variable locked  {tt slow_hot slow_hot_bcs slow_cold fast_cold}
     variable own     {fast_hot}
-    variable benches {sparam noise switch stability startup model standby linearity}
+    variable benches {sparam noise switch stability startup model standby_supply standby linearity}
     variable begin   ".. characteristics-start"
     variable end     ".. characteristics-end"
 
@@ -52,7 +52,7 @@ namespace eval characteristics {
         model.gain_err_db               {Model against transistors, Sdd21 at 2, 5 and 8 GHz}
         model.phase_err_deg             {Model phase difference less 180, 2 to 8 GHz}
         model.standby_gain_err_db       {Model against transistors, standby Sdd21 at 2, 5 and 8 GHz}
-        standby.standby_current_ua      {Supply current in standby, bench current aside}
+        standby_supply.standby_current_ua {Supply current in standby, bench current aside}
         standby.standby_isolation_db    {Sdd21 in standby, worse state, 2 to 8 GHz}
         standby.wake_up_ns              {Wake-up, every judged node within 1% of its active value}
         standby.wake_tone_gain_err_db   {Gain from the woken nodes against the active state's, 5 GHz}

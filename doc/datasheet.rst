@@ -880,14 +880,15 @@ through its switch to VSS, since it comes from outside the block. The seven
 standby devices are drawn in the bias block, and the follower-gate supply
 joins the buffer's core on a port of its own, with neither block grown.
 
-The standby bench, `tclsh meas/standby.tcl`, runs the whole chain with
-every drawn block extracted. Its supply current is the mean current from
-VDD over 240 ns of a transient in standby, with the bench current on a
-supply of its own and so kept out of it. Its isolation is the highest
+Two benches run the whole chain in standby with every drawn block
+extracted. The supply current is the mean current from VDD over 240 ns of
+a 400 ns transient in standby, in bench/standby_supply.sp, with the bench
+current on a supply of its own and so kept out of it. The standby bench,
+`tclsh meas/standby.tcl`, gives the rest. Its isolation is the highest
 Sdd21 in standby from 2 to 8 GHz, in both states. Its wake-up time is the
 time from STANDBY's falling edge until each of 20 judged nodes stays within
-1% of its active value in state 1, from a node transient at a 4 ns step in
-which STATE rises while the chain sleeps. The judged nodes are VDD less VBP,
+1% of its active value in state 1, from a node transient at a 4 ns step and
+a relative tolerance of 1e-3, in which STATE rises while the chain sleeps. The judged nodes are VDD less VBP,
 VCAS, VBS, the mirror's PY, TAIL, SW and IBIAS in the bias, the LNA's gates,
 drains and cascode sources, and the buffer's follower gates and sources,
 sink gates and VFOLLOW. Nodes that sit at 0 V when active have no 1% band,
@@ -1348,7 +1349,12 @@ twice its time alone. Two earlier runs of this release took 1133 s and
 
 signoff starts the benches in the order of their first rows and runs the
 faults two or three at a time, so the longest single chain is the model
-bench of the coil slip fault at its six corners. The clean-clone time of
+bench of the coil slip fault at its six corners. After that run the
+standby supply current moved to a short deck of its own, which the planted
+follower-supply fault now runs alone, and the standby node transient took
+a relative tolerance of 1e-3 (doc/failures.rst, note 52). Both leave the
+figures of the corners run as they were, 1.771443 uA at fast_hot and a
+wake-up of 472 ns at slow_cold, in single-corner `signoff sim` runs. The clean-clone time of
 `.ci/run` for this release adds the tests and the blocks' own
 configurations to that run.
 

@@ -6,8 +6,8 @@
 # project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and
 # SIGNOFF_CORNER set.
 #
-# It runs bench/standby.sp for the active operating point, the standby
-# current, the node wake-up and the isolation, then at the tone corner
+# It runs bench/standby.sp for the active operating point, the node
+# wake-up and the isolation, then at the tone corner
 # bench/standby_tone.sp twice, from the active point and from the node values
 # one wake-up time after STANDBY fell. Any failed step exits non-zero.
 
@@ -222,16 +222,14 @@ proc standby::main {} {
     set corner  $env(SIGNOFF_CORNER)
     set decks   [file join $root bench]
 
-    # current, nodes and isolation
+    # nodes and isolation
     set log [model_runs::run_deck [file join $decks standby.sp] $root $folder $header $netlist \
                  {active.txt nodes.txt}]
     set measures [measlib::require [measlib::read_log $log] \
-                      {standby_fall_s standby_supply_a isolation_s0_db isolation_s1_db}]
+                      {standby_fall_s isolation_s0_db isolation_s1_db}]
     set active [read_table [file join $folder active.txt] [columns]]
     set record [read_table [file join $folder nodes.txt] [columns]]
 
-    set current_ua [expr {-[dict get $measures standby_supply_a] * 1e6}]
-    measlib::emit standby_current_ua $current_ua
     measlib::emit standby_isolation_s0_db [dict get $measures isolation_s0_db]
     measlib::emit standby_isolation_s1_db [dict get $measures isolation_s1_db]
     measlib::emit standby_isolation_db \

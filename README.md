@@ -400,7 +400,8 @@ script.
 | startup | .tran from zero, supply and bench current ramped over 1 us, then a 50 mV supply step | startup_settle_us, startup_error_pct, step_overshoot_pct |
 | stage | .ac of both states, 2 to 8 GHz in 100 MHz steps, the sparam bench's sources, pads and loads, the differential voltage at each block's boundaries | gain_flatness_db, s21_min_db and s21_max_db of the worse state, gain_flatness_s0_db and gain_flatness_s1_db, and at 2, 5 and 8 GHz stage_STAGE_sN_fMHZ_db for the input network, LNA core, output coil, lattice, buffer and source, and s21_sN_fMHZ_db |
 | model | command `model/model_bench.tcl`: the decks of bench/model/ at the corner (core and lattice admittances, LNA and buffer four-ports active and in standby, lattice transient, chain at 2, 5 and 8 GHz active and in standby), the standby bench's node transient for the wake-up time, the model's parameters, the model in Icarus | dphi_err_deg, gain_err_db, phase_err_deg, s21_min_db, standby_gain_err_db, wake_ns, latency_rise_ns, latency_fall_ns, and the fitted coils |
-| standby | command `meas/standby.tcl`: bench/standby.sp (the active operating point, a 2 us transient from standby with STATE rising at 50 ns and STANDBY falling at 400 ns, .ac of both states in standby), and at slow_cold bench/standby_tone.sp twice, from the active point and from .ic cards of the woken nodes | standby_current_ua, standby_isolation_db, wake_up_ns and one wake_NODE_ns a judged node, wake_tone_gain_err_db, wake_tone_phase_err_deg |
+| standby_supply | .tran of the whole chain in standby over 400 ns, STATE rising at 50 ns, the bench current on a supply of its own | standby_current_ua |
+| standby | command `meas/standby.tcl`: bench/standby.sp (the active operating point, a 1.6 us transient from standby with STATE rising at 50 ns and STANDBY falling at 400 ns, .ac of both states in standby), and at slow_cold bench/standby_tone.sp twice, from the active point and from .ic cards of the woken nodes | standby_isolation_db, wake_up_ns and one wake_NODE_ns a judged node, wake_tone_gain_err_db, wake_tone_phase_err_deg |
 | linearity | .tran of the whole chain in state 0, a 5 GHz tone stepped in level every 2 ns from -40 to -6 dBm, then two tones of -36 dBm at 5.0 and 5.1 GHz read over 2 to 12 ns; at tt, slow_hot and slow_cold | p1db_dbm, iip3_dbm, im3_low_dbc, im3_high_dbc, and each step's level and gain drop |
 | logic | command `tb/logic.tcl`, no corners: phase_ctrl with the model (tb/state_tb.sv), three two-element daisy chains (tb/chain_tb.sv) and a reset test (tb/reset_tb.sv) in Icarus | failures, unknown_outputs |
 | flow | command `flow/flow.tcl`, no corners: phase_ctrl through the stock OpenROAD flow, the kit's KLayout DRC and a slack check at the slow and fast corners | violations, setup_slack_ns, hold_slack_ns |
