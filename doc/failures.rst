@@ -783,9 +783,10 @@ of twelve, the model bench's standby run skips the isolation runs, the
 standby node transient takes a 4 ns step over 1.6 us in place of 2 ns over
 2 us, and the wake-up tone a 4 ps step. A second run, with only the
 linearity rows moved and the node transient shortened, took 978 s and
-714 s, and a third, with all of these, 932 s and 653 s. The third's
-clean-clone CI run took more than 30 minutes, since the spec check there
-took 1053 s. The standby supply current then moved to a short deck of its
+714 s, and a third, with all of these, 932 s and 653 s. In the third's
+clean-clone CI run the spec check alone took 1053 s and ended about 20
+minutes in, so with faults of some 650 s the run would have passed its 30
+minutes. That run was stopped during its faults. The standby supply current then moved to a short deck of its
 own, bench/standby_supply.sp, so that the follower-supply fault runs only
 that deck, and the standby node transient took a relative tolerance of
 1e-3, which a 1% band allows and which read the same wake-up and tone
