@@ -1,6 +1,6 @@
-narvik standby bench: current, isolation and node wake-up of the chain
+narvik standby bench: isolation and node wake-up of the chain
 * ============================================================================
-* standby.sp    Standby current, isolation and node wake-up
+* standby.sp    Standby isolation and node wake-up
 * ============================================================================
 
 .include ../ip/narvik.sp
